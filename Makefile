@@ -1,20 +1,71 @@
 # fratail: 2.4 GHz LC VCO hard macro on SKY130.
-# `make typ` and `make check` are the two everyday commands; see README.md.
+# Everyday commands: `make typ` and `make check` (see README.md).
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := fratail_core fratail_bias fratail_buf
 NETLISTS   := $(CELLS:%=build/%.spice)
-# xschem needs a ~/.xschem folder (some runs exit 1 with no netlist without it), so it runs
-# with a HOME of its own under build/.
+CONFIG     := signoff/fratail.toml
+CORNER     ?= tt
+CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+# xschem needs a ~/.xschem folder (without one some runs exit 1 with no netlist), so it runs
+# with a HOME of its own under build/; CI runs with an empty HOME.
 XHOME      := build/xhome
 
-.PHONY: netlist
-netlist: $(NETLISTS)
+.PHONY: all netlist seq-cosim typ corners mc pnoise test check core core-post model seq datasheet clean
+
+all: netlist
+
+# ---- views ----------------------------------------------------------------------------------
+# Leaf cells' SPICE from xschem, the device-stress probes that the wake bench includes, and the
+# sequencer's RTL compiled for d_cosim.
+netlist: $(NETLISTS) build/stress/vco.inc seq-cosim
 
 build/%.spice: xschem/%.sch
 	@mkdir -p build $(XHOME)/.xschem
 	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+build/stress/vco.inc: $(NETLISTS) spice/fratail.spice spice/fratail_ind.spice scripts/stress_probes.tcl
+	@mkdir -p build/stress
+	tclsh scripts/stress_probes.tcl fratail_vco $@ $(NETLISTS) spice/fratail.spice spice/fratail_ind.spice
+
+seq-cosim: build/seq/fratail_seq_sim.vvp
+
+build/seq/fratail_seq_sim.vvp: rtl/fratail_seq.sv rtl/fratail_seq_sim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/fratail_seq_sim.sv rtl/fratail_seq.sv
+
+# ---- designers' commands ----------------------------------------------------------------------
+# Wake the whole macro from PD at tt for each of the 16 bank codes; a row per code.
+typ: netlist
+	signoff sim $(CONFIG) wake --corner tt --at code=$(CODES) --out build/signoff/typ
+	tclsh scripts/typ_table.tcl build/signoff/typ/spec/values.csv
+
+# Every bench at every corner of its rows, mismatch rows left out.
+corners: netlist
+	signoff sim $(CONFIG) tune wake pd pnoise --samples 0 --out build/signoff/corners
+
+# The mismatch rows alone (wake at tt code 8, pd at ff_hot codes 0 and 15).
+mc: netlist
+	signoff sim $(CONFIG) wake pd --out build/signoff/mc
+
+pnoise: netlist
+	signoff sim $(CONFIG) pnoise --corner $(CORNER) --out build/signoff/pnoise-$(CORNER)
+
+test: netlist
+	tclsh tests/all.tcl
+
+# What CI runs: the tcltest cases, then the whole sign-off.
+check: netlist
+	tclsh tests/all.tcl
+	signoff run $(CONFIG)
+
+# ---- not built yet (listed in signoff/pending) -------------------------------------------------
+core core-post model seq datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,184 @@
+* fratail tune bench: the bank code that covers 2400 to 2480 MHz over VTUNE 0.3 to 1.2 V
+*
+* Sign-off parameter: {vdd}. Prints margin_mhz (least margin beyond the band at the chosen
+* code), code, f_lo_mhz, f_hi_mhz, buf_mvpp (the least buffer swing, differential peak to
+* peak into the 50 fF divider load, at the chosen code's two ends).
+* Each point is fratail_vco held awake (EN high, FC low) at one code and one VTUNE end, run
+* twice: pass 1 finds how far the slow capacitor-held nodes' averages (Mc gates G1 G2,
+* varactor nodes V1 V2) move once the tank swings; pass 2 starts them that far the other way,
+* so they run at their DC levels, and measures frequency over 40 cycles after 40 ns and the
+* buffer swing. Maximum step 2 ps (the trapezoidal rule reads 0.2 MHz low there, R14).
+* The search (not all 16 codes): start at code 8 and step towards the code whose band centre
+* is nearest 2440 MHz while the margin min(2400 - f_lo, f_hi - 2480) grows; at most 6 codes.
+* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake.sp).
+
+.param code=8 vtune=0.75
+.param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
+.param b1v={vdd*(floor(code/2)-2*floor(code/4))} b0v={vdd*(code-2*floor(code/2))}
+.param g1ic=1 g2ic=1 v1ic=0.75 v2ic=0.75
+
+.include $ROOT/spice/fratail.spice
+
+xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco
+vdd vdd 0 {vdd}
+vben vbench 0 1.8
+ibias vbench ibias 50u
+vb3 b3 0 {b3v}
+vb2 b2 0 {b2v}
+vb1 b1 0 {b1v}
+vb0 b0 0 {b0v}
+vtun vtune 0 {vtune}
+ven en 0 {vdd}
+venb enb 0 0
+vfc fc 0 0
+vfcb fcb 0 {vdd}
+cop outp 0 50f
+con outn 0 50f
+inoise tp tn dc 0 trrandom(2 100p 0 0.58u 0)
+bvd vd 0 v=v(tp)-v(tn)
+bvo vo 0 v=v(outp)-v(outn)
+.ic v(xdut.xcore.g1)={g1ic} v(xdut.xcore.g2)={g2ic} v(xdut.xcore.v1)={v1ic} v(xdut.xcore.v2)={v2ic}
+
+.control
+* ---- one point: code $code_now at VTUNE $vt_now; leaves f_pt and buf_pt
+* (written out for each call below, since a .control section has no procedures)
+let best_margin = -1e9
+let best_code = -1
+let best_lo = 0
+let best_hi = 0
+let best_buf = 0
+let code_now = 8
+let tried = 0
+let step = 0
+let last_margin = -1e9
+let fa = 0
+let fb = 0
+let bufa = 0
+let bufb = 0
+set vt_list = ( 0.3 1.2 )
+
+while tried lt 6
+  let which = 0
+  foreach vt $vt_list
+    alterparam code = $&code_now
+    alterparam vtune = $vt
+    alterparam g1ic = 1
+    alterparam g2ic = 1
+    alterparam v1ic = 0.75
+    alterparam v2ic = 0.75
+    reset
+    op
+    set op_g1 = "$&v(xdut.xcore.g1)"
+    set op_g2 = "$&v(xdut.xcore.g2)"
+    set op_v1 = "$&v(xdut.xcore.v1)"
+    set op_v2 = "$&v(xdut.xcore.v2)"
+    destroy all
+    alterparam g1ic = $op_g1
+    alterparam g2ic = $op_g2
+    alterparam v1ic = $op_v1
+    alterparam v2ic = $op_v2
+    reset
+    tran 2p 60n 0 2p
+    let a_g1 = 0
+    let a_g2 = 0
+    let a_v1 = 0
+    let a_v2 = 0
+    meas tran a_g1 avg v(xdut.xcore.g1) from=40n to=60n
+    meas tran a_g2 avg v(xdut.xcore.g2) from=40n to=60n
+    meas tran a_v1 avg v(xdut.xcore.v1) from=40n to=60n
+    meas tran a_v2 avg v(xdut.xcore.v2) from=40n to=60n
+    let i_g1 = 2*$op_g1 - a_g1
+    let i_g2 = 2*$op_g2 - a_g2
+    let i_v1 = 2*$op_v1 - a_v1
+    let i_v2 = 2*$op_v2 - a_v2
+    set i_g1 = "$&i_g1"
+    set i_g2 = "$&i_g2"
+    set i_v1 = "$&i_v1"
+    set i_v2 = "$&i_v2"
+    destroy all
+    alterparam g1ic = $i_g1
+    alterparam g2ic = $i_g2
+    alterparam v1ic = $i_v1
+    alterparam v2ic = $i_v2
+    reset
+    tran 2p 60n 0 2p
+    let t0 = 0
+    let t1 = 0
+    let omax = 0
+    let omin = 0
+    meas tran t0 when v(vd)=0 rise=1 from=40n
+    meas tran t1 when v(vd)=0 rise=41 from=40n
+    meas tran omax max v(vo) from=50n to=60n
+    meas tran omin min v(vo) from=50n to=60n
+    let f_pt = 40/(t1 - t0)/1e6
+    let buf_pt = 1000*(omax - omin)
+    echo "tune point: code $&code_now vtune $vt f $&f_pt MHz, buffer $&buf_pt mVpp"
+    set f_pt = "$&f_pt"
+    set buf_pt = "$&buf_pt"
+    destroy all
+    if which eq 0
+      let fa = $f_pt
+      let bufa = $buf_pt
+    else
+      let fb = $f_pt
+      let bufb = $buf_pt
+    end
+    let which = which + 1
+  end
+  let f_lo = fa
+  let f_hi = fb
+  if fb lt fa
+    let f_lo = fb
+    let f_hi = fa
+  end
+  let m = 2400 - f_lo
+  if f_hi - 2480 lt m
+    let m = f_hi - 2480
+  end
+  let bufm = bufa
+  if bufb lt bufa
+    let bufm = bufb
+  end
+  echo "tune code $&code_now: f_lo $&f_lo f_hi $&f_hi margin $&m"
+  let tried = tried + 1
+  if m gt best_margin
+    let best_margin = m
+    let best_code = code_now
+    let best_lo = f_lo
+    let best_hi = f_hi
+    let best_buf = bufm
+  else
+    break
+  end
+  * more bank capacitance (a higher code) lowers the frequency
+  let centre = (f_lo + f_hi)/2
+  if step eq 0
+    if centre gt 2440
+      let step = 1
+    else
+      let step = -1
+    end
+  end
+  if step eq 1 and centre lt 2440
+    break
+  end
+  if step eq -1 and centre gt 2440
+    break
+  end
+  let code_now = code_now + step
+  if code_now lt 0 or code_now gt 15
+    break
+  end
+end
+
+if best_code lt 0
+  echo "tune failed: no code was measured"
+else
+  echo "code = $&best_code"
+  echo "f_lo_mhz = $&best_lo"
+  echo "f_hi_mhz = $&best_hi"
+  echo "margin_mhz = $&best_margin"
+  echo "buf_mvpp = $&best_buf"
+end
+.endc
+.end

@@ -1,0 +1,591 @@
+# pnoise.tcl: fratail's phase-noise bench (signoff command bench, cell fratail_core).
+#
+#   tclsh scripts/pnoise.tcl      from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+#                                 SIGNOFF_VDD and SIGNOFF_DIR set (signoff sets them)
+#
+# Prints `name = number`: l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs
+# gamma_mean_tp gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_<node>_dbc k_<node>_mhz_per_v
+# i2f_pct lin_pct qmax_fc cpu_s. Any failed simulation or check exits non-zero with no l1m_dbc.
+#
+# The method (Hajimiri's impulse-sensitivity model, architecture.md "pnoise"):
+#  0. Code: short runs at VTUNE 0.75 V find the bank code whose frequency is nearest 2440 MHz.
+#  1. Gamma: one transient with 16 charges on TP then 16 on CS (each slot 10 periods, so the
+#     amplitude settles), a reference run with the same sources at zero amplitude, and a run at
+#     half charge on TP (linearity); 1 ps maximum step. Gamma = dphi q_max / dq, q_max = C_TP A_TP.
+#  2. Densities: at the 16 TP phases, an operating point frozen from the reference run.
+#     Forced by ideal sources (AC shorts): TP, TN, CS (the ISF nodes), G1, G2, V1, V2, VBN
+#     (the slow nodes, whose noise goes to the FM term), the other cells' capacitor-held nets
+#     (the bias's filtered VDC, VVB) and the loaded buffer outputs (noise weight 0). Every other capacitor-held node of the
+#     core (the bank's MIM-switch nodes) is forced through a 1 kH feed: held for the operating
+#     point, free for .noise, so its devices' noise reaches TP and TN by its real path. A phase
+#     passes only if every MOSFET's conduction current (BSIM [id], no charge current) matches
+#     the transient's within 2% (floor 10 uA); one miss fails the run.
+#     Referral: each forced ISF node's source current I_n is the short-circuit noise current
+#     that would have charged that node. The .noise output is W = G_TP I_TP + G_TN I_TN +
+#     G_CS I_CS at that phase (CCVS, noiseless), so a device that pushes into two nodes (the
+#     pair, drain on TP, source on CS) is weighted by its own effective ISF with its
+#     correlation kept, and each source is counted once. G_TN(phi) = G_TP(phi + pi) (the
+#     tank's symmetry). Noise into G1 G2 V1 V2 VBN (Rdc, Rvb, the bias) is absorbed by their
+#     sources, weight 0 here: it is counted once, in the FM term.
+#  3. L = white + flicker + FM:
+#     white   = (1/2pi) int S_W(f0) dphi / (2 q_max^2 dw^2), S_W the density at the weighted
+#               output at f0 (well above every flicker corner; the inductor's series-R noise
+#               reaches the forced tank nodes at f0 as 4kT/Rp).
+#     flicker = sum over MOSFETs of [mean_phi sgn(h) sqrt(E)]^2 / (2 q_max^2 dw^2), E the
+#               device's excess of weighted density at 1 MHz over f0, sgn(h) the sign of its
+#               effective ISF: G(source node) - G(drain node) for a channel current drain to
+#               source. Devices with no terminal on an ISF node give no sign; they are counted
+#               as if of one sign at every phase (the worst case) and reported in n_unsigned.
+#               Resistors and the inductor are not in it (their baseband noise into a forced
+#               tank node is a DC shift the inductor carries, not a charge on the tank).
+#     FM      = S_F(1 MHz) / (2 df^2), S_F the density of F = sum_n K_n v(n) over the slow
+#               nodes V1 V2 G1 G2 VBN (VCVS, noiseless) at the DC point with TP TN CS forced
+#               to their cycle averages, so the core's own devices cannot reach them; VVB and
+#               VDC reach V1 V2 and G1 G2 through Rvb and Rdc and are counted there. K_n
+#               (Hz/V): two short runs with the node moved +-10 mV by a DC current into it.
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] isf.tcl]
+
+namespace eval pn {
+    variable target_mhz 2440.0
+    variable vtune 0.75
+    variable cpu0 0
+    # ports of the macro's level above the cells, and the bench's net on each
+    variable vco_ports {TP TN VDD VSS B3 B2 B1 B0 VTUNE IBIAS OUTP OUTN EN ENB FC FCB}
+    variable bench_nets {tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb}
+    variable slow_nodes {G1 G2 V1 V2}
+}
+
+proc pn::fail {msg} {
+    puts stderr "pnoise: FAILED: $msg"
+    exit 1
+}
+
+proc pn::cpu {} {
+    # own and waited-for children's CPU seconds (Linux /proc)
+    set fh [open /proc/self/stat]; set s [read $fh]; close $fh
+    set f [lrange [string range $s [expr {[string last ")" $s] + 2}] end] 0 end]
+    set tck 100.0
+    return [expr {([lindex $f 11] + [lindex $f 12] + [lindex $f 13] + [lindex $f 14]) / $tck}]
+}
+
+# ---------------------------------------------------------------------------- netlists
+
+proc pn::logical_lines {text} {
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trimright $line "\r"]
+        if {[regexp {^\s*\*} $line]} continue
+        if {[string match "+*" [string trimleft $line]] && [llength $out]} {
+            lset out end "[lindex $out end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# subckts TEXT: dict name (lower) -> {ports lines}
+proc pn::subckts {text} {
+    set d [dict create]
+    set cur {}
+    foreach line [logical_lines $text] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} {
+            set cur [string tolower [lindex $w 1]]
+            set ports {}
+            foreach p [lrange $w 2 end] { if {[string first = $p] < 0} { lappend ports [string tolower $p] } }
+            dict set d $cur [list $ports {}]
+        } elseif {$k eq ".ends"} {
+            set cur {}
+        } elseif {$cur ne {}} {
+            set e [dict get $d $cur]
+            lset e 1 end+1 $line
+            dict set d $cur $e
+        }
+    }
+    return $d
+}
+
+# instance WORDS: {name nodes model} of an X line (nodes up to the first word with '=')
+proc pn::xline {w} {
+    set pos [llength $w]
+    for {set i 1} {$i < [llength $w]} {incr i} {
+        if {[string first = [lindex $w $i]] >= 0} { set pos $i; break }
+    }
+    set nodes [string tolower [lrange $w 1 [expr {$pos - 2}]]]
+    return [list [string tolower [lindex $w 0]] $nodes [string tolower [lindex $w [expr {$pos - 1}]]]]
+}
+
+proc pn::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc pn::writefile {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+
+# model CTX: parses the cells and the top level; fills ctx with the instances, the MOSFETs
+# (hierarchical [id] names, terminals as bench nets) and the core's capacitor-held nodes.
+proc pn::model {ctx} {
+    variable vco_ports
+    variable bench_nets
+    set cells [subckts [readfile [dict get $ctx netlist]]]
+    set top [subckts [readfile [dict get $ctx top]]]
+    if {![dict exists $top fratail_vco]} { fail "[dict get $ctx top] has no .subckt fratail_vco" }
+    lassign [dict get $top fratail_vco] vports vlines
+    if {[string toupper $vports] ne $vco_ports} { fail "fratail_vco ports are '$vports', not '$vco_ports'" }
+    set vmap [dict create]
+    foreach p $vports b $bench_nets { dict set vmap $p $b }
+    set insts {}
+    set mos {}
+    set core {}
+    set held {}
+    foreach line $vlines {
+        set w [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $w 0]]} continue
+        lassign [xline $w] iname inodes icell
+        if {![dict exists $cells $icell]} continue
+        lappend insts $iname $icell
+        lassign [dict get $cells $icell] cports clines
+        set cmap [dict create]
+        foreach cp $cports vn $inodes {
+            dict set cmap $cp [expr {[dict exists $vmap $vn] ? [dict get $vmap $vn] : "xdut.$vn"}]
+        }
+        set resolve [list apply {{cmap iname n} {
+            if {$n in {0 gnd}} { return 0 }
+            if {[dict exists $cmap $n]} { return [dict get $cmap $n] }
+            return "xdut.$iname.$n"
+        }} $cmap $iname]
+        if {$icell eq "fratail_core"} {
+            set core [dict create inst $iname map $cmap capnodes {}]
+        }
+        foreach cl $clines {
+            set w [regexp -all -inline {\S+} $cl]
+            if {![llength $w]} continue
+            set first [string tolower [lindex $w 0]]
+            if {[string match x* $first]} {
+                lassign [xline $w] dname dnodes dmodel
+                if {[regexp {[np]fet} $dmodel] && ![regexp {cap_var} $dmodel]} {
+                    set term {}
+                    foreach n [lrange $dnodes 0 3] { lappend term [{*}$resolve $n] }
+                    lappend mos [dict create name "$iname.$dname" cell $icell \
+                        vec "@m.xdut.$iname.$dname.m$dmodel\[id\]" d [lindex $term 0] \
+                        g [lindex $term 1] s [lindex $term 2]]
+                }
+                if {[regexp {cap_mim|cap_var|cap_vpp} $dmodel]} {
+                    if {$icell eq "fratail_core"} {
+                        foreach n $dnodes { dict lappend core capnodes $n }
+                    } else {
+                        foreach n $dnodes { lappend held [{*}$resolve $n] }
+                    }
+                }
+            } elseif {[string match c* $first]} {
+                set ns [string tolower [lrange $w 1 2]]
+                if {$icell eq "fratail_core"} {
+                    dict lappend core capnodes {*}$ns
+                } else {
+                    foreach n $ns { lappend held [{*}$resolve $n] }
+                }
+            }
+        }
+    }
+    if {$core eq {}} { fail "no fratail_core instance in fratail_vco" }
+    if {![llength $mos]} { fail "no MOSFETs found in the cells" }
+    set cports [lindex [dict get $cells fratail_core] 0]
+    set inst [dict get $core inst]
+    # the core's nets by name, as bench nets
+    set net [dict create]
+    foreach n {tp tn cs g1 g2 v1 v2 vbn} {
+        if {[dict exists $core map $n]} { dict set net $n [dict get $core map $n] } else { dict set net $n "xdut.$inst.$n" }
+    }
+    set forced [list tp tn cs g1 g2 v1 v2 vbn]
+    set fed {}
+    foreach n [lsort -unique [dict get $core capnodes]] {
+        if {$n in $cports || $n in $forced || $n in {0 gnd vss vdd}} continue
+        lappend fed "xdut.$inst.$n"
+    }
+    foreach n [split [expr {[info exists ::env(PNOISE_FEED_EXTRA)] ? $::env(PNOISE_FEED_EXTRA) : ""}] ,] {
+        if {$n ne ""} { lappend fed $n }
+    }
+    # the other cells' capacitor-held nets (the bias's filtered outputs) and the bench's loaded
+    # outputs, forced plain: they are DC levels or buffer outputs, and their noise reaches the
+    # phase only through the slow nodes (FM term) or not at all
+    set plain {}
+    foreach n [concat $held {outp outn}] {
+        if {$n in {0 vdd en enb fc fcb b3 b2 b1 b0 vtune ibias tp tn} || $n in [dict values $net] || $n in $plain} continue
+        lappend plain $n
+    }
+    dict set ctx plain $plain
+    dict set ctx mos $mos
+    dict set ctx net $net
+    dict set ctx fed $fed
+    return $ctx
+}
+
+# ---------------------------------------------------------------------------- decks
+
+# circuit CTX CODE ?KICK?: the bench around the macro (running: EN=VDD ENB=0 FC=0 FCB=VDD;
+# IBIAS 50 uA from its own 1.8 V supply; 50 fF on OUTP, OUTN), with the corner's header.
+proc pn::circuit {ctx code {kick 1}} {
+    variable vtune
+    set vdd [dict get $ctx vdd]
+    set c "* fratail pnoise bench\n.include [dict get $ctx header]\n.include [dict get $ctx netlist]\n"
+    foreach f [dict get $ctx extra_includes] { append c ".include $f\n" }
+    append c ".include [dict get $ctx top]\n"
+    append c "xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco\n"
+    append c "Vdd vdd 0 $vdd\nVen en 0 $vdd\nVenb enb 0 0\nVfc fc 0 0\nVfcb fcb 0 $vdd\n"
+    foreach b {3 2 1 0} {
+        append c "Vb$b b$b 0 [expr {(($code >> $b) & 1) ? $vdd : 0}]\n"
+    }
+    append c "Vtune vtune 0 $vtune\nVbias vbsup 0 1.8\nIbias vbsup ibias 50u\n"
+    append c "Coutp outp 0 50f\nCoutn outn 0 50f\n"
+    if {$kick} {
+        # start-up: 0.5 pC from TN to TP, near the running swing (pnoise judges no wake time)
+        append c "Ikick tn tp PWL(0 0 10p 5m 100p 5m 110p 0)\n"
+    }
+    foreach l [dict get $ctx extra_lines] { append c "$l\n" }
+    return $c
+}
+
+proc pn::run {ctx deck name} {
+    set here [pwd]
+    cd [dict get $ctx dir]
+    set rc [catch {isf::ngspice $deck $name} log]
+    cd $here
+    if {$rc} { fail $log }
+    return $log
+}
+
+# frequency CTX CODE EXTRA NAME: f0 (Hz) and amplitude from a 40 ns run (2 ps maximum step),
+# measured over 20..40 ns; EXTRA are more lines (a node's DC current).
+proc pn::frequency {ctx code extra name} {
+    set deck [circuit $ctx $code]
+    append deck [join $extra \n] "\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
+    append deck "tran 2p 40n 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck "wrdata $name.txt v(tp) v(tn)\n.endc\n.end\n"
+    set log [run $ctx $deck $name]
+    if {[catch {
+        set w [isf::read_table [file join [dict get $ctx dir] $name.txt]]
+        set t [dict get $w time]
+        set s [isf::signal $w tp tn]
+        set x [isf::crossings $t $s]
+        set T [isf::period $x 20e-9 40e-9]
+        set a0 [isf::amplitude $t $s 20e-9 30e-9]
+        set a1 [isf::amplitude $t $s 30e-9 40e-9]
+    } err]} { fail "$name: $err" }
+    if {$a1 < 0.05} { fail "$name: no oscillation (amplitude $a1 V)" }
+    if {abs($a1 - $a0) > 0.03 * $a1} { fail "$name: amplitude not settled by 20 ns ($a0, $a1 V)" }
+    return [list [expr {1.0 / $T}] $a1]
+}
+
+# search CTX: the code whose frequency is nearest the target, from a few short runs.
+proc pn::search {ctx} {
+    variable target_mhz
+    set f [dict create]
+    set code 8
+    for {set iter 0} {$iter < 8} {incr iter} {
+        if {![dict exists $f $code]} {
+            dict set f $code [expr {[lindex [frequency $ctx $code {} "code$code"] 0] / 1e6}]
+        }
+        # step from the nearest code found so far towards the target, by the local slope
+        set best {}
+        dict for {c v} $f { if {$best eq {} || abs($v - $target_mhz) < abs([dict get $f $best] - $target_mhz)} { set best $c } }
+        set nb [expr {[dict get $f $best] > $target_mhz ? $best + 1 : $best - 1}]
+        # frequency falls as the code adds capacitance; check the assumption on the way
+        if {$nb < 0 || $nb > 15} { return [list $best [dict get $f $best] $f] }
+        if {[dict exists $f $nb]} {
+            set other [expr {2 * $best - $nb}]
+            if {$other < 0 || $other > 15 || [dict exists $f $other] ||
+                abs([dict get $f $nb] - $target_mhz) >= abs([dict get $f $best] - $target_mhz)} {
+                return [list $best [dict get $f $best] $f]
+            }
+        }
+        if {[dict size $f] >= 2} {
+            set cs [lsort -integer [dict keys $f]]
+            set c0 [lindex $cs 0]; set c1 [lindex $cs end]
+            set slope [expr {([dict get $f $c1] - [dict get $f $c0]) / ($c1 - $c0)}]
+            if {$slope >= 0} { fail "frequency does not fall with the bank code ($f)" }
+            set guess [expr {round($best + ($target_mhz - [dict get $f $best]) / $slope)}]
+            set guess [expr {max(0, min(15, $guess))}]
+            set code [expr {[dict exists $f $guess] ? $nb : $guess}]
+        } else {
+            set code $nb
+        }
+    }
+    fail "code search did not settle ($f)"
+}
+
+# ---------------------------------------------------------------------------- the estimate
+
+proc pn::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# estimate CTX: every step; returns a dict of figures (and prints nothing itself).
+proc pn::estimate {ctx} {
+    variable target_mhz
+    variable slow_nodes
+    set ctx [model $ctx]
+    set net [dict get $ctx net]
+    set mos [dict get $ctx mos]
+    set dir [dict get $ctx dir]
+    set out [dict create]
+
+    # 0. code
+    if {[dict exists $ctx code]} {
+        set code [dict get $ctx code]
+        lassign [frequency $ctx $code {} "code$code"] fhz
+        set fmhz [expr {$fhz / 1e6}]
+    } else {
+        lassign [search $ctx] code fmhz tried
+    }
+    dict set out code $code
+    set T [expr {1e-6 / $fmhz}]
+
+    # 1. ISF: TP then CS, reference / full / half charge
+    set cs [dict get $net cs]
+    set save {}
+    foreach n [concat [dict values $net] [dict get $ctx fed] [dict get $ctx plain]] { lappend save "v($n)" }
+    foreach m $mos { lappend save [dict get $m vec] }
+    set save [lsort -unique $save]
+    # dq: 0.5% of q_max for a node of 2 pF at 0.25 V (half the planned 4.25 pF, so under 1%
+    # for any tank near plan; run_isf checks dq <= 1% of the measured q_max)
+    set dq [expr {0.005 * 2e-12 * 0.25}]
+    if {[catch {
+        isf::run_isf [circuit $ctx $code] tp tn [list tp $cs] $T $dq -dir $dir -tstart 25e-9 \
+            -nper 10 -save [lsort -unique $save] -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]"
+    } r]} { fail "ISF: $r" }
+    set qmax [dict get $r qmax]
+    set per [dict get $r period]
+    set f0 [expr {1.0 / $per}]
+    dict set out f0_mhz [expr {$f0 / 1e6}]
+    dict set out qmax_fc [expr {$qmax * 1e15}]
+    dict set out cnode_pf [expr {[dict get $r cnode] * 1e12}]
+    dict set out amp_v [dict get $r amp]
+    dict set out lin_pct [dict get $r lin_pct]
+    if {[dict get $r lin_pct] > 10.0} { fail "ISF not linear: half charge differs by [format %.1f [dict get $r lin_pct]]%" }
+    set ptp [dict get $r phase tp]
+    set gtp [dict get $r gamma tp]
+    set pcs [dict get $r phase $cs]
+    set gcs [dict get $r gamma $cs]
+    dict set out gamma_rms_tp [isf::prms $ptp $gtp]
+    dict set out gamma_rms_cs [isf::prms $pcs $gcs]
+    dict set out gamma_mean_tp [isf::pmean $ptp $gtp]
+    dict set out gamma_mean_cs [isf::pmean $pcs $gcs]
+    set ref [dict get $r ref]
+    set t [dict get $ref time]
+    set times [lrange [dict get $r times] 0 15]
+    set tstart 25e-9
+
+    # tail current's 2f0 content (R1): the MOSFETs between CS and VSS, over 16 periods
+    set tail {}
+    foreach m $mos {
+        set ds [list [dict get $m d] [dict get $m s]]
+        if {$cs in $ds && "0" in $ds} { lappend tail [dict get $m vec] }
+    }
+    if {[llength $tail]} {
+        set itail {}
+        set cols {}
+        foreach v $tail { lappend cols [dict get $ref [string tolower $v]] }
+        for {set i 0} {$i < [llength $t]} {incr i} {
+            set s 0.0
+            foreach c $cols { set s [expr {$s + [lindex $c $i]}] }
+            lappend itail $s
+        }
+        set w0 [expr {$tstart - 17 * $per}]; set w1 [expr {$tstart - $per}]
+        set idc [isf::average $t $itail $w0 $w1]
+        dict set out itail_ma [expr {$idc * 1e3}]
+        dict set out i2f_pct [expr {100.0 * [isf::harmonic $t $itail $w0 $w1 [expr {2 * $f0}]] / $idc}]
+    }
+
+    # 2. frozen operating points and .noise at the 16 TP phases
+    set forced {}
+    foreach n {tp tn cs g1 g2 v1 v2 vbn} { lappend forced $n [dict get $net $n] }
+    set i 0
+    foreach hn [dict get $ctx plain] { lappend forced "x$i" $hn; incr i }
+    set worst 0.0; set worst_at {}
+    set sw {}
+    set excess [dict create]
+    set sign [dict create]
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k < 16} {incr k} {
+        set tk [lindex $times $k]
+        set phi [lindex $ptp $k]
+        set G(tp) [lindex $gtp $k]
+        set G(tn) [isf::pinterp $ptp $gtp [expr {$phi + $pi}]]
+        set G(cs) [isf::pinterp $pcs $gcs $phi]
+        set deck [circuit $ctx $code 0]
+        foreach {n hn} $forced {
+            append deck "Vf_$n $hn 0 DC [format %.9e [isf::interp $t [dict get $ref v($hn)] $tk]]\n"
+        }
+        set i 0
+        foreach hn [dict get $ctx fed] {
+            append deck "Vd_$i vd_$i 0 DC [format %.9e [isf::interp $t [dict get $ref v($hn)] $tk]]\nLd_$i vd_$i $hn 1k\n"
+            incr i
+        }
+        append deck "Hw_tp w1 0 Vf_tp [format %.9e $G(tp)]\nHw_tn w2 w1 Vf_tn [format %.9e $G(tn)]\n"
+        append deck "Hw_cs wout w2 Vf_cs [format %.9e $G(cs)]\nVnin nin 0 DC 0 AC 1\nRnin nin 0 1k\n"
+        append deck ".control\nset num_threads=1\nop\n"
+        foreach m $mos { append deck "print [dict get $m vec]\n" }
+        append deck "noise v(wout) Vnin lin 2 1e6 [format %.6e $f0] 1\nsetplot noise1\nset filetype=ascii\n"
+        append deck "write phase$k[dict get $ctx tag].raw all\n.endc\n.end\n"
+        set log [run $ctx $deck "phase$k[dict get $ctx tag]"]
+        # conduction currents: frozen against transient
+        foreach m $mos {
+            set v [dict get $m vec]
+            if {![regexp -line "^\\s*[string map {\[ \\\[ \] \\\] . \\.} [string tolower $v]]\\s*=\\s*(\\S+)" [string tolower $log] -> iop]} {
+                fail "phase $k: no operating current for $v"
+            }
+            set itr [isf::interp $t [dict get $ref [string tolower $v]] $tk]
+            set mm [expr {100.0 * abs($iop - $itr) / max(abs($itr), 10e-6)}]
+            if {$mm > $worst} { set worst $mm; set worst_at "phase $k, [dict get $m name]: op [format %.4g $iop] A, transient [format %.4g $itr] A" }
+            if {$mm > 2.0} {
+                fail "phase $k: [dict get $m name] conduction current [format %.4g $iop] A frozen against [format %.4g $itr] A in the transient ([format %.2f $mm]% > 2%)"
+            }
+        }
+        set raw [isf::read_raw [file join $dir phase$k[dict get $ctx tag].raw]]
+        set tot [dict get $raw onoise_spectrum]
+        lappend sw [expr {[lindex $tot 1] ** 2}]
+        foreach m $mos {
+            set key "onoise.[string range [string tolower [dict get $m vec]] 1 end-4]"
+            if {![dict exists $raw $key]} { fail "phase $k: no noise of $key" }
+            lassign [dict get $raw $key] s1 sf
+            dict lappend excess [dict get $m name] [expr {max(0.0, $s1 * $s1 - $sf * $sf)}]
+            # sign of the device's effective ISF: channel current drain -> source
+            set gd 0.0; set gs 0.0; set known 0
+            foreach n {tp tn cs} {
+                if {[dict get $m d] eq [dict get $net $n]} { set gd $G($n); set known 1 }
+                if {[dict get $m s] eq [dict get $net $n]} { set gs $G($n); set known 1 }
+            }
+            dict lappend sign [dict get $m name] [expr {$known ? ($gs - $gd >= 0 ? 1 : -1) : 0}]
+        }
+    }
+    dict set out worst_mismatch_pct $worst
+    dict set out worst_mismatch_at $worst_at
+    set df 1e6
+    set white [isf::white_term $ptp $sw $qmax $df]
+    set flick 0.0
+    set unsigned 0
+    foreach m $mos {
+        set nm [dict get $m name]
+        set ge {}
+        set sg [dict get $sign $nm]
+        if {0 in $sg} { incr unsigned; set sg [lrepeat 16 1] }
+        foreach e [dict get $excess $nm] s $sg { lappend ge [expr {$s * sqrt($e)}] }
+        set flick [expr {$flick + [isf::flicker_term $ptp $ge $qmax $df]}]
+    }
+    dict set out n_unsigned $unsigned
+    dict set out white_dbc [isf::db $white]
+    dict set out flicker_dbc [isf::db $flick]
+
+    # 3. FM of the slow nodes: K_n from +-10 mV, densities at the DC point
+    set fmnodes [concat $slow_nodes VBN]
+    set avg [dict create]
+    foreach n {tp tn cs} {
+        dict set avg $n [isf::average $t [dict get $ref v([dict get $net $n])] [expr {$tstart - 16 * $per}] [expr {$tstart - $per}]]
+    }
+    # node resistances, for the currents that move each node 10 mV
+    set deck [circuit $ctx $code 0]
+    foreach n $fmnodes { append deck "Itst_$n 0 [dict get $net [string tolower $n]] DC 0\n" }
+    append deck ".control\nset num_threads=1\n"
+    foreach n $fmnodes {
+        set hn [dict get $net [string tolower $n]]
+        append deck "op\nlet a_$n = v($hn)\nprint a_$n\nalter Itst_$n dc = 1e-6\nop\nlet b_$n = v($hn)\nprint b_$n\nalter Itst_$n dc = 0\n"
+    }
+    append deck ".endc\n.end\n"
+    set log [run $ctx $deck "fm_r[dict get $ctx tag]"]
+    set fmtotal_k {}
+    foreach n $fmnodes {
+        set ln [string tolower $n]
+        if {![regexp -line "^a_$ln\\s*=\\s*(\\S+)" $log -> va] || ![regexp -line "^b_$ln\\s*=\\s*(\\S+)" $log -> vb]} {
+            fail "FM: no DC resistance of $n"
+        }
+        set rn [expr {($vb - $va) / 1e-6}]
+        if {$rn <= 0} { fail "FM: node $n does not move with current ($rn ohm)" }
+        set in [expr {0.010 / $rn}]
+        set fs {}
+        foreach sgn {1 -1} tag {p m} {
+            set hn [dict get $net $ln]
+            set extra [list "Itst 0 $hn DC [format %.6e [expr {$sgn * $in}]]"]
+            lassign [frequency $ctx $code $extra "k_${ln}_$tag[dict get $ctx tag]"] fx
+            lappend fs $fx
+        }
+        set kn [expr {([lindex $fs 0] - [lindex $fs 1]) / (2 * $in * $rn)}]
+        dict set out k_${ln}_mhz_per_v [expr {$kn / 1e6}]
+        lappend fmtotal_k $n $kn
+    }
+    # densities: one .noise for the weighted sum and one per node
+    set deck [circuit $ctx $code 0]
+    foreach n {tp tn cs} { append deck "Vf_$n [dict get $net $n] 0 DC [format %.9e [dict get $avg $n]]\n" }
+    set prev 0
+    set i 0
+    foreach {n kn} $fmtotal_k {
+        append deck "Efm_$i efm_$i $prev [dict get $net [string tolower $n]] 0 [format %.9e $kn]\n"
+        set prev efm_$i
+        incr i
+    }
+    append deck "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k\n.control\nset num_threads=1\nset filetype=ascii\n"
+    append deck "noise v($prev) Vnin lin 2 1e6 2e6\nsetplot noise1\nwrite fm_all[dict get $ctx tag].raw onoise_spectrum\n"
+    set j 3
+    foreach {n kn} $fmtotal_k {
+        append deck "noise v([dict get $net [string tolower $n]]) Vnin lin 2 1e6 2e6\nsetplot noise$j\nwrite fm_$n[dict get $ctx tag].raw onoise_spectrum\n"
+        incr j 2
+    }
+    append deck ".endc\n.end\n"
+    run $ctx $deck "fm_noise[dict get $ctx tag]"
+    set s [lindex [dict get [isf::read_raw [file join $dir fm_all[dict get $ctx tag].raw]] onoise_spectrum] 0]
+    set fm [isf::fm_term 1.0 [expr {$s * $s}] $df]
+    foreach {n kn} $fmtotal_k {
+        set sn [lindex [dict get [isf::read_raw [file join $dir fm_$n[dict get $ctx tag].raw]] onoise_spectrum] 0]
+        dict set out fm_[string tolower $n]_dbc [isf::db [isf::fm_term $kn [expr {$sn * $sn}] $df]]
+    }
+    dict set out fm_dbc [isf::db $fm]
+    dict set out l1m_dbc [isf::db [expr {$white + $flick + $fm}]]
+    return $out
+}
+
+# context: the signoff environment (a bench that cannot read it fails)
+proc pn::context {} {
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_DIR} {
+        if {![info exists ::env($v)] || $::env($v) eq ""} { fail "$v is not set" }
+    }
+    set root [pwd]
+    set top [expr {[info exists ::env(FRATAIL_TOP)] ? $::env(FRATAIL_TOP) : "spice/fratail.spice"}]
+    if {![file exists $top]} { fail "no $top (the macro's levels above the cells)" }
+    file mkdir $::env(SIGNOFF_DIR)
+    # the top level names files from $ROOT (signoff's deck variable): write a copy with the
+    # project's root in its place, in the work folder
+    set text [string map [list {$ROOT} $root {${ROOT}} $root] [readfile $top]]
+    set top [file join [file normalize $::env(SIGNOFF_DIR)] fratail_top.spice]
+    writefile $top $text
+    set extra {}
+    # the inductor model, unless the top level or the cells bring it
+    set toptext [string tolower [readfile $top]]
+    set celltext [string tolower [readfile $::env(SIGNOFF_NETLIST)]]
+    if {![regexp {\.subckt\s+fratail_ind\s} "$toptext $celltext"] && ![string match *fratail_ind.spice* $toptext]} {
+        lappend extra [file normalize spice/fratail_ind.spice]
+    }
+    return [dict create header [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] top $top extra_includes $extra \
+        extra_lines {} vdd $::env(SIGNOFF_VDD) dir [file normalize $::env(SIGNOFF_DIR)] tag ""]
+}
+
+proc pn::report {out {prefix ""}} {
+    foreach k {l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs gamma_mean_tp
+               gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_v1_dbc fm_v2_dbc fm_g1_dbc fm_g2_dbc
+               fm_vbn_dbc k_v1_mhz_per_v k_v2_mhz_per_v k_g1_mhz_per_v k_g2_mhz_per_v
+               k_vbn_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned} {
+        if {[dict exists $out $k]} { figure $prefix$k [dict get $out $k] }
+    }
+}
+
+proc pn::main {} {
+    set ctx [context]
+    set out [estimate $ctx]
+    puts "# worst current mismatch: [dict get $out worst_mismatch_at]"
+    report $out
+    figure cpu_s [cpu]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {pn::main} err]} { pn::fail $err }
+}

@@ -1,0 +1,129 @@
+# shaping.tcl: what the tail shaping gains (signoff command bench, cell fratail_core; tt only).
+#
+#   tclsh scripts/shaping.tcl     from the project's root, signoff's environment as for pnoise
+#
+# The same estimate as scripts/pnoise.tcl, twice:
+#  - shaped: the core as it is in $SIGNOFF_NETLIST (its code found as pnoise finds it);
+#  - plain:  a copy of that same netlist, written by this bench into $SIGNOFF_DIR, in which
+#            every MOSFET gated from G1 or G2 (Mc1, Mc2) has its gate moved to the core's VDC
+#            port: the Mc gates sit at their DC level with no swing, while Cdc, G1, G2 and Rdc
+#            stay in place, so the tank keeps its load but for Mc's gate capacitance seen
+#            through Cdc. (Moving Cdc's gate end to VSS instead, tried first on the stand-in,
+#            added all of Cdc to the tank and moved f0 by -79 MHz.) VBN is then raised, by a DC current into it
+#            from the bench (noiseless; the bias's own noise stays), until the tail's DC current
+#            (the MOSFETs between CS and VSS, averaged over 10 ns of a running oscillator)
+#            equals the shaped one within 0.5%. Same bank code as the shaped run (same tank).
+#            The product never holds a switch for this; only the bench's copy differs.
+# Prints gain_db = L_plain - L_shaped at 1 MHz (positive: shaping helps), l1m_shaped_dbc,
+# l1m_plain_dbc, the tail currents, and each estimate's figures prefixed shaped_ and plain_.
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] pnoise.tcl]
+
+namespace eval sh {}
+
+# plain NETLIST OUT: the copy with the Mc gates on VDC; returns how many moved.
+proc sh::plain {netlist out} {
+    set text [pn::readfile $netlist]
+    set lines [split $text \n]
+    set incore 0
+    set moved 0
+    set vdc {}
+    set res {}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt" && [string tolower [lindex $w 1]] eq "fratail_core"} {
+            set incore 1
+            foreach p [lrange $w 2 end] { if {[string tolower $p] eq "vdc"} { set vdc $p } }
+            if {$vdc eq {}} { pn::fail "fratail_core has no VDC port" }
+        } elseif {$k eq ".ends"} {
+            set incore 0
+        } elseif {$incore && [string match x* $k] && [llength $w] > 5
+                  && [regexp -nocase {[np]fet} [lindex $w 5]] && ![regexp -nocase {cap_var} [lindex $w 5]]} {
+            # a MOSFET (X name d g s b model ...) whose gate is an Mc gate: gate to VDC
+            if {[string tolower [lindex $w 2]] in {g1 g2}} {
+                lset w 2 $vdc
+                set line [join $w " "]
+                incr moved
+            }
+        }
+        lappend res $line
+    }
+    if {$moved < 2} { pn::fail "found $moved MOSFETs gated from G1/G2 in fratail_core, expected 2 or more" }
+    pn::writefile $out [join $res \n]
+    return $moved
+}
+
+# tail CTX CODE NAME: the tail's DC current (A) over 20..30 ns of a running oscillator.
+proc sh::tail {ctx code name} {
+    set ctx [pn::model $ctx]
+    set net [dict get $ctx net]
+    set vecs {}
+    foreach m [dict get $ctx mos] {
+        set ds [list [dict get $m d] [dict get $m s]]
+        if {[dict get $net cs] in $ds && "0" in $ds} { lappend vecs [dict get $m vec] }
+    }
+    if {![llength $vecs]} { pn::fail "no tail MOSFETs between CS and VSS" }
+    set deck [pn::circuit $ctx $code]
+    append deck ".control\nset num_threads=1\nsave [join $vecs { }]\ntran 2p 30n 0 2p\n"
+    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata $name.txt [join $vecs { }]\n.endc\n.end\n"
+    pn::run $ctx $deck $name
+    set w [isf::read_table [file join [dict get $ctx dir] $name.txt]]
+    set t [dict get $w time]
+    set s 0.0
+    foreach v $vecs { set s [expr {$s + [isf::average $t [dict get $w [string tolower $v]] 20e-9 30e-9]}] }
+    return $s
+}
+
+proc sh::main {} {
+    set ctx [pn::context]
+    set dir [dict get $ctx dir]
+    # shaped
+    dict set ctx tag _s
+    set s [pn::estimate $ctx]
+    set code [dict get $s code]
+    set ctx [pn::model $ctx]
+    set vbn [dict get $ctx net vbn]
+    # plain copy and equal current
+    set p $ctx
+    dict set p netlist [file join $dir cells_plain.spice]
+    dict set p tag _p
+    dict set p code $code
+    plain [dict get $ctx netlist] [dict get $p netlist]
+    set target [tail $ctx $code tail_s]
+    # VBN's DC resistance, to size the first step (50 mV)
+    set deck [pn::circuit $p $code 0]
+    append deck "Iraise 0 $vbn DC 0\n.control\nset num_threads=1\nop\nlet a = v($vbn)\nprint a\n"
+    append deck "alter Iraise dc = 1e-6\nop\nlet b = v($vbn)\nprint b\n.endc\n.end\n"
+    set log [pn::run $p $deck vbn_r]
+    if {![regexp -line {^a\s*=\s*(\S+)} $log -> va] || ![regexp -line {^b\s*=\s*(\S+)} $log -> vb]} { pn::fail "no VBN resistance" }
+    set rv [expr {($vb - $va) / 1e-6}]
+    set i0 0.0
+    dict set p extra_lines [list "Iraise 0 $vbn DC 0"]
+    set t0 [tail $p $code tail_p0]
+    set i1 [expr {0.05 / $rv}]
+    set ok 0
+    for {set it 1} {$it <= 8} {incr it} {
+        dict set p extra_lines [list "Iraise 0 $vbn DC [format %.6e $i1]"]
+        set t1 [tail $p $code tail_p$it]
+        if {abs($t1 - $target) <= 0.005 * $target} { set ok 1; break }
+        if {$t1 == $t0} { pn::fail "tail current does not move with VBN" }
+        set i2 [expr {$i1 + ($target - $t1) * ($i1 - $i0) / ($t1 - $t0)}]
+        set i0 $i1; set t0 $t1; set i1 $i2
+    }
+    if {!$ok} { pn::fail "plain tail: no VBN raise gives [format %.4g $target] A" }
+    set q [pn::estimate $p]
+    puts "# shaped worst current mismatch: [dict get $s worst_mismatch_at]"
+    puts "# plain worst current mismatch: [dict get $q worst_mismatch_at]"
+    pn::figure gain_db [expr {[dict get $q l1m_dbc] - [dict get $s l1m_dbc]}]
+    pn::figure l1m_shaped_dbc [dict get $s l1m_dbc]
+    pn::figure l1m_plain_dbc [dict get $q l1m_dbc]
+    pn::figure itail_shaped_ma [expr {$target * 1e3}]
+    pn::figure itail_plain_ma [expr {$t1 * 1e3}]
+    pn::figure vbn_raise_ua [expr {$i1 * 1e6}]
+    pn::report $s shaped_
+    pn::report $q plain_
+    pn::figure cpu_s [pn::cpu]
+}
+
+if {[catch {sh::main} err]} { pn::fail $err }
