@@ -11,7 +11,7 @@
 * windows. It also fails unless the tank swings at least 200 mV peak to peak before PD rises. The RTL view of the sequencer draws no current, so the figure leaves the
 * sequencer out until its gate-level view runs here (signoff/pending says so, R11).
 * Maximum step 10 ps: this bench needs the oscillator running, not its frequency.
-* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake.sp).
+* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake_ref.sp).
 
 .param code=0 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}

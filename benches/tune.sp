@@ -4,13 +4,13 @@
 * code), code, f_lo_mhz, f_hi_mhz, buf_mvpp (the least buffer swing, differential peak to
 * peak into the 50 fF divider load, at the chosen code's two ends).
 * Each point is fratail_vco held awake (EN high, FC low) at one code and one VTUNE end, run
-* twice: pass 1 finds how far the slow capacitor-held nodes' averages (Mc gates G1 G2,
-* varactor nodes V1 V2) move once the tank swings; pass 2 starts them that far the other way,
-* so they run at their DC levels, and measures frequency over 40 cycles after 40 ns and the
-* buffer swing. Maximum step 2 ps (the trapezoidal rule reads 0.2 MHz low there, R14).
+* twice: pass 1 (50 ns at a 4 ps step, averages over its last 15 ns) finds how far the slow
+* capacitor-held nodes' averages (Mc gates G1 G2, varactor nodes V1 V2) move once the tank
+* swings; pass 2 (60 ns at 2 ps) starts them that far the other way, so they run at their DC
+* levels, and measures frequency over 20 cycles after 45 ns and the buffer swing. Maximum step 2 ps (the trapezoidal rule reads 0.2 MHz low there, R14).
 * The search (not all 16 codes): start at code 8 and step towards the code whose band centre
 * is nearest 2440 MHz while the margin min(2400 - f_lo, f_hi - 2480) grows; at most 6 codes.
-* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake.sp).
+* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake_ref.sp).
 
 .param code=8 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -78,15 +78,15 @@ while tried lt 6
     alterparam v1ic = $op_v1
     alterparam v2ic = $op_v2
     reset
-    tran 2p 60n 0 2p
+    tran 4p 50n 0 4p
     let a_g1 = 0
     let a_g2 = 0
     let a_v1 = 0
     let a_v2 = 0
-    meas tran a_g1 avg v(xdut.xcore.g1) from=40n to=60n
-    meas tran a_g2 avg v(xdut.xcore.g2) from=40n to=60n
-    meas tran a_v1 avg v(xdut.xcore.v1) from=40n to=60n
-    meas tran a_v2 avg v(xdut.xcore.v2) from=40n to=60n
+    meas tran a_g1 avg v(xdut.xcore.g1) from=35n to=50n
+    meas tran a_g2 avg v(xdut.xcore.g2) from=35n to=50n
+    meas tran a_v1 avg v(xdut.xcore.v1) from=35n to=50n
+    meas tran a_v2 avg v(xdut.xcore.v2) from=35n to=50n
     let i_g1 = 2*$op_g1 - a_g1
     let i_g2 = 2*$op_g2 - a_g2
     let i_v1 = 2*$op_v1 - a_v1
@@ -106,11 +106,11 @@ while tried lt 6
     let t1 = 0
     let omax = 0
     let omin = 0
-    meas tran t0 when v(vd)=0 rise=1 from=40n
-    meas tran t1 when v(vd)=0 rise=41 from=40n
+    meas tran t0 when v(vd)=0 rise=1 from=45n
+    meas tran t1 when v(vd)=0 rise=21 from=45n
     meas tran omax max v(vo) from=50n to=60n
     meas tran omin min v(vo) from=50n to=60n
-    let f_pt = 40/(t1 - t0)/1e6
+    let f_pt = 20/(t1 - t0)/1e6
     let buf_pt = 1000*(omax - omin)
     echo "tune point: code $&code_now vtune $vt f $&f_pt MHz, buffer $&buf_pt mVpp"
     set f_pt = "$&f_pt"

@@ -205,6 +205,19 @@ proc isf::interp {t v tx} {
     return [expr {[lindex $v $lo] * (1 - $f) + [lindex $v $hi] * $f}]
 }
 
+# nearest T TX: the time point of T nearest to TX.
+proc isf::nearest {t tx} {
+    set lo 0; set hi [expr {[llength $t] - 1}]
+    if {$tx <= [lindex $t 0]} { return [lindex $t 0] }
+    if {$tx >= [lindex $t end]} { return [lindex $t end] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $tx} { set lo $mid } else { set hi $mid }
+    }
+    set a [lindex $t $lo]; set b [lindex $t $hi]
+    return [expr {($tx - $a) <= ($b - $tx) ? $a : $b}]
+}
+
 # average T V T0 T1: time average of V over [T0, T1] (trapezoid).
 proc isf::average {t v t0 t1} {
     set s 0.0

@@ -14,9 +14,10 @@
 #     half charge on TP (linearity); 1 ps maximum step. Gamma = dphi q_max / dq, q_max = C_TP A_TP.
 #  2. Densities: at the 16 TP phases, an operating point frozen from the reference run.
 #     Forced by ideal sources (AC shorts): TP, TN, CS (the ISF nodes), G1, G2, V1, V2, VBN
-#     (the slow nodes, whose noise goes to the FM term), the other cells' capacitor-held nets
-#     (the bias's filtered VDC, VVB) and the loaded buffer outputs (noise weight 0). Every other capacitor-held node of the
-#     core (the bank's MIM-switch nodes) is forced through a 1 kH feed: held for the operating
+#     (the slow nodes, whose noise goes to the FM term), every net of the bias and the buffer
+#     (the bias's filtered VDC, VVB; the buffer's tail, which its device capacitance holds at
+#     2f0) and the loaded buffer outputs (noise weight 0). Every other capacitor-held node of the
+#     core (the bank's MIM-switch nodes; in fact every inner core net) is forced through a 1 kH feed: held for the operating
 #     point, free for .noise, so its devices' noise reaches TP and TN by its real path. A phase
 #     passes only if every MOSFET's conduction current (BSIM [id], no charge current) matches
 #     the transient's within 2% (floor 10 uA); one miss fails the run.
@@ -154,6 +155,7 @@ proc pn::model {ctx} {
             if {[dict exists $cmap $n]} { return [dict get $cmap $n] }
             return "xdut.$iname.$n"
         }} $cmap $iname]
+        set clist $cports
         if {$icell eq "fratail_core"} {
             set core [dict create inst $iname map $cmap capnodes {}]
         }
@@ -161,6 +163,22 @@ proc pn::model {ctx} {
             set w [regexp -all -inline {\S+} $cl]
             if {![llength $w]} continue
             set first [string tolower [lindex $w 0]]
+            # every node of the cell: the core's internal ones are DC-fed in the freeze, the
+            # other cells' are forced plain (below)
+            if {[string match x* $first]} {
+                set allnodes [lindex [xline $w] 1]
+            } elseif {[regexp {^[rclvidbeghfj]} $first]} {
+                set allnodes [string tolower [lrange $w 1 2]]
+            } else {
+                set allnodes {}
+            }
+            foreach n $allnodes {
+                if {$icell eq "fratail_core"} {
+                    if {$n ni $clist} { dict lappend core capnodes $n }
+                } else {
+                    lappend held [{*}$resolve $n]
+                }
+            }
             if {[string match x* $first]} {
                 lassign [xline $w] dname dnodes dmodel
                 if {[regexp {[np]fet} $dmodel] && ![regexp {cap_var} $dmodel]} {
@@ -193,7 +211,7 @@ proc pn::model {ctx} {
     set inst [dict get $core inst]
     # the core's nets by name, as bench nets
     set net [dict create]
-    foreach n {tp tn cs g1 g2 v1 v2 vbn} {
+    foreach n {tp tn cs g1 g2 v1 v2 vbn vdc vvb} {
         if {[dict exists $core map $n]} { dict set net $n [dict get $core map $n] } else { dict set net $n "xdut.$inst.$n" }
     }
     set forced [list tp tn cs g1 g2 v1 v2 vbn]
@@ -205,12 +223,15 @@ proc pn::model {ctx} {
     foreach n [split [expr {[info exists ::env(PNOISE_FEED_EXTRA)] ? $::env(PNOISE_FEED_EXTRA) : ""}] ,] {
         if {$n ne ""} { lappend fed $n }
     }
-    # the other cells' capacitor-held nets (the bias's filtered outputs) and the bench's loaded
-    # outputs, forced plain: they are DC levels or buffer outputs, and their noise reaches the
-    # phase only through the slow nodes (FM term) or not at all
+    # every net of the other cells (the bias's filtered outputs and inner nets, the buffer's)
+    # and the bench's loaded outputs, forced plain: they are DC levels or the buffer, whose noise
+    # reaches the phase only through the slow nodes (FM term) or not at all
     set plain {}
     foreach n [concat $held {outp outn}] {
-        if {$n in {0 vdd en enb fc fcb b3 b2 b1 b0 vtune ibias tp tn} || $n in [dict values $net] || $n in $plain} continue
+        if {$n in {0 vdd en enb fc fcb b3 b2 b1 b0 vtune ibias tp tn} || $n in $plain} continue
+        set base 0
+        foreach b {cs g1 g2 v1 v2 vbn} { if {$n eq [dict get $net $b]} { set base 1 } }
+        if {$base} continue
         lappend plain $n
     }
     dict set ctx plain $plain
@@ -407,11 +428,16 @@ proc pn::estimate {ctx} {
     set excess [dict create]
     set sign [dict create]
     set pi [expr {acos(-1.0)}]
+    set ptp0 $ptp
     for {set k 0} {$k < 16} {incr k} {
-        set tk [lindex $times $k]
-        set phi [lindex $ptp $k]
-        set G(tp) [lindex $gtp $k]
-        set G(tn) [isf::pinterp $ptp $gtp [expr {$phi + $pi}]]
+        # freeze at the reference run's own time point nearest the slot, so that node voltages
+        # and currents are the simulator's values, not interpolated ones (near a zero of a
+        # switch's current an interpolated 2 uV on a 4 ohm channel is several percent)
+        set tk [isf::nearest $t [lindex $times $k]]
+        set phi [expr {[lindex $ptp $k] + 2 * $pi * $f0 * ($tk - [lindex $times $k])}]
+        lset ptp $k $phi
+        set G(tp) [isf::pinterp $ptp0 $gtp $phi]
+        set G(tn) [isf::pinterp $ptp0 $gtp [expr {$phi + $pi}]]
         set G(cs) [isf::pinterp $pcs $gcs $phi]
         set deck [circuit $ctx $code 0]
         foreach {n hn} $forced {
@@ -478,7 +504,7 @@ proc pn::estimate {ctx} {
     dict set out flicker_dbc [isf::db $flick]
 
     # 3. FM of the slow nodes: K_n from +-10 mV, densities at the DC point
-    set fmnodes [concat $slow_nodes VBN]
+    set fmnodes [concat $slow_nodes VBN [expr {[dict exists $ctx fm_extra] ? [dict get $ctx fm_extra] : ""}]]
     set avg [dict create]
     foreach n {tp tn cs} {
         dict set avg $n [isf::average $t [dict get $ref v([dict get $net $n])] [expr {$tstart - 16 * $per}] [expr {$tstart - $per}]]
@@ -572,8 +598,8 @@ proc pn::context {} {
 proc pn::report {out {prefix ""}} {
     foreach k {l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs gamma_mean_tp
                gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_v1_dbc fm_v2_dbc fm_g1_dbc fm_g2_dbc
-               fm_vbn_dbc k_v1_mhz_per_v k_v2_mhz_per_v k_g1_mhz_per_v k_g2_mhz_per_v
-               k_vbn_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned} {
+               fm_vbn_dbc fm_vdc_dbc k_v1_mhz_per_v k_v2_mhz_per_v k_g1_mhz_per_v k_g2_mhz_per_v
+               k_vbn_mhz_per_v k_vdc_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned} {
         if {[dict exists $out $k]} { figure $prefix$k [dict get $out $k] }
     }
 }

@@ -89,6 +89,9 @@ proc sh::main {} {
     dict set p netlist [file join $dir cells_plain.spice]
     dict set p tag _p
     dict set p code $code
+    # the plain Mc gates hang on VDC itself: its noise is FM there (in the shaped core it reaches
+    # the gates through Rdc and is counted at G1 and G2)
+    dict set p fm_extra VDC
     plain [dict get $ctx netlist] [dict get $p netlist]
     set target [tail $ctx $code tail_s]
     # VBN's DC resistance, to size the first step (50 mV)

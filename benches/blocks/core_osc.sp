@@ -1,0 +1,164 @@
+* core_osc: fratail_core oscillating on the tank inductor at code 8, VTUNE 0.75 V
+* Prints f_mhz, amp_mv (TP-TN peak), idd_ma, itail_ma (tail DC: Mc1+Mc2+Mb1+Mb2), i2f_pct (the
+* tail current's 2f0 content, % of its DC), imc_ma (Mc1+Mc2 DC), and stress_v (largest |vgs|,
+* |vgd|, |vds| of any 1.8 V device over the whole run; the device and pair are echoed beside it).
+* Awake: EN = VDD, ENB = 0, FC = 0, FCB = VDD. Started from the operating point by a kT/C-sized kick.
+.include $ROOT/spice/fratail_ind.spice
+
+* Bias values chosen for the core (the bias block makes them): VDC sets Mc's class of conduction,
+* VVB centres the varactors' C-V on VTUNE 0.75 V.
+.param vdcv=0.82 vvbv=1.0 vtune=0.75
+
+vdd vdd 0 {vdd}
+xdut tp tn vtune b3 b2 b1 b0 vbn vdc vvb en enb fc fcb vdd 0 fratail_core
+xind tp tn vdd 0 fratail_ind
+* 60 fF on each tank node stands in for the buffer's input.
+cbufp tp 0 60f
+cbufn tn 0 60f
+
+* VBN by the bias contract: a diode-connected nfet_01v8 W=4 L=1 fed 50 uA from a bench supply.
+vibias ibs 0 1.8
+ibias ibs vbn 50u
+xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58
+
+vvdc vdc 0 {vdcv}
+vvvb vvb 0 {vvbv}
+vvt vtune 0 {vtune}
+ven en 0 {vdd}
+venb enb 0 0
+vfc fc 0 0
+vfcb fcb 0 {vdd}
+* Code 8: B3 high.
+vb3 b3 0 {vdd}
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+* Start-up kick of kT/C size: 0.3 uA for 0.2 ns between the tank nodes is 0.06 fC, about 30 uV
+* across the 2.1 pF differential tank. Nothing larger.
+ikick tn tp PWL(0 0 1n 0 1.1n 0.3u 1.3n 0.3u 1.4n 0)
+
+* Maximum step 2 ps: the trapezoidal rule reads f low by (wh)^2/12, 0.2 MHz here.
+.tran 2p 120n 0 2p
+
+.control
+save v(tp) v(tn) i(vdd) v(b0) v(b1) v(b2) v(b3) v(enb) v(fc) v(fcb) v(vbn) v(vdc) v(vvb) v(xdut.cs) v(xdut.g1) v(xdut.g2) v(xdut.na0) v(xdut.na1) v(xdut.na2) v(xdut.na3) v(xdut.nb0) v(xdut.nb1) v(xdut.nb2) v(xdut.nb3) v(xdut.nl0) v(xdut.nl1) v(xdut.nl2) v(xdut.nl3) v(xdut.v1) v(xdut.v2)
+save @m.xdut.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmb2.msky130_fd_pr__nfet_01v8[id]
+op
+let cs_op_v = v(xdut.cs)
+let vbn_v = v(vbn)
+print cs_op_v vbn_v
+run
+let vd = v(tp)-v(tn)
+* Each name is set before its measure: a failed meas assigns nothing.
+let t1 = -1
+let t2 = -1
+meas tran t1 when vd=0 rise=1 td=100n
+meas tran t2 when vd=0 rise=41 td=100n
+if t1 < 0 or t2 < 0
+  echo core_osc: no oscillation between 100 and 120 ns
+  quit 1
+end
+let f_mhz = 40/(t2-t1)/1e6
+let vmx = -1
+let vmn = 1
+meas tran vmx max vd from=100n to=120n
+meas tran vmn min vd from=100n to=120n
+let amp_mv = (vmx-vmn)/2*1000
+let iddav = 1
+meas tran iddav avg i(vdd) from=t1 to=t2
+let idd_ma = -iddav*1000
+let imc = @m.xdut.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]+@m.xdut.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let itail = imc+@m.xdut.xmb1.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xmb2.msky130_fd_pr__nfet_01v8[id]
+let w2 = 4*pi*f_mhz*1e6
+let ic2 = itail*cos(w2*time)
+let is2 = itail*sin(w2*time)
+let itdc = -1
+let imcdc = -1
+let a2 = 0
+let b2 = 0
+meas tran itdc avg itail from=t1 to=t2
+meas tran imcdc avg imc from=t1 to=t2
+meas tran a2 avg ic2 from=t1 to=t2
+meas tran b2 avg is2 from=t1 to=t2
+if itdc <= 0 or imcdc < 0
+  echo core_osc: the tail current measure failed
+  quit 1
+end
+let itail_ma = itdc*1000
+let imc_ma = imcdc*1000
+let i2f_pct = 2*sqrt(a2^2+b2^2)/itdc*100
+* Stress over the whole run: |vgs|, |vgd|, |vds| of every 1.8 V device (Mc1, Mc2 are thick oxide).
+let sv = vector(57)*0
+let sv[0] = vecmax(abs(v(tn)-v(xdut.cs)))
+let sv[1] = vecmax(abs(v(tn)-v(tp)))
+let sv[2] = vecmax(abs(v(tp)-v(xdut.cs)))
+let sv[3] = vecmax(abs(v(tp)-v(xdut.cs)))
+let sv[4] = vecmax(abs(v(tp)-v(tn)))
+let sv[5] = vecmax(abs(v(tn)-v(xdut.cs)))
+let sv[6] = vecmax(abs(v(vbn)))
+let sv[7] = vecmax(abs(v(vbn)-v(xdut.cs)))
+let sv[8] = vecmax(abs(v(xdut.cs)))
+let sv[9] = vecmax(abs(v(fc)-v(xdut.g1)))
+let sv[10] = vecmax(abs(v(fc)-v(vdc)))
+let sv[11] = vecmax(abs(v(vdc)-v(xdut.g1)))
+let sv[12] = vecmax(abs(v(fcb)-v(vdc)))
+let sv[13] = vecmax(abs(v(fcb)-v(xdut.g1)))
+let sv[14] = vecmax(abs(v(xdut.g1)-v(vdc)))
+let sv[15] = vecmax(abs(v(fc)-v(xdut.g2)))
+let sv[16] = vecmax(abs(v(fc)-v(vdc)))
+let sv[17] = vecmax(abs(v(vdc)-v(xdut.g2)))
+let sv[18] = vecmax(abs(v(fcb)-v(vdc)))
+let sv[19] = vecmax(abs(v(fcb)-v(xdut.g2)))
+let sv[20] = vecmax(abs(v(xdut.g2)-v(vdc)))
+let sv[21] = vecmax(abs(v(fc)-v(xdut.v1)))
+let sv[22] = vecmax(abs(v(fc)-v(vvb)))
+let sv[23] = vecmax(abs(v(vvb)-v(xdut.v1)))
+let sv[24] = vecmax(abs(v(fcb)-v(vvb)))
+let sv[25] = vecmax(abs(v(fcb)-v(xdut.v1)))
+let sv[26] = vecmax(abs(v(xdut.v1)-v(vvb)))
+let sv[27] = vecmax(abs(v(fc)-v(xdut.v2)))
+let sv[28] = vecmax(abs(v(fc)-v(vvb)))
+let sv[29] = vecmax(abs(v(vvb)-v(xdut.v2)))
+let sv[30] = vecmax(abs(v(fcb)-v(vvb)))
+let sv[31] = vecmax(abs(v(fcb)-v(xdut.v2)))
+let sv[32] = vecmax(abs(v(xdut.v2)-v(vvb)))
+let sv[33] = vecmax(abs(v(b0)-v(xdut.nb0)))
+let sv[34] = vecmax(abs(v(b0)-v(xdut.na0)))
+let sv[35] = vecmax(abs(v(xdut.na0)-v(xdut.nb0)))
+let sv[36] = vecmax(abs(v(enb)-v(b0)))
+let sv[37] = vecmax(abs(v(enb)-v(xdut.nl0)))
+let sv[38] = vecmax(abs(v(xdut.nl0)-v(b0)))
+let sv[39] = vecmax(abs(v(b1)-v(xdut.nb1)))
+let sv[40] = vecmax(abs(v(b1)-v(xdut.na1)))
+let sv[41] = vecmax(abs(v(xdut.na1)-v(xdut.nb1)))
+let sv[42] = vecmax(abs(v(enb)-v(b1)))
+let sv[43] = vecmax(abs(v(enb)-v(xdut.nl1)))
+let sv[44] = vecmax(abs(v(xdut.nl1)-v(b1)))
+let sv[45] = vecmax(abs(v(b2)-v(xdut.nb2)))
+let sv[46] = vecmax(abs(v(b2)-v(xdut.na2)))
+let sv[47] = vecmax(abs(v(xdut.na2)-v(xdut.nb2)))
+let sv[48] = vecmax(abs(v(enb)-v(b2)))
+let sv[49] = vecmax(abs(v(enb)-v(xdut.nl2)))
+let sv[50] = vecmax(abs(v(xdut.nl2)-v(b2)))
+let sv[51] = vecmax(abs(v(b3)-v(xdut.nb3)))
+let sv[52] = vecmax(abs(v(b3)-v(xdut.na3)))
+let sv[53] = vecmax(abs(v(xdut.na3)-v(xdut.nb3)))
+let sv[54] = vecmax(abs(v(enb)-v(b3)))
+let sv[55] = vecmax(abs(v(enb)-v(xdut.nl3)))
+let sv[56] = vecmax(abs(v(xdut.nl3)-v(b3)))
+let stress_v = vecmax(sv)
+set snames = ( M1_vgs M1_vgd M1_vds M2_vgs M2_vgd M2_vds Mb_vgs Mb_vgd Mb_vds Mfd1_vgs Mfd1_vgd Mfd1_vds Mfdp1_vgs Mfdp1_vgd Mfdp1_vds Mfd2_vgs Mfd2_vgd Mfd2_vds Mfdp2_vgs Mfdp2_vgd Mfdp2_vds Mfv1_vgs Mfv1_vgd Mfv1_vds Mfvp1_vgs Mfvp1_vgd Mfvp1_vds Mfv2_vgs Mfv2_vgd Mfv2_vds Mfvp2_vgs Mfvp2_vgd Mfvp2_vds Msw0_vgs Msw0_vgd Msw0_vds Mpl0_vgs Mpl0_vgd Mpl0_vds Msw1_vgs Msw1_vgd Msw1_vds Mpl1_vgs Mpl1_vgd Mpl1_vds Msw2_vgs Msw2_vgd Msw2_vds Mpl2_vgs Mpl2_vgd Mpl2_vds Msw3_vgs Msw3_vgd Msw3_vds Mpl3_vgs Mpl3_vgd Mpl3_vds )
+set stress_at = none
+let k = 0
+foreach nm $snames
+  if sv[k] = stress_v
+    set stress_at = $nm
+  end
+  let k = k+1
+end
+print f_mhz amp_mv idd_ma itail_ma imc_ma i2f_pct stress_v
+echo stress_v set by $stress_at
+.endc
+.end

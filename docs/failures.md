@@ -1,0 +1,57 @@
+# Design failures
+
+Each failure met while building fratail: what failed, its cause and its fix. Attempts on a
+limit that is still missed are counted under that limit.
+
+## Benches and views
+
+- **The wake bench as one deck could not run the sequencer twice.** A deck whose `.control`
+  ran the reference's operating point and passes and then the woken run failed on the woken
+  run: "This VVP simulation has already run and can not be reused" (Icarus under d_cosim runs
+  once in an ngspice session). Cause: d_cosim loads Icarus's VVP once per session. Fix: the
+  wake bench is two plain decks (`benches/wake_ref.sp`, `benches/wake_woken.sp`), each with one
+  co-simulation at most, run and combined by `scripts/wake.tcl` as a sign-off command bench.
+- **`.if` around the sequencer broke the kit's models.** Choosing the sequencer or fixed
+  sources with `.if (sel == 0)` and `alterparam sel` left every kit model parameter undefined
+  ("Undefined parameter [rrdl]", fatal). Cause: ngspice's `.if` handling with the kit's
+  `.param` libraries. Fix: the two decks above, no `.if`.
+- **Timestep too small at a PD edge.** The woken run stopped at exactly 50 ns, where PD's
+  PWL fell, with "trouble with node a.xdut.xseq.aout#branch_1_1"; the pd bench stopped in the
+  same way after PD rose. Cause: PD's edge on the same breakpoint grid as the tank-noise source
+  and REFCLK; moved 50 ps off it, the run went through. Fix: PD's edges at 50.05 ns, 600.05 ns
+  and 2150.05 ns, REFCLK's first edge at 7.013 ns.
+- **`{vdd}` inside `.control` is not a parameter.** Lines such as `let p = i*{vdd}` failed
+  ("vector {vdd} is not available"). Fix: the benches read VDD from the supply node after the
+  run (`mean(v(vdd))`).
+- **A nested `.include $ROOT/...` in a command bench.** ngspice read `$ROOT` from the
+  environment and found none ("Cannot read environmental variable ROOT"). Fix: `wake.tcl`
+  sets ROOT, and writes the sequencer's view into each deck with its compiled RTL named from
+  the run's folder (ngspice fills in no variable inside a model's string, and lower-cases it).
+
+## fratail_bias and fratail_buf (first cut)
+
+- **Sleep current 0.395 uA at ff_hot.** An lvt PMOS 4/1 leaks about 7.9 nA at zero Vgs there.
+  Fix: ordinary-pfet headers gated by ENB (0.033 uA with one header; 0.098 uA with the split
+  pair below; bias_dc at ff_hot).
+- **VVB residual -4.9 to -6.6 mV at tt.** The fast-charge current dropped 63 mV across a shared
+  header, which moved the PMOS gate line and with it the reference branch while FC was high.
+  Fix: separate headers in an 8:1 width ratio for the running and fast branches: -0.40 mV
+  (bias_wake at tt). A first try, the reference copy MNR at L = 3, broke the VBN replica ratio
+  (+40 mV) and was undone.
+- **Scratch runs disagreed with the sign-off's.** The sign-off runs ngspice with
+  `ngbehavior=hsa`, which changes res_high_po (VVB 0.7615 V outside against 0.7489 V inside).
+  Fix: block benches run through `signoff sim` only.
+- **Thin-oxide standard-Vt bypass gates could not pass 0.9 V at ss_cold** (VBN -12%, R9).
+  Fix: lvt transmission gates: -1.0%.
+- **A standard pfet mirror had no headroom at 1.62 V** (Vsg 1.2 to 1.3 V at 50 uA, L = 1).
+  Fix: the PMOS mirror is pfet_01v8_lvt.
+
+## Sequencer co-simulation
+
+- **The fast-charge window was 113 ns, not about 300 ns.** Under the benches' 4 ps maximum step
+  FC fell after four REFCLK edges instead of ten; at a 50 ps step it was right. Cause: the
+  input adc_bridge had in_low = 0.45 VDD and in_high = 0.55 VDD, and gave X while an edge
+  crossed that band; to the RTL, 0 to X and X to 1 are two rising edges, so each REFCLK edge
+  counted twice, and PD's fall (through `clk & ~pd`) clocked the synchroniser twice. Fix: one
+  threshold, in_low = in_high = VDD/2: no X reaches the RTL, and the window is 270 ns
+  (PD falling at 50.05 ns, FC falling at 319.6 ns, at a 4 ps step).
