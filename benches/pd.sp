@@ -6,10 +6,12 @@
 * The macro (spice/fratail.spice, sequencer RTL through d_cosim) starts with PD low: its
 * sequencer wakes it at power-on; FC falls at about 0.3 us and the oscillator settles. PD rises
 * at 600 ns, from the running oscillator with FC low (second review, case 4): the run fails
-* unless FC is low just before PD rises and high just after. I(VDD) is averaged over the last
-* 200 ns, once its slope is flat: the bench prints the change between the last two 200 ns
-* windows. It also fails unless the tank swings at least 200 mV peak to peak before PD rises. The RTL view of the sequencer draws no current, so the figure leaves the
-* sequencer out until its gate-level view runs here (signoff/pending says so, R11).
+* unless FC is low just before PD rises and high just after, and unless the tank swings at
+* least 200 mV peak to peak before PD rises. I(VDD) is averaged over the last 200 ns; the bench
+* prints the previous 200 ns window too: a current that still falls makes the figure an upper
+* bound, one that rises by more than 10% fails the run. The RTL view of the sequencer draws
+* no current, so the figure leaves the sequencer out until its gate-level view runs here
+* (signoff/pending says so, R11).
 * Maximum step 10 ps: this bench needs the oscillator running, not its frequency.
 * Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake_ref.sp).
 
@@ -62,8 +64,12 @@ echo "idd_100ns_ua = $&idd_100ns_ua"
 echo "idd_prev_ua = $&idd_prev_ua"
 echo "ibias_sleep_v = $&v_ib"
 let vddv = mean(v(vdd))
+let fc_order_ok = (fc_before lt 0.1*vddv) * (fc_after gt 0.9*vddv)
+echo "fc_order_ok = $&fc_order_ok"
 if fc_before gt 0.1*vddv or fc_after lt 0.9*vddv
   echo "pd run failed: FC was not low before PD rose and high after it"
+else if idd_ua gt 1.1*idd_prev_ua
+  echo "pd run failed: the sleep current still rises (last two windows $&idd_prev_ua, $&idd_ua uA)"
 else if swing_before_pd_mv lt 200
   echo "pd run failed: the oscillator was not running when PD rose"
 else

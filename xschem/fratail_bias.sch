@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {copy of M0: 50 uA into the PMOS reference; its Vds (PG) sits near VBN} 780 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 200 0 0 {name=MPR L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1180 170 0 0 {name=l14 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 1180 170 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l15 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {PMOS reference, 2 units of 4/1 lvt (lvt: headroom at 1.62 V)} 1100 250 0 0 0.2 0.2 {}
@@ -45,19 +45,8 @@ C {devices/lab_pin.sym} 1500 230 0 0 {name=l17 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {sleep: PG to VDD, every PMOS branch off} 1420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MHDA L=0.15 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l21 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l23 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {header A: running PMOS (6 units, 150 uA); cuts lvt leakage in sleep} 1740 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 200 0 0 {name=MHDB L=0.15 W=320 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 230 0 0 {name=l25 sig_type=std_logic lab=VDDF}
-C {devices/lab_pin.sym} 2140 170 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2100 200 0 0 {name=l27 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2140 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {header B: fast PMOS (48 units), 8x A so both drop alike} 2060 250 0 0 0.2 0.2 {}
+T {sleep: PG to VDD, every PMOS branch off. No header: a header gated by ENB let its drain float,
+and ENB's edge lifted it above VDD (2.1 V across MPBB at sleep entry)} 1420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MTGN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 170 0 0 {name=l29 sig_type=std_logic lab=PGF}
 C {devices/lab_pin.sym} 2460 230 0 0 {name=l30 sig_type=std_logic lab=PG}
@@ -93,7 +82,7 @@ C {devices/lab_pin.sym} 1500 460 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {sleep pull-down} 1420 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 460 0 0 {name=MPFBN L=1 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 490 0 0 {name=l50 sig_type=std_logic lab=NBF}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l51 sig_type=std_logic lab=VDDF}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 460 0 0 {name=l52 sig_type=std_logic lab=PGF}
 C {devices/lab_pin.sym} 1820 460 0 0 {name=l53 sig_type=std_logic lab=VDD}
 T {fast VBN: 16 units, 400 uA} 1740 510 0 0 0.2 0.2 {}
@@ -117,7 +106,7 @@ C {devices/lab_pin.sym} 220 720 0 0 {name=l65 sig_type=std_logic lab=VDD}
 T {fast bypass TG p (R9), lvt: passes 0.9 V at ss_cold} 140 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 720 0 0 {name=MPDC L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l66 sig_type=std_logic lab=NDC}
-C {devices/lab_pin.sym} 540 690 0 0 {name=l67 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 540 690 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 720 0 0 {name=l68 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 540 720 0 0 {name=l69 sig_type=std_logic lab=VDD}
 T {VDC branch, 1 unit, 25 uA} 460 770 0 0 0.2 0.2 {}
@@ -149,7 +138,7 @@ C {devices/lab_pin.sym} 2140 720 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {sleep pull-down} 2060 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 720 0 0 {name=MPFDC L=1 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 750 0 0 {name=l86 sig_type=std_logic lab=NDF}
-C {devices/lab_pin.sym} 2460 690 0 0 {name=l87 sig_type=std_logic lab=VDDF}
+C {devices/lab_pin.sym} 2460 690 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 720 0 0 {name=l88 sig_type=std_logic lab=PGF}
 C {devices/lab_pin.sym} 2460 720 0 0 {name=l89 sig_type=std_logic lab=VDD}
 T {fast VDC: 16 units, 400 uA} 2380 770 0 0 0.2 0.2 {}
@@ -178,7 +167,7 @@ C {devices/lab_pin.sym} 1180 980 0 0 {name=l104 sig_type=std_logic lab=VDD}
 T {fast bypass TG p, lvt: passes 0.9 V at ss_cold} 1100 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 980 0 0 {name=MPVB L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l105 sig_type=std_logic lab=NVB}
-C {devices/lab_pin.sym} 1500 950 0 0 {name=l106 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 1500 950 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 980 0 0 {name=l107 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1500 980 0 0 {name=l108 sig_type=std_logic lab=VDD}
 T {VVB branch, 1 unit, 25 uA} 1420 1030 0 0 0.2 0.2 {}
@@ -204,7 +193,7 @@ C {devices/lab_pin.sym} 220 1240 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {sleep pull-down} 140 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1240 0 0 {name=MPFVB L=1 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1270 0 0 {name=l121 sig_type=std_logic lab=NVF}
-C {devices/lab_pin.sym} 540 1210 0 0 {name=l122 sig_type=std_logic lab=VDDF}
+C {devices/lab_pin.sym} 540 1210 0 0 {name=l122 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 1240 0 0 {name=l123 sig_type=std_logic lab=PGF}
 C {devices/lab_pin.sym} 540 1240 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {fast VVB: 16 units, 400 uA} 460 1290 0 0 0.2 0.2 {}
@@ -227,7 +216,7 @@ C {devices/lab_pin.sym} 1500 1240 0 0 {name=l135 sig_type=std_logic lab=VDD}
 T {fast bypass TG p, lvt: passes 0.9 V at ss_cold} 1420 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1240 0 0 {name=MPBB L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1270 0 0 {name=l136 sig_type=std_logic lab=VBB}
-C {devices/lab_pin.sym} 1820 1210 0 0 {name=l137 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 1820 1210 0 0 {name=l137 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 1240 0 0 {name=l138 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1820 1240 0 0 {name=l139 sig_type=std_logic lab=VDD}
 T {buffer bias, 2 units, 50 uA} 1740 1290 0 0 0.2 0.2 {}

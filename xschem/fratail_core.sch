@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {fratail_core: NMOS cross-coupled pair with a shaping tail, MIM-coupled varactors and a 4-bit binary MIM bank. tt: 3.0 mA tail, 2f0 content >= 30% (R1).} 0 -400 0 0 0.2 0.2 {}
-T {Bias contract: VBN = diode nfet_01v8 W=4 L=1 at 50 uA; VDC = 0.82 V at tt (make it as the gate of a diode-connected nfet_g5v0d10v5 replica of Mc, so that Mc's quiescent density tracks Vt); VVB = 1.00 V.} 0 -370 0 0 0.2 0.2 {}
+T {Bias contract: VBN = diode nfet_01v8 W=4 L=1 at 50 uA; VDC = 0.93 V at tt (best made by a diode-connected nfet_g5v0d10v5 replica of Mc, so that it tracks Mc's Vt); VVB = 1.00 V.} 0 -370 0 0 0.2 0.2 {}
 T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB close the fast-charge transmission gates across Rdc and Rvb.} 0 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=TN}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l9 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l11 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {Shaping tail. Thick oxide for its Vt (about 0.85 V): at VDC = 0.82 V it conducts mostly near TP's peaks (R1). Width sets 1.3 mA of 3.0 at tt.} 360 270 0 0 0.2 0.2 {}
+T {Shaping tail. Thick oxide for its Vt (about 0.85 V): with its gate's peaks clamped near VDC = 0.93 V it conducts only near TP's peaks (R1). Width sets about 1.3 mA of 3.0 at tt.} 360 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 450 0 0 {name=Mc2
 L=0.5
 W=136
@@ -158,7 +158,7 @@ mult=1}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l31 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l32 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {Rdc about 50 kohm: loads each tank node with about 65 kohm (0.2% of its loss); RC about 100 ns.} 1160 270 0 0 0.2 0.2 {}
+T {Rdc 51 kohm: loads each tank node with about 55 kohm (0.3% of its loss) and returns the clamp's rectified current; RC about 100 ns.} 1160 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=Rdc2
 W=0.35
 L=50
@@ -169,6 +169,44 @@ C {devices/lab_pin.sym} 1100 420 0 0 {name=l34 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l35 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {Twin of Rdc1.} 1160 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 1200 0 0 {name=Mcl1
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1170 0 0 {name=l37 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1120 1230 0 0 {name=l38 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 1080 1200 0 0 {name=l39 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1120 1200 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {Peak clamp (native, Vt near 0): pins G1's peaks a little above VDC, so Mc's peak current is set by VDC and its conduction narrows as the swing grows. Without it the shaping feeds the amplitude back on itself (tail 1.8 to 7 mA over corners).} 1160 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 1350 0 0 {name=Mcl2
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1320 0 0 {name=l41 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 1120 1380 0 0 {name=l42 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 1080 1350 0 0 {name=l43 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 1120 1350 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {Peak clamp for G2, twin of Mcl1. Its rectified current returns through Rdc2, so VDC carries no net current.} 1160 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mfd1
 L=0.15
 W=1
@@ -183,10 +221,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 570 0 0 {name=l37 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1120 630 0 0 {name=l38 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l39 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 570 0 0 {name=l45 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l46 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l47 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 1120 600 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {Fast-charge gate across Rdc1, NMOS half (R9).} 1160 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 750 0 0 {name=Mfdp1
 L=0.15
@@ -202,10 +240,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 780 0 0 {name=l41 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 1120 720 0 0 {name=l42 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1080 750 0 0 {name=l43 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 1120 750 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 780 0 0 {name=l49 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1120 720 0 0 {name=l50 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 1080 750 0 0 {name=l51 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 1120 750 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {PMOS half: passes VDC at ss_cold where the NMOS alone cannot (R9).} 1160 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=Mfd2
 L=0.15
@@ -221,10 +259,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 870 0 0 {name=l45 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1120 930 0 0 {name=l46 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1080 900 0 0 {name=l47 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1120 900 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 870 0 0 {name=l53 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 1120 930 0 0 {name=l54 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l55 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 1120 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {Fast-charge gate across Rdc2, NMOS half.} 1160 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1050 0 0 {name=Mfdp2
 L=0.15
@@ -240,30 +278,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 1080 0 0 {name=l49 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1120 1020 0 0 {name=l50 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1080 1050 0 0 {name=l51 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 1120 1050 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1080 0 0 {name=l57 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 1120 1020 0 0 {name=l58 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 1080 1050 0 0 {name=l59 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 1120 1050 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {PMOS half.} 1160 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=Cc1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l53 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l54 sig_type=std_logic lab=TP}
-T {Coupling MIM 3.6 pF (2 x 30x30) against 0.9 pF of varactor: most of the swing reaches the varactor. Bottom plate on the tank.} 1960 -30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=l61 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1900 30 0 0 {name=l62 sig_type=std_logic lab=TP}
+T {Coupling MIM 3.6 pF (2 x 30x30) against about 1.1 pF of varactor: about 3/4 of the swing reaches the varactor. Bottom plate on the tank.} 1960 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 150 0 0 {name=Cc2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 120 0 0 {name=l55 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 1900 180 0 0 {name=l56 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1900 120 0 0 {name=l63 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1900 180 0 0 {name=l64 sig_type=std_logic lab=TN}
 T {Twin of Cc1.} 1960 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1900 300 0 0 {name=Xv1 model=cap_var_lvt W=2 L=0.18 VM=420 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
-C {devices/lab_pin.sym} 1900 270 0 0 {name=l57 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 1900 330 0 0 {name=l58 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1860 320 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {Varactor: gate on V1, well on VTUNE; VM alone multiplies (the symbol also wrote m=VM, which ngspice applies on top).  L = 0.18 for the kit model's best Q (about 14 in the transition); 420 units give 150 MHz for VTUNE 0.3 to 1.2 V at tt.} 1960 270 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1900 270 0 0 {name=l65 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1900 330 0 0 {name=l66 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1860 320 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {Varactor: gate on V1, well on VTUNE; VM alone multiplies (the symbol also wrote m=VM, which ngspice applies on top).  L = 0.18 for the kit model's best Q (about 14 in the transition); 420 units give about 160 MHz for VTUNE 0.3 to 1.2 V at tt (core_tune); Kv about 330 MHz/V at 0.75 V.} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1900 450 0 0 {name=Xv2 model=cap_var_lvt W=2 L=0.18 VM=420 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
-C {devices/lab_pin.sym} 1900 420 0 0 {name=l60 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 1900 480 0 0 {name=l61 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1860 470 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 420 0 0 {name=l68 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1900 480 0 0 {name=l69 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1860 470 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {Twin of Xv1.} 1960 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 600 0 0 {name=Rvb1
 W=0.35
@@ -271,19 +309,19 @@ L=1200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1900 570 0 0 {name=l63 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1900 630 0 0 {name=l64 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 1880 600 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {Rvb about 1.2 Mohm: with about 4.5 pF on V1, Rvb*C about 5.4 us, so its noise is filtered well below 1 MHz (R4).} 1960 570 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1900 570 0 0 {name=l71 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1900 630 0 0 {name=l72 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l73 sig_type=std_logic lab=VSS}
+T {Rvb 1.19 Mohm: with 4.7 pF on V1 (Cc and varactor), Rvb*C = 5.7 us >= 5 us, so its noise is filtered well below 1 MHz (R4).} 1960 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 750 0 0 {name=Rvb2
 W=0.35
 L=1200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1900 720 0 0 {name=l66 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1900 780 0 0 {name=l67 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 1880 750 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 720 0 0 {name=l74 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1900 780 0 0 {name=l75 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1880 750 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {Twin of Rvb1.} 1960 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 900 0 0 {name=Mfv1
 L=0.15
@@ -299,10 +337,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 870 0 0 {name=l69 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1920 930 0 0 {name=l70 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 1880 900 0 0 {name=l71 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1920 900 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 870 0 0 {name=l77 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1920 930 0 0 {name=l78 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1880 900 0 0 {name=l79 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 1920 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {Fast-charge gate across Rvb1, NMOS half (R9); small, so its charge injection is under 0.1 mV on 4.5 pF.} 1960 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1050 0 0 {name=Mfvp1
 L=0.15
@@ -318,10 +356,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 1080 0 0 {name=l73 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 1920 1020 0 0 {name=l74 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1880 1050 0 0 {name=l75 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 1920 1050 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 1080 0 0 {name=l81 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1920 1020 0 0 {name=l82 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1880 1050 0 0 {name=l83 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 1920 1050 0 0 {name=l84 sig_type=std_logic lab=VDD}
 T {PMOS half.} 1960 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=Mfv2
 L=0.15
@@ -337,10 +375,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 1170 0 0 {name=l77 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1920 1230 0 0 {name=l78 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 1880 1200 0 0 {name=l79 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1920 1200 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 1170 0 0 {name=l85 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1920 1230 0 0 {name=l86 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1880 1200 0 0 {name=l87 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 1920 1200 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {Fast-charge gate across Rvb2, NMOS half.} 1960 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1350 0 0 {name=Mfvp2
 L=0.15
@@ -356,26 +394,26 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 1380 0 0 {name=l81 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 1920 1320 0 0 {name=l82 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1880 1350 0 0 {name=l83 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 1920 1350 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 1380 0 0 {name=l89 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1920 1320 0 0 {name=l90 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1880 1350 0 0 {name=l91 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 1920 1350 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {PMOS half.} 1960 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=Cfix1 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1470 0 0 {name=l85 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 1900 1530 0 0 {name=l86 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1900 1470 0 0 {name=l93 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1900 1530 0 0 {name=l94 sig_type=std_logic lab=TN}
 T {Fixed tank MIM, TP to TN: sets the band centre (tt: code 7 or 8 at 2440 MHz).} 1960 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1650 0 0 {name=Cfix2 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1620 0 0 {name=l87 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 1900 1680 0 0 {name=l88 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1900 1620 0 0 {name=l95 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1900 1680 0 0 {name=l96 sig_type=std_logic lab=TP}
 T {Its twin, reversed, so each tank node carries one bottom plate.} 1960 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Ca0 model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -30 0 0 {name=l89 sig_type=std_logic lab=NA0}
-C {devices/lab_pin.sym} 2700 30 0 0 {name=l90 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l97 sig_type=std_logic lab=NA0}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l98 sig_type=std_logic lab=TP}
 T {Bank bit 0: 1 unit(s) of 6.2x6.2 (77 fF) on each side; LSB about 20 MHz.} 2760 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 150 0 0 {name=Cb0 model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 120 0 0 {name=l91 sig_type=std_logic lab=NB0}
-C {devices/lab_pin.sym} 2700 180 0 0 {name=l92 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 2700 120 0 0 {name=l99 sig_type=std_logic lab=NB0}
+C {devices/lab_pin.sym} 2700 180 0 0 {name=l100 sig_type=std_logic lab=TN}
 T {Its TN-side twin.} 2760 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=Msw0
 L=0.15
@@ -391,10 +429,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 270 0 0 {name=l93 sig_type=std_logic lab=NA0}
-C {devices/lab_pin.sym} 2720 330 0 0 {name=l94 sig_type=std_logic lab=NB0}
-C {devices/lab_pin.sym} 2680 300 0 0 {name=l95 sig_type=std_logic lab=B0}
-C {devices/lab_pin.sym} 2720 300 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 270 0 0 {name=l101 sig_type=std_logic lab=NA0}
+C {devices/lab_pin.sym} 2720 330 0 0 {name=l102 sig_type=std_logic lab=NB0}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l103 sig_type=std_logic lab=B0}
+C {devices/lab_pin.sym} 2720 300 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {Switch, 15 um a unit: about 45 ohm at Vgs 1.5 V, so the unit's Q is near 40; off, about 12 fF a node.} 2760 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 450 0 0 {name=Ra0
 W=0.35
@@ -402,19 +440,19 @@ L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2700 420 0 0 {name=l97 sig_type=std_logic lab=NA0}
-C {devices/lab_pin.sym} 2700 480 0 0 {name=l98 sig_type=std_logic lab=NM0}
-C {devices/lab_pin.sym} 2680 450 0 0 {name=l99 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: light loading of the off nodes.} 2760 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 420 0 0 {name=l105 sig_type=std_logic lab=NA0}
+C {devices/lab_pin.sym} 2700 480 0 0 {name=l106 sig_type=std_logic lab=NM0}
+C {devices/lab_pin.sym} 2680 450 0 0 {name=l107 sig_type=std_logic lab=VSS}
+T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 2760 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 600 0 0 {name=Rb0
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2700 570 0 0 {name=l100 sig_type=std_logic lab=NB0}
-C {devices/lab_pin.sym} 2700 630 0 0 {name=l101 sig_type=std_logic lab=NM0}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2700 570 0 0 {name=l108 sig_type=std_logic lab=NB0}
+C {devices/lab_pin.sym} 2700 630 0 0 {name=l109 sig_type=std_logic lab=NM0}
+C {devices/lab_pin.sym} 2680 600 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {Its twin.} 2760 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 750 0 0 {name=Rdn0
 W=0.35
@@ -422,9 +460,9 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2700 720 0 0 {name=l103 sig_type=std_logic lab=NM0}
-C {devices/lab_pin.sym} 2700 780 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2680 750 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2700 720 0 0 {name=l111 sig_type=std_logic lab=NM0}
+C {devices/lab_pin.sym} 2700 780 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2680 750 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 2760 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 900 0 0 {name=Rup0
 W=0.35
@@ -432,10 +470,10 @@ L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2700 870 0 0 {name=l106 sig_type=std_logic lab=NL0}
-C {devices/lab_pin.sym} 2700 930 0 0 {name=l107 sig_type=std_logic lab=NM0}
-C {devices/lab_pin.sym} 2680 900 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {On-state lift: with Rdn, holds the channel near 0.3 V so the on switch's Vgs stays below VDD (R5); 10 uA from B while awake.} 2760 870 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 870 0 0 {name=l114 sig_type=std_logic lab=NL0}
+C {devices/lab_pin.sym} 2700 930 0 0 {name=l115 sig_type=std_logic lab=NM0}
+C {devices/lab_pin.sym} 2680 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 2760 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1050 0 0 {name=Mpl0
 L=0.15
 W=0.42
@@ -450,34 +488,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 1080 0 0 {name=l109 sig_type=std_logic lab=NL0}
-C {devices/lab_pin.sym} 2720 1020 0 0 {name=l110 sig_type=std_logic lab=B0}
-C {devices/lab_pin.sym} 2680 1050 0 0 {name=l111 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2720 1050 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 1080 0 0 {name=l117 sig_type=std_logic lab=NL0}
+C {devices/lab_pin.sym} 2720 1020 0 0 {name=l118 sig_type=std_logic lab=B0}
+C {devices/lab_pin.sym} 2680 1050 0 0 {name=l119 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2720 1050 0 0 {name=l120 sig_type=std_logic lab=VDD}
 T {Passes B to the lift only while awake (ENB low): no current in sleep.} 2760 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 1200 0 0 {name=Cwa0
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 1170 0 0 {name=l113 sig_type=std_logic lab=NA0}
-C {devices/lab_pin.sym} 2700 1230 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2700 1170 0 0 {name=l121 sig_type=std_logic lab=NA0}
+C {devices/lab_pin.sym} 2700 1230 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 2760 1170 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 1350 0 0 {name=Cwb0
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 1320 0 0 {name=l115 sig_type=std_logic lab=NB0}
-C {devices/lab_pin.sym} 2700 1380 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2700 1320 0 0 {name=l123 sig_type=std_logic lab=NB0}
+C {devices/lab_pin.sym} 2700 1380 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 2760 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 0 0 0 {name=Ca1 model=cap_mim_m3_1 W=6.2 L=6.2 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 -30 0 0 {name=l117 sig_type=std_logic lab=NA1}
-C {devices/lab_pin.sym} 3500 30 0 0 {name=l118 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 3500 -30 0 0 {name=l125 sig_type=std_logic lab=NA1}
+C {devices/lab_pin.sym} 3500 30 0 0 {name=l126 sig_type=std_logic lab=TP}
 T {Bank bit 1: 2 unit(s) of 6.2x6.2 (77 fF) on each side; LSB about 20 MHz.} 3560 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 150 0 0 {name=Cb1 model=cap_mim_m3_1 W=6.2 L=6.2 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 120 0 0 {name=l119 sig_type=std_logic lab=NB1}
-C {devices/lab_pin.sym} 3500 180 0 0 {name=l120 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 3500 120 0 0 {name=l127 sig_type=std_logic lab=NB1}
+C {devices/lab_pin.sym} 3500 180 0 0 {name=l128 sig_type=std_logic lab=TN}
 T {Its TN-side twin.} 3560 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=Msw1
 L=0.15
@@ -493,10 +531,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 270 0 0 {name=l121 sig_type=std_logic lab=NA1}
-C {devices/lab_pin.sym} 3520 330 0 0 {name=l122 sig_type=std_logic lab=NB1}
-C {devices/lab_pin.sym} 3480 300 0 0 {name=l123 sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} 3520 300 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 270 0 0 {name=l129 sig_type=std_logic lab=NA1}
+C {devices/lab_pin.sym} 3520 330 0 0 {name=l130 sig_type=std_logic lab=NB1}
+C {devices/lab_pin.sym} 3480 300 0 0 {name=l131 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 3520 300 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {Switch, 15 um a unit: about 45 ohm at Vgs 1.5 V, so the unit's Q is near 40; off, about 12 fF a node.} 3560 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 450 0 0 {name=Ra1
 W=0.35
@@ -504,19 +542,19 @@ L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3500 420 0 0 {name=l125 sig_type=std_logic lab=NA1}
-C {devices/lab_pin.sym} 3500 480 0 0 {name=l126 sig_type=std_logic lab=NM1}
-C {devices/lab_pin.sym} 3480 450 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: light loading of the off nodes.} 3560 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3500 420 0 0 {name=l133 sig_type=std_logic lab=NA1}
+C {devices/lab_pin.sym} 3500 480 0 0 {name=l134 sig_type=std_logic lab=NM1}
+C {devices/lab_pin.sym} 3480 450 0 0 {name=l135 sig_type=std_logic lab=VSS}
+T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 3560 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 600 0 0 {name=Rb1
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3500 570 0 0 {name=l128 sig_type=std_logic lab=NB1}
-C {devices/lab_pin.sym} 3500 630 0 0 {name=l129 sig_type=std_logic lab=NM1}
-C {devices/lab_pin.sym} 3480 600 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3500 570 0 0 {name=l136 sig_type=std_logic lab=NB1}
+C {devices/lab_pin.sym} 3500 630 0 0 {name=l137 sig_type=std_logic lab=NM1}
+C {devices/lab_pin.sym} 3480 600 0 0 {name=l138 sig_type=std_logic lab=VSS}
 T {Its twin.} 3560 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 750 0 0 {name=Rdn1
 W=0.35
@@ -524,9 +562,9 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3500 720 0 0 {name=l131 sig_type=std_logic lab=NM1}
-C {devices/lab_pin.sym} 3500 780 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3480 750 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3500 720 0 0 {name=l139 sig_type=std_logic lab=NM1}
+C {devices/lab_pin.sym} 3500 780 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3480 750 0 0 {name=l141 sig_type=std_logic lab=VSS}
 T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 3560 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 900 0 0 {name=Rup1
 W=0.35
@@ -534,10 +572,10 @@ L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3500 870 0 0 {name=l134 sig_type=std_logic lab=NL1}
-C {devices/lab_pin.sym} 3500 930 0 0 {name=l135 sig_type=std_logic lab=NM1}
-C {devices/lab_pin.sym} 3480 900 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {On-state lift: with Rdn, holds the channel near 0.3 V so the on switch's Vgs stays below VDD (R5); 10 uA from B while awake.} 3560 870 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3500 870 0 0 {name=l142 sig_type=std_logic lab=NL1}
+C {devices/lab_pin.sym} 3500 930 0 0 {name=l143 sig_type=std_logic lab=NM1}
+C {devices/lab_pin.sym} 3480 900 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 3560 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 1050 0 0 {name=Mpl1
 L=0.15
 W=0.42
@@ -552,34 +590,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 1080 0 0 {name=l137 sig_type=std_logic lab=NL1}
-C {devices/lab_pin.sym} 3520 1020 0 0 {name=l138 sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} 3480 1050 0 0 {name=l139 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 3520 1050 0 0 {name=l140 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3520 1080 0 0 {name=l145 sig_type=std_logic lab=NL1}
+C {devices/lab_pin.sym} 3520 1020 0 0 {name=l146 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 3480 1050 0 0 {name=l147 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3520 1050 0 0 {name=l148 sig_type=std_logic lab=VDD}
 T {Passes B to the lift only while awake (ENB low): no current in sleep.} 3560 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3500 1200 0 0 {name=Cwa1
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3500 1170 0 0 {name=l141 sig_type=std_logic lab=NA1}
-C {devices/lab_pin.sym} 3500 1230 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3500 1170 0 0 {name=l149 sig_type=std_logic lab=NA1}
+C {devices/lab_pin.sym} 3500 1230 0 0 {name=l150 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 3560 1170 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3500 1350 0 0 {name=Cwb1
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3500 1320 0 0 {name=l143 sig_type=std_logic lab=NB1}
-C {devices/lab_pin.sym} 3500 1380 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3500 1320 0 0 {name=l151 sig_type=std_logic lab=NB1}
+C {devices/lab_pin.sym} 3500 1380 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 3560 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 0 0 0 {name=Ca2 model=cap_mim_m3_1 W=6.2 L=6.2 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 4300 -30 0 0 {name=l145 sig_type=std_logic lab=NA2}
-C {devices/lab_pin.sym} 4300 30 0 0 {name=l146 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 4300 -30 0 0 {name=l153 sig_type=std_logic lab=NA2}
+C {devices/lab_pin.sym} 4300 30 0 0 {name=l154 sig_type=std_logic lab=TP}
 T {Bank bit 2: 4 unit(s) of 6.2x6.2 (77 fF) on each side; LSB about 20 MHz.} 4360 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 150 0 0 {name=Cb2 model=cap_mim_m3_1 W=6.2 L=6.2 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 4300 120 0 0 {name=l147 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 4300 180 0 0 {name=l148 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 4300 120 0 0 {name=l155 sig_type=std_logic lab=NB2}
+C {devices/lab_pin.sym} 4300 180 0 0 {name=l156 sig_type=std_logic lab=TN}
 T {Its TN-side twin.} 4360 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 300 0 0 {name=Msw2
 L=0.15
@@ -595,10 +633,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4320 270 0 0 {name=l149 sig_type=std_logic lab=NA2}
-C {devices/lab_pin.sym} 4320 330 0 0 {name=l150 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 4280 300 0 0 {name=l151 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 4320 300 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4320 270 0 0 {name=l157 sig_type=std_logic lab=NA2}
+C {devices/lab_pin.sym} 4320 330 0 0 {name=l158 sig_type=std_logic lab=NB2}
+C {devices/lab_pin.sym} 4280 300 0 0 {name=l159 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 4320 300 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {Switch, 15 um a unit: about 45 ohm at Vgs 1.5 V, so the unit's Q is near 40; off, about 12 fF a node.} 4360 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 450 0 0 {name=Ra2
 W=0.35
@@ -606,19 +644,19 @@ L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4300 420 0 0 {name=l153 sig_type=std_logic lab=NA2}
-C {devices/lab_pin.sym} 4300 480 0 0 {name=l154 sig_type=std_logic lab=NM2}
-C {devices/lab_pin.sym} 4280 450 0 0 {name=l155 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: light loading of the off nodes.} 4360 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4300 420 0 0 {name=l161 sig_type=std_logic lab=NA2}
+C {devices/lab_pin.sym} 4300 480 0 0 {name=l162 sig_type=std_logic lab=NM2}
+C {devices/lab_pin.sym} 4280 450 0 0 {name=l163 sig_type=std_logic lab=VSS}
+T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 4360 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 600 0 0 {name=Rb2
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4300 570 0 0 {name=l156 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 4300 630 0 0 {name=l157 sig_type=std_logic lab=NM2}
-C {devices/lab_pin.sym} 4280 600 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4300 570 0 0 {name=l164 sig_type=std_logic lab=NB2}
+C {devices/lab_pin.sym} 4300 630 0 0 {name=l165 sig_type=std_logic lab=NM2}
+C {devices/lab_pin.sym} 4280 600 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {Its twin.} 4360 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 750 0 0 {name=Rdn2
 W=0.35
@@ -626,9 +664,9 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4300 720 0 0 {name=l159 sig_type=std_logic lab=NM2}
-C {devices/lab_pin.sym} 4300 780 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4280 750 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4300 720 0 0 {name=l167 sig_type=std_logic lab=NM2}
+C {devices/lab_pin.sym} 4300 780 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4280 750 0 0 {name=l169 sig_type=std_logic lab=VSS}
 T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 4360 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 900 0 0 {name=Rup2
 W=0.35
@@ -636,10 +674,10 @@ L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4300 870 0 0 {name=l162 sig_type=std_logic lab=NL2}
-C {devices/lab_pin.sym} 4300 930 0 0 {name=l163 sig_type=std_logic lab=NM2}
-C {devices/lab_pin.sym} 4280 900 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {On-state lift: with Rdn, holds the channel near 0.3 V so the on switch's Vgs stays below VDD (R5); 10 uA from B while awake.} 4360 870 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4300 870 0 0 {name=l170 sig_type=std_logic lab=NL2}
+C {devices/lab_pin.sym} 4300 930 0 0 {name=l171 sig_type=std_logic lab=NM2}
+C {devices/lab_pin.sym} 4280 900 0 0 {name=l172 sig_type=std_logic lab=VSS}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 4360 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 1050 0 0 {name=Mpl2
 L=0.15
 W=0.42
@@ -654,34 +692,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4320 1080 0 0 {name=l165 sig_type=std_logic lab=NL2}
-C {devices/lab_pin.sym} 4320 1020 0 0 {name=l166 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 4280 1050 0 0 {name=l167 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 4320 1050 0 0 {name=l168 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4320 1080 0 0 {name=l173 sig_type=std_logic lab=NL2}
+C {devices/lab_pin.sym} 4320 1020 0 0 {name=l174 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 4280 1050 0 0 {name=l175 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 4320 1050 0 0 {name=l176 sig_type=std_logic lab=VDD}
 T {Passes B to the lift only while awake (ENB low): no current in sleep.} 4360 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4300 1200 0 0 {name=Cwa2
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4300 1170 0 0 {name=l169 sig_type=std_logic lab=NA2}
-C {devices/lab_pin.sym} 4300 1230 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4300 1170 0 0 {name=l177 sig_type=std_logic lab=NA2}
+C {devices/lab_pin.sym} 4300 1230 0 0 {name=l178 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 4360 1170 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4300 1350 0 0 {name=Cwb2
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4300 1320 0 0 {name=l171 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 4300 1380 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4300 1320 0 0 {name=l179 sig_type=std_logic lab=NB2}
+C {devices/lab_pin.sym} 4300 1380 0 0 {name=l180 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 4360 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 0 0 0 {name=Ca3 model=cap_mim_m3_1 W=6.2 L=6.2 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 5100 -30 0 0 {name=l173 sig_type=std_logic lab=NA3}
-C {devices/lab_pin.sym} 5100 30 0 0 {name=l174 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 5100 -30 0 0 {name=l181 sig_type=std_logic lab=NA3}
+C {devices/lab_pin.sym} 5100 30 0 0 {name=l182 sig_type=std_logic lab=TP}
 T {Bank bit 3: 8 unit(s) of 6.2x6.2 (77 fF) on each side; LSB about 20 MHz.} 5160 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 150 0 0 {name=Cb3 model=cap_mim_m3_1 W=6.2 L=6.2 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 5100 120 0 0 {name=l175 sig_type=std_logic lab=NB3}
-C {devices/lab_pin.sym} 5100 180 0 0 {name=l176 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 5100 120 0 0 {name=l183 sig_type=std_logic lab=NB3}
+C {devices/lab_pin.sym} 5100 180 0 0 {name=l184 sig_type=std_logic lab=TN}
 T {Its TN-side twin.} 5160 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 300 0 0 {name=Msw3
 L=0.15
@@ -697,10 +735,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 270 0 0 {name=l177 sig_type=std_logic lab=NA3}
-C {devices/lab_pin.sym} 5120 330 0 0 {name=l178 sig_type=std_logic lab=NB3}
-C {devices/lab_pin.sym} 5080 300 0 0 {name=l179 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 5120 300 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5120 270 0 0 {name=l185 sig_type=std_logic lab=NA3}
+C {devices/lab_pin.sym} 5120 330 0 0 {name=l186 sig_type=std_logic lab=NB3}
+C {devices/lab_pin.sym} 5080 300 0 0 {name=l187 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 5120 300 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {Switch, 15 um a unit: about 45 ohm at Vgs 1.5 V, so the unit's Q is near 40; off, about 12 fF a node.} 5160 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 450 0 0 {name=Ra3
 W=0.35
@@ -708,19 +746,19 @@ L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 5100 420 0 0 {name=l181 sig_type=std_logic lab=NA3}
-C {devices/lab_pin.sym} 5100 480 0 0 {name=l182 sig_type=std_logic lab=NM3}
-C {devices/lab_pin.sym} 5080 450 0 0 {name=l183 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: light loading of the off nodes.} 5160 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5100 420 0 0 {name=l189 sig_type=std_logic lab=NA3}
+C {devices/lab_pin.sym} 5100 480 0 0 {name=l190 sig_type=std_logic lab=NM3}
+C {devices/lab_pin.sym} 5080 450 0 0 {name=l191 sig_type=std_logic lab=VSS}
+T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 5160 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 600 0 0 {name=Rb3
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 5100 570 0 0 {name=l184 sig_type=std_logic lab=NB3}
-C {devices/lab_pin.sym} 5100 630 0 0 {name=l185 sig_type=std_logic lab=NM3}
-C {devices/lab_pin.sym} 5080 600 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 570 0 0 {name=l192 sig_type=std_logic lab=NB3}
+C {devices/lab_pin.sym} 5100 630 0 0 {name=l193 sig_type=std_logic lab=NM3}
+C {devices/lab_pin.sym} 5080 600 0 0 {name=l194 sig_type=std_logic lab=VSS}
 T {Its twin.} 5160 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 750 0 0 {name=Rdn3
 W=0.35
@@ -728,9 +766,9 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 5100 720 0 0 {name=l187 sig_type=std_logic lab=NM3}
-C {devices/lab_pin.sym} 5100 780 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5080 750 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 720 0 0 {name=l195 sig_type=std_logic lab=NM3}
+C {devices/lab_pin.sym} 5100 780 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5080 750 0 0 {name=l197 sig_type=std_logic lab=VSS}
 T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 5160 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 900 0 0 {name=Rup3
 W=0.35
@@ -738,10 +776,10 @@ L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 5100 870 0 0 {name=l190 sig_type=std_logic lab=NL3}
-C {devices/lab_pin.sym} 5100 930 0 0 {name=l191 sig_type=std_logic lab=NM3}
-C {devices/lab_pin.sym} 5080 900 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {On-state lift: with Rdn, holds the channel near 0.3 V so the on switch's Vgs stays below VDD (R5); 10 uA from B while awake.} 5160 870 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5100 870 0 0 {name=l198 sig_type=std_logic lab=NL3}
+C {devices/lab_pin.sym} 5100 930 0 0 {name=l199 sig_type=std_logic lab=NM3}
+C {devices/lab_pin.sym} 5080 900 0 0 {name=l200 sig_type=std_logic lab=VSS}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 5160 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 1050 0 0 {name=Mpl3
 L=0.15
 W=0.42
@@ -756,96 +794,96 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 1080 0 0 {name=l193 sig_type=std_logic lab=NL3}
-C {devices/lab_pin.sym} 5120 1020 0 0 {name=l194 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 5080 1050 0 0 {name=l195 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 5120 1050 0 0 {name=l196 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5120 1080 0 0 {name=l201 sig_type=std_logic lab=NL3}
+C {devices/lab_pin.sym} 5120 1020 0 0 {name=l202 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 5080 1050 0 0 {name=l203 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 5120 1050 0 0 {name=l204 sig_type=std_logic lab=VDD}
 T {Passes B to the lift only while awake (ENB low): no current in sleep.} 5160 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5100 1200 0 0 {name=Cwa3
 m=1
 value=9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5100 1170 0 0 {name=l197 sig_type=std_logic lab=NA3}
-C {devices/lab_pin.sym} 5100 1230 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 1170 0 0 {name=l205 sig_type=std_logic lab=NA3}
+C {devices/lab_pin.sym} 5100 1230 0 0 {name=l206 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 5160 1170 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5100 1350 0 0 {name=Cwb3
 m=1
 value=9f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5100 1320 0 0 {name=l199 sig_type=std_logic lab=NB3}
-C {devices/lab_pin.sym} 5100 1380 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 1320 0 0 {name=l207 sig_type=std_logic lab=NB3}
+C {devices/lab_pin.sym} 5100 1380 0 0 {name=l208 sig_type=std_logic lab=VSS}
 T {Wire-load estimate (delete once the core is drawn).} 5160 1320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1200 0 0 {name=Cw1
 m=1
 value=50f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l201 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l209 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l210 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: TP routing (delete once the core is drawn).} 360 1170 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1350 0 0 {name=Cw2
 m=1
 value=50f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1320 0 0 {name=l203 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 300 1380 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1320 0 0 {name=l211 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 300 1380 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: TN routing (delete once the core is drawn).} 360 1320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1500 0 0 {name=Cw3
 m=1
 value=80f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1470 0 0 {name=l205 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 300 1530 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1470 0 0 {name=l213 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 300 1530 0 0 {name=l214 sig_type=std_logic lab=VSS}
 T {Estimate of the MIM bottom plates on TP (Cc, Cdc, bank, Cfix), which the kit's cap_mim_m3_1 model lacks (delete once the core is drawn).} 360 1470 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1650 0 0 {name=Cw4
 m=1
 value=80f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1620 0 0 {name=l207 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 300 1680 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1620 0 0 {name=l215 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 300 1680 0 0 {name=l216 sig_type=std_logic lab=VSS}
 T {Estimate of the MIM bottom plates on TN (delete once the core is drawn).} 360 1620 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1800 0 0 {name=Cw5
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1770 0 0 {name=l209 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 300 1830 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l217 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l218 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: CS (delete once the core is drawn).} 360 1770 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1950 0 0 {name=Cw6
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1920 0 0 {name=l211 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 300 1980 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1920 0 0 {name=l219 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 300 1980 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: G1 (delete once the core is drawn).} 360 1920 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2100 0 0 {name=Cw7
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2070 0 0 {name=l213 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 300 2130 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 2070 0 0 {name=l221 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 300 2130 0 0 {name=l222 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: G2 (delete once the core is drawn).} 360 2070 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2250 0 0 {name=Cw8
 m=1
 value=15f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2220 0 0 {name=l215 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 300 2280 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=l223 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 300 2280 0 0 {name=l224 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: V1 (delete once the core is drawn).} 360 2220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2400 0 0 {name=Cw9
 m=1
 value=15f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2370 0 0 {name=l217 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 300 2430 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l225 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=l226 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: V2 (delete once the core is drawn).} 360 2370 0 0 0.2 0.2 {}

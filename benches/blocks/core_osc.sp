@@ -1,13 +1,14 @@
 * core_osc: fratail_core oscillating on the tank inductor at code 8, VTUNE 0.75 V
 * Prints f_mhz, amp_mv (TP-TN peak), idd_ma, itail_ma (tail DC: Mc1+Mc2+Mb1+Mb2), i2f_pct (the
 * tail current's 2f0 content, % of its DC), imc_ma (Mc1+Mc2 DC), and stress_v (largest |vgs|,
-* |vgd|, |vds| of any 1.8 V device over the whole run; the device and pair are echoed beside it).
+* |vgd|, |vds| of any 1.8 V device over the whole run) and stress_swing_v (the same without the
+* rail-gated lift switches Mpl0-3); the device and pair behind each are echoed beside them.
 * Awake: EN = VDD, ENB = 0, FC = 0, FCB = VDD. Started from the operating point by a kT/C-sized kick.
 .include $ROOT/spice/fratail_ind.spice
 
 * Bias values chosen for the core (the bias block makes them): VDC sets Mc's class of conduction,
-* VVB centres the varactors' C-V on VTUNE 0.75 V.
-.param vdcv=0.82 vvbv=1.0 vtune=0.75
+* VVB centres the varactors' C-V on VTUNE 0.75 V. The Mc gates' peaks are clamped near VDC.
+.param vdcv=0.93 vvbv=1.0 vtune=0.75
 
 vdd vdd 0 {vdd}
 xdut tp tn vtune b3 b2 b1 b0 vbn vdc vvb en enb fc fcb vdd 0 fratail_core
@@ -65,9 +66,13 @@ let vmx = -1
 let vmn = 1
 meas tran vmx max vd from=100n to=120n
 meas tran vmn min vd from=100n to=120n
-let amp_mv = (vmx-vmn)/2*1000
 let iddav = 1
 meas tran iddav avg i(vdd) from=t1 to=t2
+if vmx < 0 or vmn > 0 or iddav > 0
+  echo core_osc: the amplitude or supply measure failed
+  quit 1
+end
+let amp_mv = (vmx-vmn)/2*1000
 let idd_ma = -iddav*1000
 let imc = @m.xdut.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]+@m.xdut.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let itail = imc+@m.xdut.xmb1.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xmb2.msky130_fd_pr__nfet_01v8[id]
@@ -149,16 +154,36 @@ let sv[54] = vecmax(abs(v(enb)-v(b3)))
 let sv[55] = vecmax(abs(v(enb)-v(xdut.nl3)))
 let sv[56] = vecmax(abs(v(xdut.nl3)-v(b3)))
 let stress_v = vecmax(sv)
+* stress_swing_v leaves out the lift switches Mpl0-3, whose gate and source sit on rails (static,
+* exactly VDD in one state by design); every other device here carries tank swing (budget 1.93 V).
+let sw = sv
+let sw[36] = 0
+let sw[37] = 0
+let sw[38] = 0
+let sw[42] = 0
+let sw[43] = 0
+let sw[44] = 0
+let sw[48] = 0
+let sw[49] = 0
+let sw[50] = 0
+let sw[54] = 0
+let sw[55] = 0
+let sw[56] = 0
+let stress_swing_v = vecmax(sw)
 set snames = ( M1_vgs M1_vgd M1_vds M2_vgs M2_vgd M2_vds Mb_vgs Mb_vgd Mb_vds Mfd1_vgs Mfd1_vgd Mfd1_vds Mfdp1_vgs Mfdp1_vgd Mfdp1_vds Mfd2_vgs Mfd2_vgd Mfd2_vds Mfdp2_vgs Mfdp2_vgd Mfdp2_vds Mfv1_vgs Mfv1_vgd Mfv1_vds Mfvp1_vgs Mfvp1_vgd Mfvp1_vds Mfv2_vgs Mfv2_vgd Mfv2_vds Mfvp2_vgs Mfvp2_vgd Mfvp2_vds Msw0_vgs Msw0_vgd Msw0_vds Mpl0_vgs Mpl0_vgd Mpl0_vds Msw1_vgs Msw1_vgd Msw1_vds Mpl1_vgs Mpl1_vgd Mpl1_vds Msw2_vgs Msw2_vgd Msw2_vds Mpl2_vgs Mpl2_vgd Mpl2_vds Msw3_vgs Msw3_vgd Msw3_vds Mpl3_vgs Mpl3_vgd Mpl3_vds )
 set stress_at = none
+set swing_at = none
 let k = 0
 foreach nm $snames
   if sv[k] = stress_v
     set stress_at = $nm
   end
+  if sw[k] = stress_swing_v
+    set swing_at = $nm
+  end
   let k = k+1
 end
-print f_mhz amp_mv idd_ma itail_ma imc_ma i2f_pct stress_v
-echo stress_v set by $stress_at
+print f_mhz amp_mv idd_ma itail_ma imc_ma i2f_pct stress_v stress_swing_v
+echo stress_v set by $stress_at, stress_swing_v by $swing_at
 .endc
 .end

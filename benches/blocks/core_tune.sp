@@ -6,8 +6,9 @@
 * by 80 ns and measured over 80 to 100 ns at a 2 ps maximum step.
 .include $ROOT/spice/fratail_ind.spice
 
-.param vdcv=0.83 vvbv=1.0
-.csparam vddc={vdd}
+.param vdcv=0.93 vvbv=1.0
+* The point's code bits and VTUNE, set by alterparam in the loop below.
+.param k3=0 k2=0 k1=0 k0=0 vt=0.75
 
 vdd vdd 0 {vdd}
 xdut tp tn vtune b3 b2 b1 b0 vbn vdc vvb en enb fc fcb vdd 0 fratail_core
@@ -23,34 +24,40 @@ xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=10.58
 
 vvdc vdc 0 {vdcv}
 vvvb vvb 0 {vvbv}
-vvt vtune 0 0.75
+vvt vtune 0 {vt}
 ven en 0 {vdd}
 venb enb 0 0
 vfc fc 0 0
 vfcb fcb 0 {vdd}
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+vb3 b3 0 {k3*vdd}
+vb2 b2 0 {k2*vdd}
+vb1 b1 0 {k1*vdd}
+vb0 b0 0 {k0*vdd}
 
 * Start-up kick of kT/C size (0.06 fC, about 30 uV across the differential tank).
 ikick tn tp PWL(0 0 1n 0 1.1n 0.3u 1.3n 0.3u 1.4n 0)
 
 .control
 save v(tp) v(tn)
-set points = ( 0:0.3 0:1.2 7:0.3 7:1.2 8:0.3 8:1.2 15:0.3 15:1.2 8:0.7 8:0.8 )
-foreach p $points
-  set code = `echo $p | cut -d: -f1`
-  set vt = `echo $p | cut -d: -f2`
-  let b3 = floor($code/8)
-  let b2 = floor($code/4)-2*floor($code/8)
-  let b1 = floor($code/2)-2*floor($code/4)
-  let b0 = $code-2*floor($code/2)
-  alter vb3 dc = $&b3*vddc
-  alter vb2 dc = $&b2*vddc
-  alter vb1 dc = $&b1*vddc
-  alter vb0 dc = $&b0*vddc
-  alter vvt dc = $vt
+set codes = ( 0 0 7 7 8 8 15 15 8 8 )
+set vts = ( 0.3 1.2 0.3 1.2 0.3 1.2 0.3 1.2 0.7 0.8 )
+set tags = ( c0_v03 c0_v12 c7_v03 c7_v12 c8_v03 c8_v12 c15_v03 c15_v12 c8_v07 c8_v08 )
+let i = 1
+foreach code $codes
+  set vt = $vts[$&i]
+  set tag = $tags[$&i]
+  let i = i + 1
+  let x3 = floor($code/8)
+  let x2 = floor($code/4) - 2*floor($code/8)
+  let x1 = floor($code/2) - 2*floor($code/4)
+  let x0 = $code - 2*floor($code/2)
+  alterparam k3 = $&x3
+  alterparam k2 = $&x2
+  alterparam k1 = $&x1
+  alterparam k0 = $&x0
+  alterparam vt = $vt
+* reset rebuilds the circuit: a second transient after alter kept the varactors' charge state.
+  reset
   tran 2p 100n 0 2p
   let vd = v(tp)-v(tn)
   let t1 = -1
@@ -65,11 +72,24 @@ foreach p $points
   let vmn = 1
   meas tran vmx max vd from=80n to=100n
   meas tran vmn min vd from=80n to=100n
-  set tag = `echo c{$code}_v{$vt} | tr -d .`
-  let f_{$tag}_mhz = 40/(t2-t1)/1e6
+  if vmx < 0 or vmn > 0
+    echo core_tune: no amplitude at code $code VTUNE $vt
+    quit 1
+  end
+  let fv = 40/(t2-t1)/1e6
+  let f_{$tag}_mhz = fv
   let amp_{$tag}_mv = (vmx-vmn)/2*1000
   print f_{$tag}_mhz amp_{$tag}_mv
+  set f_{$tag} = "$&fv"
   destroy all
 end
+* Derived figures, from the values kept as variables.
+let width_c0_mhz = $f_c0_v12 - $f_c0_v03
+let width_c7_mhz = $f_c7_v12 - $f_c7_v03
+let width_c8_mhz = $f_c8_v12 - $f_c8_v03
+let width_c15_mhz = $f_c15_v12 - $f_c15_v03
+let lsb_v03_mhz = ($f_c0_v03 - $f_c15_v03)/15
+let kv_c8_mhz_v = ($f_c8_v08 - $f_c8_v07)/0.1
+print width_c0_mhz width_c7_mhz width_c8_mhz width_c15_mhz lsb_v03_mhz kv_c8_mhz_v
 .endc
 .end
