@@ -35,9 +35,9 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 
-* Start-up kick of kT/C size: 0.3 uA for 0.2 ns between the tank nodes is 0.06 fC, about 30 uV
+* Start-up kick of kT/C size: 0.2 uA for 0.3 ns (ramps included) between the tank nodes is 0.06 fC, 28 uV
 * across the 2.1 pF differential tank. Nothing larger.
-ikick tn tp PWL(0 0 1n 0 1.1n 0.3u 1.3n 0.3u 1.4n 0)
+ikick tn tp PWL(0 0 1n 0 1.1n 0.2u 1.3n 0.2u 1.4n 0)
 
 * Maximum step 2 ps: the trapezoidal rule reads f low by (wh)^2/12, 0.2 MHz here.
 .tran 2p 120n 0 2p

@@ -34,8 +34,9 @@ vb2 b2 0 {k2*vdd}
 vb1 b1 0 {k1*vdd}
 vb0 b0 0 {k0*vdd}
 
-* Start-up kick of kT/C size (0.06 fC, about 30 uV across the differential tank).
-ikick tn tp PWL(0 0 1n 0 1.1n 0.3u 1.3n 0.3u 1.4n 0)
+* Start-up kick of kT/C size: 0.2 uA for 0.3 ns (ramps included) is 0.06 fC, 28 uV across the
+* 2.1 pF differential tank. Nothing larger.
+ikick tn tp PWL(0 0 1n 0 1.1n 0.2u 1.3n 0.2u 1.4n 0)
 
 .control
 save v(tp) v(tn)
