@@ -40,9 +40,10 @@ build/seq/fratail_seq_sim.vvp: rtl/fratail_seq.sv rtl/fratail_seq_sim.sv
 
 # ---- designers' commands ----------------------------------------------------------------------
 # Wake the whole macro from PD at tt for each of the 16 bank codes; a row per code.
+# A missed row does not stop the table; a run that printed no figure does (typ_table.tcl).
 typ: netlist
-	signoff sim $(CONFIG) wake --corner tt --at code=$(CODES) --out build/signoff/typ
-	tclsh scripts/typ_table.tcl build/signoff/typ/spec/values.csv
+	-signoff sim $(CONFIG) wake --corner tt --samples 0 --at code=$(CODES) --out build/signoff/typ
+	tclsh scripts/typ_table.tcl build/signoff/typ
 
 # Every bench at every corner of its rows, mismatch rows left out.
 corners: netlist

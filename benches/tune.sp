@@ -6,8 +6,10 @@
 * Each point is fratail_vco held awake (EN high, FC low) at one code and one VTUNE end, run
 * twice: pass 1 (50 ns at a 4 ps step, averages over its last 15 ns) finds how far the slow
 * capacitor-held nodes' averages (Mc gates G1 G2, varactor nodes V1 V2) move once the tank
-* swings; pass 2 (60 ns at 2 ps) starts them that far the other way, so they run at their DC
-* levels, and measures frequency over 20 cycles after 45 ns and the buffer swing. Maximum step 2 ps (the trapezoidal rule reads 0.2 MHz low there, R14).
+* swings; pass 2 (60 ns at 2 ps) starts G1 G2 at that average (they have a DC path) and V1 V2
+* as far the other way about their DC level (charge conservation), so they run at their
+* running averages, and measures frequency over 20 cycles after 45 ns and the buffer swing.
+* Maximum step 2 ps in pass 2 (the trapezoidal rule reads 0.2 MHz low there, R14).
 * The search (not all 16 codes): start at code 8 and step towards the code whose band centre
 * is nearest 2440 MHz while the margin min(2400 - f_lo, f_hi - 2480) grows; at most 6 codes.
 * Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake_ref.sp).
@@ -87,8 +89,10 @@ while tried lt 6
     meas tran a_g2 avg v(xdut.xcore.g2) from=35n to=50n
     meas tran a_v1 avg v(xdut.xcore.v1) from=35n to=50n
     meas tran a_v2 avg v(xdut.xcore.v2) from=35n to=50n
-    let i_g1 = 2*$op_g1 - a_g1
-    let i_g2 = 2*$op_g2 - a_g2
+    * G1 G2 have a DC path (Rdc, the peak clamps) and start at their running average; V1 V2
+    * have none and start mirrored about their DC level (charge conservation).
+    let i_g1 = a_g1
+    let i_g2 = a_g2
     let i_v1 = 2*$op_v1 - a_v1
     let i_v2 = 2*$op_v2 - a_v2
     set i_g1 = "$&i_g1"

@@ -4,14 +4,16 @@
 * script writes {vdd}, {code} and {vtune} as parameters and combines the two runs' figures.
 * Second review, case 1: the reference carries no fast-charge error. Its slow capacitor-held
 * nodes (Mc gates G1 G2 behind Rdc, varactor nodes V1 V2 behind Rvb) start at their running
-* averages: pass 1 finds how far each average moves once the tank swings from the awake
-* operating point; pass 2 starts each node that far the other way, so that it runs at its DC
-* level; the deck prints how far the averages and the frequency still drift in pass 2
-* (ref_drift_mhz compares 200-260 ns with 300-360 ns).
-* Prints, over 300 to 400 ns of pass 2: f_mhz, amp_mv (TP-TN peak), idd_ma and power_mw
+* averages: pass 1 (150 ns from the awake operating point) finds where each average goes once
+* the tank swings; pass 2 starts G1 G2 there (they have a DC path, Rdc and the peak clamps,
+* that settles within the run) and V1 V2 as far the other way about their DC level (they have
+* none: the swing moves their average by charge conservation), so that each runs at its
+* running average; the deck prints how far the averages and the frequency still drift in pass 2
+* (ref_drift_mhz compares 300-360 ns with 400-460 ns).
+* Prints, over 400 to 500 ns of pass 2: f_mhz, amp_mv (TP-TN peak), idd_ma and power_mw
 * (VDD times the average I(VDD); the bench's IBIAS has its own supply), the running averages
 * of VBN VDC VVB G1 G2 V1 V2 (avg_*), and the stress over pass 2 (R5).
-* Maximum step 4 ps, as in the woken run, so that the trapezoidal rule's frequency error
+* Maximum step 5 ps, as in the woken run, so that the trapezoidal rule's frequency error
 * cancels in df_mhz (R14).
 * Start-up: the tank's own thermal noise, 4kT/R with R = 250 ohm differential, as a seeded
 * gaussian current across TP-TN (trrandom, 100 ps samples: 0.58 uA rms); never a larger kick.
@@ -63,7 +65,7 @@ alterparam g2ic = $op_g2
 alterparam v1ic = $op_v1
 alterparam v2ic = $op_v2
 reset
-tran 4p 150n 0 4p
+tran 5p 150n 0 5p
 let a_g1 = 0
 let a_g2 = 0
 let a_v1 = 0
@@ -72,8 +74,11 @@ meas tran a_g1 avg v(xdut.xcore.g1) from=120n to=150n
 meas tran a_g2 avg v(xdut.xcore.g2) from=120n to=150n
 meas tran a_v1 avg v(xdut.xcore.v1) from=120n to=150n
 meas tran a_v2 avg v(xdut.xcore.v2) from=120n to=150n
-let i_g1 = 2*$op_g1 - a_g1
-let i_g2 = 2*$op_g2 - a_g2
+* G1 G2 have a DC path (Rdc, and the peak clamps to VDC) that settles within the run: they
+* start at their running average. V1 V2 have none (the varactor and the MIM pass no DC): the
+* swing moves their average by charge conservation, so they start mirrored about their DC level.
+let i_g1 = a_g1
+let i_g2 = a_g2
 let i_v1 = 2*$op_v1 - a_v1
 let i_v2 = 2*$op_v2 - a_v2
 set i_g1 = "$&i_g1"
@@ -88,7 +93,7 @@ alterparam g2ic = $i_g2
 alterparam v1ic = $i_v1
 alterparam v2ic = $i_v2
 reset
-tran 4p 400n 0 4p
+tran 5p 500n 0 5p
 let stress_v = 0
 let stress_t = 0
 set stress_i0 = 0
@@ -102,13 +107,13 @@ let r_e1 = 0
 let r_max = 0
 let r_min = 0
 let r_idd = 0
-meas tran r_t0 when v(vd)=0 rise=1 from=300n
-meas tran r_t1 when v(vd)=0 rise=151 from=300n
-meas tran r_e0 when v(vd)=0 rise=1 from=200n
-meas tran r_e1 when v(vd)=0 rise=151 from=200n
-meas tran r_max max v(vd) from=380n to=400n
-meas tran r_min min v(vd) from=380n to=400n
-meas tran r_idd avg i(vdd) from=300n to=400n
+meas tran r_t0 when v(vd)=0 rise=1 from=400n
+meas tran r_t1 when v(vd)=0 rise=151 from=400n
+meas tran r_e0 when v(vd)=0 rise=1 from=300n
+meas tran r_e1 when v(vd)=0 rise=151 from=300n
+meas tran r_max max v(vd) from=480n to=500n
+meas tran r_min min v(vd) from=480n to=500n
+meas tran r_idd avg i(vdd) from=400n to=500n
 let f_ref = 150/(r_t1 - r_t0)/1e6
 let f_early = 150/(r_e1 - r_e0)/1e6
 let amp_ref = (r_max - r_min)/2
@@ -120,13 +125,13 @@ let r_g1 = 0
 let r_g2 = 0
 let r_v1 = 0
 let r_v2 = 0
-meas tran r_vbn avg v(xdut.vbn) from=300n to=400n
-meas tran r_vdc avg v(xdut.vdc) from=300n to=400n
-meas tran r_vvb avg v(xdut.vvb) from=300n to=400n
-meas tran r_g1 avg v(xdut.xcore.g1) from=300n to=400n
-meas tran r_g2 avg v(xdut.xcore.g2) from=300n to=400n
-meas tran r_v1 avg v(xdut.xcore.v1) from=300n to=400n
-meas tran r_v2 avg v(xdut.xcore.v2) from=300n to=400n
+meas tran r_vbn avg v(xdut.vbn) from=400n to=500n
+meas tran r_vdc avg v(xdut.vdc) from=400n to=500n
+meas tran r_vvb avg v(xdut.vvb) from=400n to=500n
+meas tran r_g1 avg v(xdut.xcore.g1) from=400n to=500n
+meas tran r_g2 avg v(xdut.xcore.g2) from=400n to=500n
+meas tran r_v1 avg v(xdut.xcore.v1) from=400n to=500n
+meas tran r_v2 avg v(xdut.xcore.v2) from=400n to=500n
 let ref_drift_mhz = abs(f_ref - f_early)
 let ref_g1_drift_mv = 1000*(r_g1 - $op_g1)
 let ref_v1_drift_mv = 1000*(r_v1 - $op_v1)

@@ -13,7 +13,7 @@
 * the FC window, the averages of VBN VDC VVB G1 G2 V1 V2 over 1 to 6 ns before FC falls and
 * 4 to 12 ns after it (R8; the script subtracts the reference's running averages), the IBIAS
 * pin and the supply current asleep (R10), and the supply current 100 ns after PD rises (R7).
-* Maximum step 4 ps, as in the reference (R14).
+* Maximum step 5 ps, as in the reference (R14).
 * Start-up: the tank's own thermal noise as a seeded gaussian current (see wake_ref.sp).
 
 .param code=8 vtune=0.75
@@ -40,7 +40,7 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 100p 0 0.58u 0)
 bvd vd 0 v=v(xdut.tp)-v(xdut.tn)
 
 .control
-tran 4p 2350n 0 4p
+tran 5p 2350n 0 5p
 let vddv = mean(v(vdd))
 
 * R5 and second review, case 3: the stress of going to sleep alone (from PD rising at

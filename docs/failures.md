@@ -55,3 +55,42 @@ limit that is still missed are counted under that limit.
   counted twice, and PD's fall (through `clk & ~pd`) clocked the synchroniser twice. Fix: one
   threshold, in_low = in_high = VDD/2: no X reaches the RTL, and the window is 270 ns
   (PD falling at 50.05 ns, FC falling at 319.6 ns, at a 4 ps step).
+
+## fratail_core (first cut)
+
+- **Mc as nfet_01v8 at VDC near 1 V hardly shapes.** It is always on and gives under 15% 2f0
+  content in the tail current (R1). Fix: Mc is thick-oxide nfet_g5v0d10v5 (Vt about 0.85 V),
+  W = 136 L = 0.5 nf = 16: 34.7% 2f0 at tt (core_shape).
+- **The shaping fed the amplitude back on itself.** The gate swing drives Mc, and Mc's current
+  sets the swing: W = 100 at VDC 1.0 V ran away to 2.3 V; with VDC fixed, code 0 to 15 gave 0.39
+  to 1.28 V at tt, ss_cold fell to 0.35 V at 1.8 mA and ff_cold ran to 1.42 V at 7.1 mA
+  (core_osc, core_tune). Source degeneration of 100 to 200 ohm on Mc cut the 2f0 content to
+  7-14%; a smaller Cdc did not lower the sensitivity. Fix: peak clamps Mcl1/Mcl2 (nfet_03v3_nvt
+  W = 2 L = 0.5 diodes from G1/G2 to VDC) and VDC from a replica of Mc in the bias: 0.47 to
+  1.02 V across the bank at tt, 516 to 735 mV at the four extreme corners at code 8.
+- **The kit's cap_var_lvt has a Q of about 3 at L = 0.5 in its transition.** Fix: L = 0.18,
+  W = 2, VM = 420 units: Q about 14.
+- **The kit's cap_var_lvt symbol writes both VM = n and m = n**, and ngspice applies both (n²
+  units). Fix: the instance's format writes VM only, which keeps the kit's mismatch scaling.
+- **MF on a MIM at the top level of a deck is an error ("Too many parameters"), and inside a
+  subcircuit it is ignored**; only m multiplies there. Fix: MIM multiples are written with m
+  inside the cells; benches place no MIM with MF.
+- **A second transient after `alter` kept the varactors' charge state** (f read about 100 MHz
+  high, amplitude halved). Fix: `alterparam` and `reset` between runs, and `save` again after
+  each `reset` (it forgets the save list).
+- **A bank switch gated from VDD with its channel at VSS reads VDD plus ripple (R5).** Fix: while
+  awake and on, the switch's channel is lifted to 0.31 V through 100 kohm from an ENB-gated
+  divider; off bits sit at VSS, which holds in sleep and needs no charging at wake.
+
+## Phase-noise machinery (first cut)
+
+- **A 2 ps step in the ISF runs scattered Gamma by 5-10%** (12.6% linearity error): the
+  trapezoidal phase error differs where the injected and reference runs take different steps.
+  Fix: 1 ps maximum step (linearity 0.6%, rms within 0.7% on the ideal oscillator).
+- **q_max from steps averaged over all injection slots was 26% wrong**, since earlier slots'
+  phase shifts ride on the difference waveform. Fix: the step at the first slot only.
+- **ngspice gives no per-device noise unless `.noise` has pts_per_summary.** Fix: given.
+- **Unforced bias and buffer nets failed the frozen-point current check** (2.1% on VDC's branch,
+  9.9% on the buffer tail). Fix: every net of the bias and buffer is forced at each phase.
+- **Moving Cdc's gate end to VSS for the plain-tail reference shifted f0 by -79 MHz** on the
+  stand-in. Fix: the plain copy ties the Mc gates to VDC instead (+7 MHz).
