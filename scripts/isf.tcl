@@ -330,13 +330,15 @@ proc isf::slot_phases {xref times period} {
 # the two runs' steps differ, scattered Gamma by about 5% and broke the linearity check.
 # Three runs: reference (zero-amplitude sources), full charge, half charge on the first
 # node (linearity).
-# Options: -dir, -tstart, -nper, -width, -save (more vectors for the reference run),
+# Options: -dir, -tstart, -nper, -width, -save (more vectors written for the reference run),
+# -probe (vectors the reference run prints at its time point nearest each of the first 16
+# slots, written to no file: a frozen operating point needs them at those points alone),
 # -ngspice (a command prefix that runs a deck and returns its log), -tag.
 # Returns a dict: gamma (node -> list), phase (node -> list), qmax, cnode, amp, period,
-# lin_pct, times, ref (table of the reference run).
+# lin_pct, times, ref (table of the reference run), probe (16 dicts: time, and vector -> value).
 proc isf::run_isf {circuit p n nodes period dq args} {
     variable pi
-    array set o {-dir . -tstart 40e-9 -nper 16 -width 3e-12 -maxstep 1e-12 -save {} -ngspice isf::ngspice -tag isf}
+    array set o {-dir . -tstart 40e-9 -nper 16 -width 3e-12 -maxstep 1e-12 -save {} -probe {} -ngspice isf::ngspice -tag isf}
     array set o $args
     set nslots [expr {16 * [llength $nodes]}]
     lassign [schedule $o(-tstart) $period $o(-nper) $nslots] times t_end
@@ -358,16 +360,23 @@ proc isf::run_isf {circuit p n nodes period dq args} {
             incr k
         }
         set save $vecs
-        if {$run eq "ref"} { set save [concat $vecs $o(-save)] }
+        set probe {}
+        if {$run eq "ref"} {
+            set save [concat $vecs $o(-save)]
+            foreach v $o(-probe) { if {$v ni $save && $v ni $probe} { lappend probe $v } }
+        }
         set stop [expr {$run eq "half" ? $t_half + 2 * $period : $tstop}]
         set file [file join $o(-dir) "$o(-tag)_$run.txt"]
         set deck "* fratail ISF run: $run\n$circuit\n[join $src \n]\n.control\nset num_threads=1\n"
-        append deck "save [join $save { }]\n"
+        append deck "save [join [concat $save $probe] { }]\n"
         append deck "tran [format %.3e $o(-maxstep)] [format %.6e $stop] 0 [format %.3e $o(-maxstep)]\n"
         append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-        append deck "wrdata $file [join $save { }]\n.endc\n.end\n"
-        {*}$o(-ngspice) $deck "$o(-tag)_$run"
+        append deck "wrdata $file [join $save { }]\n"
+        if {[llength $probe]} { append deck [probe_control [lrange $times 0 15] [concat $save $probe]] }
+        append deck ".endc\n.end\n"
+        set log [{*}$o(-ngspice) $deck "$o(-tag)_$run"]
         dict set result wave $run [read_table $file]
+        if {[llength $probe]} { dict set result probe [probe_values $log 16 [concat $save $probe]] }
     }
     set ref [dict get $result wave ref]
     set t [dict get $ref time]
@@ -422,6 +431,70 @@ proc isf::run_isf {circuit p n nodes period dq args} {
     dict set result ref $ref
     dict unset result wave
     return $result
+}
+
+# probe_control TIMES VECS: .control lines that print each of VECS at the run's own time point
+# nearest each of TIMES (the slots sit on the injection sources' breakpoints, so the point is
+# the slot itself), 12 digits, as "pk_K_J = value" (K the time, J the vector), the time as
+# "pk_K_t = value". Node voltages and device values are the simulator's own, not interpolated.
+proc isf::probe_control {times vecs} {
+    set c "set numdgt=12\n"
+    set k 0
+    foreach tk $times {
+        set tk [format %.12e $tk]
+        append c "let pk_i = nint(mean(time lt $tk) * length(time))\n"
+        append c "if pk_i > 0\nif ($tk - time\[pk_i - 1\]) lt (time\[pk_i\] - $tk)\nlet pk_i = pk_i - 1\nend\nend\n"
+        append c "let pk_${k}_t = time\[pk_i\]\nprint pk_${k}_t\n"
+        set j 0
+        foreach v $vecs {
+            append c "let pk_${k}_$j = $v\[pk_i\]\nprint pk_${k}_$j\n"
+            incr j
+        }
+        incr k
+    }
+    return $c
+}
+
+# probe_values LOG N VECS: the values that probe_control printed: a list of N dicts, each with
+# time and every vector of VECS. A value missing from the log is an error.
+proc isf::probe_values {log n vecs} {
+    set got [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^pk_(\d+)_(t|\d+)\s*=\s*(\S+)\s*$} $line -> k j x]} { dict set got $k,$j $x }
+    }
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        if {![dict exists $got $k,t]} { error "probe: no time point for slot $k" }
+        set d [dict create time [dict get $got $k,t]]
+        set j 0
+        foreach v $vecs {
+            if {![dict exists $got $k,$j] || ![string is double -strict [dict get $got $k,$j]]} {
+                error "probe: no value of $v at slot $k"
+            }
+            dict set d $v [dict get $got $k,$j]
+            incr j
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# noise_bad RAW: the noise outputs of a .noise plot (read_raw of a rawfile written with
+# `set sqrnoise`, so each is a power density) that are not a finite number >= 0 at some
+# frequency, as a list of {name value}. A negative density (the kit's thick-oxide nfet when
+# fully on computes a negative thermal noise) or nan can never be a noise.
+proc isf::noise_bad {raw} {
+    set bad {}
+    dict for {name vals} $raw {
+        if {$name eq "frequency"} continue
+        foreach x $vals {
+            if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x] || $x < 0} {
+                lappend bad [list $name $x]
+                break
+            }
+        }
+    }
+    return $bad
 }
 
 # amplitude T V T0 T1: half the peak-to-peak of V in [T0, T1].

@@ -5,7 +5,8 @@
 #
 # Prints `name = number`: l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs
 # gamma_mean_tp gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_<node>_dbc k_<node>_mhz_per_v
-# i2f_pct lin_pct qmax_fc cpu_s. Any failed simulation or check exits non-zero with no l1m_dbc.
+# i2f_pct lin_pct qmax_fc bias_offset_mv cpu_s. Any failed simulation or check exits non-zero
+# with no l1m_dbc.
 #
 # The method (Hajimiri's impulse-sensitivity model, architecture.md "pnoise"):
 #  0. Code: short runs at VTUNE 0.75 V find the bank code whose frequency is nearest 2440 MHz.
@@ -17,10 +18,23 @@
 #     (the slow nodes, whose noise goes to the FM term), every net of the bias and the buffer
 #     (the bias's filtered VDC, VVB; the buffer's tail, which its device capacitance holds at
 #     2f0) and the loaded buffer outputs (noise weight 0). Every other capacitor-held node of the
-#     core (the bank's MIM-switch nodes; in fact every inner core net) is forced through a 1 kH feed: held for the operating
-#     point, free for .noise, so its devices' noise reaches TP and TN by its real path. A phase
-#     passes only if every MOSFET's conduction current (BSIM [id], no charge current) matches
-#     the transient's within 2% (floor 10 uA); one miss fails the run.
+#     core (the bank's MIM-switch nodes; in fact every inner core net) is forced through a 1 kH
+#     feed: held for the operating point, free for .noise, so its devices' noise reaches TP and
+#     TN by its real path. The values are the reference run's own at its time point on the
+#     slot, printed by that run (12 digits), not read back from a waveform file.
+#     Internal bias: the kit's MOSFETs have inner nodes behind their diffusion resistance
+#     (rsh x nrd, nrs) and body network (rbodymod = 1). In the transient the junction and
+#     overlap charge currents flow through them and move each device's internal Vgs, Vds, Vbs
+#     by up to a few mV from what its frozen nets give. So each MOSFET's drain, gate and body
+#     reach their nets through noiseless DC offsets (a copy of the cells per run), set from a
+#     first operating point so that the internal Vgs, Vds, Vbs equal the transient's
+#     (@m[vgs], [vds], [vbs] at the slot); a second correction if a current is still 0.2% off.
+#     A phase passes only if every MOSFET's conduction current (BSIM [id], no charge current)
+#     matches the transient's within 2% (floor 10 uA); one miss fails the run. The largest
+#     offset is printed (bias_offset_mv).
+#     Noise sanity: .noise runs with sqrnoise (power densities); any source at any phase, or in
+#     the FM deck, whose density is negative or not a number fails the run (the kit's fully-on
+#     nfet_g5v0d10v5, which Mc is, can compute a negative thermal noise).
 #     Referral: each forced ISF node's source current I_n is the short-circuit noise current
 #     that would have charged that node. The .noise output is W = G_TP I_TP + G_TN I_TN +
 #     G_CS I_CS at that phase (CCVS, noiseless), so a device that pushes into two nodes (the
@@ -184,9 +198,11 @@ proc pn::model {ctx} {
                 if {[regexp {[np]fet} $dmodel] && ![regexp {cap_var} $dmodel]} {
                     set term {}
                     foreach n [lrange $dnodes 0 3] { lappend term [{*}$resolve $n] }
-                    lappend mos [dict create name "$iname.$dname" cell $icell \
-                        vec "@m.xdut.$iname.$dname.m$dmodel\[id\]" d [lindex $term 0] \
-                        g [lindex $term 1] s [lindex $term 2]]
+                    set base "@m.xdut.$iname.$dname.m$dmodel"
+                    lappend mos [dict create name "$iname.$dname" cell $icell dev $dname \
+                        vec "$base\[id\]" vgs "$base\[vgs\]" vds "$base\[vds\]" vbs "$base\[vbs\]" \
+                        type [expr {[string match *pfet* $dmodel] ? -1 : 1}] \
+                        d [lindex $term 0] g [lindex $term 1] s [lindex $term 2] b [lindex $term 3]]
                 }
                 if {[regexp {cap_mim|cap_var|cap_vpp} $dmodel]} {
                     if {$icell eq "fratail_core"} {
@@ -239,6 +255,43 @@ proc pn::model {ctx} {
     dict set ctx net $net
     dict set ctx fed $fed
     return $ctx
+}
+
+# frozen_cells CTX OFFSETS FILE: a copy of the cells in which every MOSFET's drain, gate and
+# body reach their nets through noiseless DC sources (an AC short each), OFFSETS a dict
+# "inst.device" -> {drain gate body} in volts (the device's terminal less its net).
+proc pn::frozen_cells {ctx offsets file} {
+    set insts [dict create]
+    foreach line [logical_lines [readfile [dict get $ctx top]]] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $w 0]]} {
+            lassign [xline $w] iname inodes icell
+            dict set insts $icell $iname
+        }
+    }
+    set out {}
+    set cur {}
+    foreach line [logical_lines [readfile [dict get $ctx netlist]]] {
+        set w [regexp -all -inline {\S+} $line]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set cur [string tolower [lindex $w 1]] }
+        if {$k eq ".ends"} { set cur {} }
+        if {$cur ne {} && [string match x* $k] && [dict exists $insts $cur]} {
+            lassign [xline $w] dname dnodes dmodel
+            set key "[dict get $insts $cur].$dname"
+            if {[regexp {[np]fet} $dmodel] && ![regexp {cap_var} $dmodel] && [dict exists $offsets $key]} {
+                lassign [dict get $offsets $key] od og ob
+                lassign [lrange $w 1 4] nd ng ns nb
+                lappend out [join [concat [list [lindex $w 0] ${dname}__od ${dname}__og $ns ${dname}__ob] [lrange $w 5 end]] " "]
+                lappend out "Vod_$dname ${dname}__od $nd DC [format %.12e $od]"
+                lappend out "Vog_$dname ${dname}__og $ng DC [format %.12e $og]"
+                lappend out "Vob_$dname ${dname}__ob $nb DC [format %.12e $ob]"
+                continue
+            }
+        }
+        lappend out $line
+    }
+    writefile $file "[join $out \n]\n"
 }
 
 # ---------------------------------------------------------------------------- decks
@@ -364,16 +417,25 @@ proc pn::estimate {ctx} {
 
     # 1. ISF: TP then CS, reference / full / half charge
     set cs [dict get $net cs]
-    set save {}
-    foreach n [concat [dict values $net] [dict get $ctx fed] [dict get $ctx plain]] { lappend save "v($n)" }
-    foreach m $mos { lappend save [dict get $m vec] }
-    set save [lsort -unique $save]
+    # written over the whole reference run: the ISF nodes (crossings, amplitude, the FM point's
+    # averages) and the tail's currents (2f0 content); every other value the freeze needs is
+    # probed at the 16 phases alone (the forced and fed nets, each MOSFET's current and its
+    # internal Vgs, Vds, Vbs)
+    set save [list "v(tp)" "v(tn)" "v($cs)"]
+    foreach m $mos {
+        set ds [list [dict get $m d] [dict get $m s]]
+        if {$cs in $ds && "0" in $ds} { lappend save [dict get $m vec] }
+    }
+    set probe {}
+    foreach n [concat [dict values $net] [dict get $ctx fed] [dict get $ctx plain]] { lappend probe "v($n)" }
+    foreach m $mos { foreach q {vec vgs vds vbs} { lappend probe [dict get $m $q] } }
+    set probe [lsort -unique $probe]
     # dq: 0.5% of q_max for a node of 2 pF at 0.25 V (half the planned 4.25 pF, so under 1%
     # for any tank near plan; run_isf checks dq <= 1% of the measured q_max)
     set dq [expr {0.005 * 2e-12 * 0.25}]
     if {[catch {
         isf::run_isf [circuit $ctx $code] tp tn [list tp $cs] $T $dq -dir $dir -tstart 25e-9 \
-            -nper 10 -save [lsort -unique $save] -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]"
+            -nper 10 -save $save -probe $probe -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]"
     } r]} { fail "ISF: $r" }
     set qmax [dict get $r qmax]
     set per [dict get $r period]
@@ -424,58 +486,114 @@ proc pn::estimate {ctx} {
     set i 0
     foreach hn [dict get $ctx plain] { lappend forced "x$i" $hn; incr i }
     set worst 0.0; set worst_at {}
+    set offmax 0.0; set offmax_at {}
     set sw {}
     set excess [dict create]
     set sign [dict create]
     set pi [expr {acos(-1.0)}]
     set ptp0 $ptp
+    set tag [dict get $ctx tag]
     for {set k 0} {$k < 16} {incr k} {
-        # freeze at the reference run's own time point nearest the slot, so that node voltages
-        # and currents are the simulator's values, not interpolated ones (near a zero of a
-        # switch's current an interpolated 2 uV on a 4 ohm channel is several percent)
-        set tk [isf::nearest $t [lindex $times $k]]
+        # freeze at the reference run's own time point at the slot (the probe), so that node
+        # voltages and currents are the simulator's values, not interpolated ones
+        set pr [lindex [dict get $r probe] $k]
+        set tk [dict get $pr time]
         set phi [expr {[lindex $ptp $k] + 2 * $pi * $f0 * ($tk - [lindex $times $k])}]
         lset ptp $k $phi
         set G(tp) [isf::pinterp $ptp0 $gtp $phi]
         set G(tn) [isf::pinterp $ptp0 $gtp [expr {$phi + $pi}]]
         set G(cs) [isf::pinterp $pcs $gcs $phi]
-        set deck [circuit $ctx $code 0]
+        set body ""
         foreach {n hn} $forced {
-            append deck "Vf_$n $hn 0 DC [format %.9e [isf::interp $t [dict get $ref v($hn)] $tk]]\n"
+            append body "Vf_$n $hn 0 DC [format %.12e [dict get $pr v($hn)]]\n"
         }
         set i 0
         foreach hn [dict get $ctx fed] {
-            append deck "Vd_$i vd_$i 0 DC [format %.9e [isf::interp $t [dict get $ref v($hn)] $tk]]\nLd_$i vd_$i $hn 1k\n"
+            append body "Vd_$i vd_$i 0 DC [format %.12e [dict get $pr v($hn)]]\nLd_$i vd_$i $hn 1k\n"
             incr i
         }
-        append deck "Hw_tp w1 0 Vf_tp [format %.9e $G(tp)]\nHw_tn w2 w1 Vf_tn [format %.9e $G(tn)]\n"
-        append deck "Hw_cs wout w2 Vf_cs [format %.9e $G(cs)]\nVnin nin 0 DC 0 AC 1\nRnin nin 0 1k\n"
-        append deck ".control\nset num_threads=1\nop\n"
-        foreach m $mos { append deck "print [dict get $m vec]\n" }
-        append deck "noise v(wout) Vnin lin 2 1e6 [format %.6e $f0] 1\nsetplot noise1\nset filetype=ascii\n"
-        append deck "write phase$k[dict get $ctx tag].raw all\n.endc\n.end\n"
-        set log [run $ctx $deck "phase$k[dict get $ctx tag]"]
-        # conduction currents: frozen against transient
-        foreach m $mos {
-            set v [dict get $m vec]
-            if {![regexp -line "^\\s*[string map {\[ \\\[ \] \\\] . \\.} [string tolower $v]]\\s*=\\s*(\\S+)" [string tolower $log] -> iop]} {
-                fail "phase $k: no operating current for $v"
+        append body "Hw_tp w1 0 Vf_tp [format %.9e $G(tp)]\nHw_tn w2 w1 Vf_tn [format %.9e $G(tn)]\n"
+        append body "Hw_cs wout w2 Vf_cs [format %.9e $G(cs)]\nVnin nin 0 DC 0 AC 1\nRnin nin 0 1k\n"
+        # Every net is frozen, yet each MOSFET's internal bias is not: the kit's devices carry
+        # a diffusion resistance (rsh x nrd, nrs) and a body network (rbodymod = 1), and in the
+        # transient the junction and overlap charge currents flow through them, a few mV that
+        # the operating point lacks (an off bank switch pulled 0.58 V below VSS read 2.2% low
+        # on that alone). So each MOSFET gets noiseless DC offsets in series with its drain,
+        # gate and body in this deck's copy of the cells, set from an operating point without
+        # them so that its internal Vds, Vgs, Vbs equal the transient's at this time point; a
+        # second correction if any current is still over 0.2% off. The 2% check is then made.
+        set off [dict create]
+        foreach m $mos { dict set off [dict get $m name] {0.0 0.0 0.0} }
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set final [expr {$pass > 0}]
+            set name "phase$k${tag}_$pass"
+            set cells [file join $dir "cells_$name.spice"]
+            frozen_cells $ctx $off $cells
+            set c $ctx
+            dict set c netlist $cells
+            set deck "[circuit $c $code 0]$body.control\nset num_threads=1\nset numdgt=12\nop\n"
+            foreach m $mos { foreach q {vec vgs vds vbs} { append deck "print [dict get $m $q]\n" } }
+            if {$final} {
+                append deck "set sqrnoise\nnoise v(wout) Vnin lin 2 1e6 [format %.6e $f0] 1\nsetplot noise1\nset filetype=ascii\n"
+                append deck "write $name.raw all\n"
             }
-            set itr [isf::interp $t [dict get $ref [string tolower $v]] $tk]
-            set mm [expr {100.0 * abs($iop - $itr) / max(abs($itr), 10e-6)}]
-            if {$mm > $worst} { set worst $mm; set worst_at "phase $k, [dict get $m name]: op [format %.4g $iop] A, transient [format %.4g $itr] A" }
-            if {$mm > 2.0} {
-                fail "phase $k: [dict get $m name] conduction current [format %.4g $iop] A frozen against [format %.4g $itr] A in the transient ([format %.2f $mm]% > 2%)"
+            append deck ".endc\n.end\n"
+            set log [string tolower [run $ctx $deck $name]]
+            set pworst 0.0
+            set pworst_at {}
+            set pmiss {}
+            set next [dict create]
+            foreach m $mos {
+                set got {}
+                foreach q {vec vgs vds vbs} {
+                    set v [string tolower [dict get $m $q]]
+                    if {![regexp -line "^\\s*[string map {\[ \\\[ \] \\\] . \\.} $v]\\s*=\\s*(\\S+)" $log -> x]
+                        || ![string is double -strict $x]} {
+                        fail "phase $k: no operating value of $v"
+                    }
+                    lappend got $x
+                }
+                lassign $got iop vgs vds vbs
+                set itr [dict get $pr [dict get $m vec]]
+                set mm [expr {100.0 * abs($iop - $itr) / max(abs($itr), 10e-6)}]
+                if {$mm > 2.0 && $pmiss eq {}} {
+                    set pmiss "phase $k: [dict get $m name] conduction current [format %.4g $iop] A frozen against [format %.4g $itr] A in the transient ([format %.2f $mm]% > 2%)"
+                }
+                if {$mm >= $pworst} {
+                    set pworst $mm
+                    set pworst_at "phase $k, [dict get $m name]: op [format %.6g $iop] A, transient [format %.6g $itr] A"
+                }
+                # the next offsets: drain, gate, body move by the internal bias still missing
+                # (BSIM4 reports type x voltage, so a pfet's offsets take the other sign)
+                set ty [dict get $m type]
+                lassign [dict get $off [dict get $m name]] od og ob
+                set od [expr {$od + $ty * ([dict get $pr [dict get $m vds]] - $vds)}]
+                set og [expr {$og + $ty * ([dict get $pr [dict get $m vgs]] - $vgs)}]
+                set ob [expr {$ob + $ty * ([dict get $pr [dict get $m vbs]] - $vbs)}]
+                dict set next [dict get $m name] [list $od $og $ob]
+            }
+            if {$final && ($pworst <= 0.2 || $pass == 2)} break
+            set off $next
+        }
+        if {$pmiss ne {}} { fail $pmiss }
+        if {$pworst > $worst} { set worst $pworst; set worst_at $pworst_at }
+        dict for {nm o} $off {
+            foreach x $o term {drain gate body} {
+                if {abs($x) > $offmax} { set offmax [expr {abs($x)}]; set offmax_at "phase $k, $nm $term" }
             }
         }
-        set raw [isf::read_raw [file join $dir phase$k[dict get $ctx tag].raw]]
+        set raw [isf::read_raw [file join $dir $name.raw]]
+        set bad [isf::noise_bad $raw]
+        if {[llength $bad]} {
+            fail "phase $k: [llength $bad] noise sources not a density >= 0 (first: [lindex $bad 0]; the kit's fully-on nfet_g5v0d10v5 computes negative thermal noise)"
+        }
         set tot [dict get $raw onoise_spectrum]
-        lappend sw [expr {[lindex $tot 1] ** 2}]
+        lappend sw [lindex $tot 1]
         foreach m $mos {
             set key "onoise.[string range [string tolower [dict get $m vec]] 1 end-4]"
             if {![dict exists $raw $key]} { fail "phase $k: no noise of $key" }
             lassign [dict get $raw $key] s1 sf
-            dict lappend excess [dict get $m name] [expr {max(0.0, $s1 * $s1 - $sf * $sf)}]
+            dict lappend excess [dict get $m name] [expr {max(0.0, $s1 - $sf)}]
             # sign of the device's effective ISF: channel current drain -> source
             set gd 0.0; set gs 0.0; set known 0
             foreach n {tp tn cs} {
@@ -485,6 +603,8 @@ proc pn::estimate {ctx} {
             dict lappend sign [dict get $m name] [expr {$known ? ($gs - $gd >= 0 ? 1 : -1) : 0}]
         }
     }
+    dict set out bias_offset_mv [expr {1e3 * $offmax}]
+    dict set out bias_offset_at $offmax_at
     dict set out worst_mismatch_pct $worst
     dict set out worst_mismatch_at $worst_at
     set df 1e6
@@ -549,8 +669,8 @@ proc pn::estimate {ctx} {
         set prev efm_$i
         incr i
     }
-    append deck "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k\n.control\nset num_threads=1\nset filetype=ascii\n"
-    append deck "noise v($prev) Vnin lin 2 1e6 2e6\nsetplot noise1\nwrite fm_all[dict get $ctx tag].raw onoise_spectrum\n"
+    append deck "Vnin nin 0 DC 0 AC 1\nRnin nin 0 1k\n.control\nset num_threads=1\nset filetype=ascii\nset sqrnoise\n"
+    append deck "noise v($prev) Vnin lin 2 1e6 2e6\nsetplot noise1\nwrite fm_all[dict get $ctx tag].raw all\n"
     set j 3
     foreach {n kn} $fmtotal_k {
         append deck "noise v([dict get $net [string tolower $n]]) Vnin lin 2 1e6 2e6\nsetplot noise$j\nwrite fm_$n[dict get $ctx tag].raw onoise_spectrum\n"
@@ -558,11 +678,15 @@ proc pn::estimate {ctx} {
     }
     append deck ".endc\n.end\n"
     run $ctx $deck "fm_noise[dict get $ctx tag]"
-    set s [lindex [dict get [isf::read_raw [file join $dir fm_all[dict get $ctx tag].raw]] onoise_spectrum] 0]
-    set fm [isf::fm_term 1.0 [expr {$s * $s}] $df]
+    set raw [isf::read_raw [file join $dir fm_all[dict get $ctx tag].raw]]
+    set bad [isf::noise_bad $raw]
+    if {[llength $bad]} { fail "FM: [llength $bad] noise sources not a density >= 0 (first: [lindex $bad 0])" }
+    set s [lindex [dict get $raw onoise_spectrum] 0]
+    set fm [isf::fm_term 1.0 $s $df]
     foreach {n kn} $fmtotal_k {
         set sn [lindex [dict get [isf::read_raw [file join $dir fm_$n[dict get $ctx tag].raw]] onoise_spectrum] 0]
-        dict set out fm_[string tolower $n]_dbc [isf::db [isf::fm_term $kn [expr {$sn * $sn}] $df]]
+        if {![string is double -strict $sn] || $sn < 0} { fail "FM: density of $n is $sn" }
+        dict set out fm_[string tolower $n]_dbc [isf::db [isf::fm_term $kn $sn $df]]
     }
     dict set out fm_dbc [isf::db $fm]
     dict set out l1m_dbc [isf::db [expr {$white + $flick + $fm}]]
@@ -599,7 +723,8 @@ proc pn::report {out {prefix ""}} {
     foreach k {l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs gamma_mean_tp
                gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_v1_dbc fm_v2_dbc fm_g1_dbc fm_g2_dbc
                fm_vbn_dbc fm_vdc_dbc k_v1_mhz_per_v k_v2_mhz_per_v k_g1_mhz_per_v k_g2_mhz_per_v
-               k_vbn_mhz_per_v k_vdc_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned} {
+               k_vbn_mhz_per_v k_vdc_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned
+               bias_offset_mv} {
         if {[dict exists $out $k]} { figure $prefix$k [dict get $out $k] }
     }
 }
@@ -608,6 +733,7 @@ proc pn::main {} {
     set ctx [context]
     set out [estimate $ctx]
     puts "# worst current mismatch: [dict get $out worst_mismatch_at]"
+    puts "# largest internal-bias offset: [dict get $out bias_offset_at]"
     report $out
     figure cpu_s [cpu]
 }

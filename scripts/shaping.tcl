@@ -5,10 +5,11 @@
 # The same estimate as scripts/pnoise.tcl, twice:
 #  - shaped: the core as it is in $SIGNOFF_NETLIST (its code found as pnoise finds it);
 #  - plain:  a copy of that same netlist, written by this bench into $SIGNOFF_DIR, in which
-#            every MOSFET gated from G1 or G2 (Mc1, Mc2) has its gate moved to the core's VDC
-#            port: the Mc gates sit at their DC level with no swing, while Cdc, G1, G2 and Rdc
-#            stay in place, so the tank keeps its load but for Mc's gate capacitance seen
-#            through Cdc. (Moving Cdc's gate end to VSS instead, tried first on the stand-in,
+#            the shaping devices Mc1, Mc2 (every MOSFET whose drain is CS, source VSS and gate
+#            G1 or G2) have their gates moved to the core's VDC port: the Mc gates sit at their
+#            DC level with no swing, while Cdc, G1, G2, Rdc and the peak clamps Mcl1, Mcl2
+#            (diodes from G1, G2 to VDC, left as they are) stay in place, so the tank keeps its
+#            load but for Mc's gate capacitance seen through Cdc. (Moving Cdc's gate end to VSS instead, tried first on the stand-in,
 #            added all of Cdc to the tank and moved f0 by -79 MHz.) VBN is then raised, by a DC current into it
 #            from the bench (noiseless; the bias's own noise stays), until the tail's DC current
 #            (the MOSFETs between CS and VSS, averaged over 10 ns of a running oscillator)
@@ -40,8 +41,11 @@ proc sh::plain {netlist out} {
             set incore 0
         } elseif {$incore && [string match x* $k] && [llength $w] > 5
                   && [regexp -nocase {[np]fet} [lindex $w 5]] && ![regexp -nocase {cap_var} [lindex $w 5]]} {
-            # a MOSFET (X name d g s b model ...) whose gate is an Mc gate: gate to VDC
-            if {[string tolower [lindex $w 2]] in {g1 g2}} {
+            # a shaping device (X name d g s b model ...): drain CS, gate G1 or G2, source VSS;
+            # its gate goes to VDC. The peak clamps (Mcl1, Mcl2: diodes from G1, G2 to VDC) and
+            # anything else on the gates stay as they are.
+            lassign [string tolower [lrange $w 1 3]] nd ng ns
+            if {$nd eq "cs" && $ng in {g1 g2} && $ns in {vss 0 gnd}} {
                 lset w 2 $vdc
                 set line [join $w " "]
                 incr moved
@@ -49,7 +53,7 @@ proc sh::plain {netlist out} {
         }
         lappend res $line
     }
-    if {$moved < 2} { pn::fail "found $moved MOSFETs gated from G1/G2 in fratail_core, expected 2 or more" }
+    if {$moved < 2} { pn::fail "found $moved shaping MOSFETs (drain CS, gate G1/G2, source VSS) in fratail_core, expected 2 or more" }
     pn::writefile $out [join $res \n]
     return $moved
 }
@@ -129,4 +133,6 @@ proc sh::main {} {
     pn::figure cpu_s [pn::cpu]
 }
 
-if {[catch {sh::main} err]} { pn::fail $err }
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {sh::main} err]} { pn::fail $err }
+}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {fratail_core: NMOS cross-coupled pair with a shaping tail, MIM-coupled varactors and a 4-bit binary MIM bank. tt: 3.0 mA tail, 2f0 content >= 30% (R1).} 0 -400 0 0 0.2 0.2 {}
 T {Bias contract: VBN = diode nfet_01v8 W=4 L=1 at 50 uA; VDC = 0.93 V at tt (best made by a diode-connected nfet_g5v0d10v5 replica of Mc, so that it tracks Mc's Vt); VVB = 1.00 V.} 0 -370 0 0 0.2 0.2 {}
-T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB close the fast-charge transmission gates across Rdc and Rvb.} 0 -340 0 0 0.2 0.2 {}
+T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB close the fast-charge transmission gates that, with Rfv, bypass Rvb; the Mc gates need none (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=TN}
 C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=VTUNE}
@@ -151,17 +151,17 @@ C {devices/lab_pin.sym} 1100 180 0 0 {name=l30 sig_type=std_logic lab=TN}
 T {Twin of Cdc1.} 1160 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 300 0 0 {name=Rdc1
 W=0.35
-L=50
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l31 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l32 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {Rdc 51 kohm: loads each tank node with about 55 kohm (0.3% of its loss) and returns the clamp's rectified current; RC about 100 ns.} 1160 270 0 0 0.2 0.2 {}
+T {Rdc 20 kohm, with no bypass: Rdc*C is about 42 ns with Cdc and the Mc gate, so G1 reaches its running level from sleep (VDC and G1 at VSS) inside the FC window by itself, and the peak clamp sets the same level while FC is high as after it (a bypass to VDC held G1 about 0.13 V above its running level, so the amplitude and with it the varactors' average fell at FC release). Loads each tank node with about 20 kohm (under 1% of its loss); returns the clamp's rectified current.} 1160 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=Rdc2
 W=0.35
-L=50
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -207,82 +207,6 @@ C {devices/lab_pin.sym} 1120 1380 0 0 {name=l42 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1080 1350 0 0 {name=l43 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1120 1350 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {Peak clamp for G2, twin of Mcl1. Its rectified current returns through Rdc2, so VDC carries no net current.} 1160 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mfd1
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 570 0 0 {name=l45 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1120 630 0 0 {name=l46 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l47 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {Fast-charge gate across Rdc1, NMOS half (R9).} 1160 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 750 0 0 {name=Mfdp1
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 780 0 0 {name=l49 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 1120 720 0 0 {name=l50 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1080 750 0 0 {name=l51 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 1120 750 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {PMOS half: passes VDC at ss_cold where the NMOS alone cannot (R9).} 1160 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=Mfd2
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 870 0 0 {name=l53 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1120 930 0 0 {name=l54 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1080 900 0 0 {name=l55 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1120 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {Fast-charge gate across Rdc2, NMOS half.} 1160 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1050 0 0 {name=Mfdp2
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 1080 0 0 {name=l57 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1120 1020 0 0 {name=l58 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 1080 1050 0 0 {name=l59 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 1120 1050 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {PMOS half.} 1160 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=Cc1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l61 sig_type=std_logic lab=V1}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l62 sig_type=std_logic lab=TP}
@@ -325,7 +249,7 @@ C {devices/lab_pin.sym} 1880 750 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {Twin of Rvb1.} 1960 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 900 0 0 {name=Mfv1
 L=0.15
-W=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -338,13 +262,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 870 0 0 {name=l77 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1920 930 0 0 {name=l78 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1920 930 0 0 {name=l78 sig_type=std_logic lab=NF1}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l79 sig_type=std_logic lab=FC}
 C {devices/lab_pin.sym} 1920 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {Fast-charge gate across Rvb1, NMOS half (R9); small, so its charge injection is under 0.1 mV on 4.5 pF.} 1960 870 0 0 0.2 0.2 {}
+T {Fast-charge gate to Rfv1, NMOS half (R9). It sits on the VVB side of Rfv1, which drops nearly all of V1's swing, so its channel stays near VVB and the path is linear: V1 averages VVB while FC is high, as it does behind Rvb when running (the narrow gate of the first cut, across the whole swing, rectified it to +133 mV). 8 um: its on-resistance is a small part of the path.} 1960 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1050 0 0 {name=Mfvp1
 L=0.15
-W=2
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -356,14 +280,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 1080 0 0 {name=l81 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1920 1080 0 0 {name=l81 sig_type=std_logic lab=NF1}
 C {devices/lab_pin.sym} 1920 1020 0 0 {name=l82 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1880 1050 0 0 {name=l83 sig_type=std_logic lab=FCB}
 C {devices/lab_pin.sym} 1920 1050 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {PMOS half.} 1960 1020 0 0 0.2 0.2 {}
+T {PMOS half, 16 um, so that the pair conducts at VVB from 0 to 1.0 V at every supply and their injected charges cancel in part; the rest lands on NF1 and splits between VVB and 4.7 pF on V1.} 1960 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=Mfv2
 L=0.15
-W=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -376,13 +300,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 1170 0 0 {name=l85 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1920 1230 0 0 {name=l86 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1920 1230 0 0 {name=l86 sig_type=std_logic lab=NF2}
 C {devices/lab_pin.sym} 1880 1200 0 0 {name=l87 sig_type=std_logic lab=FC}
 C {devices/lab_pin.sym} 1920 1200 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {Fast-charge gate across Rvb2, NMOS half.} 1960 1170 0 0 0.2 0.2 {}
+T {Fast-charge gate to Rfv2, NMOS half, twin of Mfv1.} 1960 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1350 0 0 {name=Mfvp2
 L=0.15
-W=2
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -394,11 +318,31 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 1380 0 0 {name=l89 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 1920 1380 0 0 {name=l89 sig_type=std_logic lab=NF2}
 C {devices/lab_pin.sym} 1920 1320 0 0 {name=l90 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1880 1350 0 0 {name=l91 sig_type=std_logic lab=FCB}
 C {devices/lab_pin.sym} 1920 1350 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {PMOS half.} 1960 1320 0 0 0.2 0.2 {}
+T {PMOS half, twin of Mfvp1.} 1960 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 900 0 0 {name=Rfv1
+W=1
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 870 0 0 {name=l227 sig_type=std_logic lab=NF1}
+C {devices/lab_pin.sym} 2300 930 0 0 {name=l228 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 2280 900 0 0 {name=l229 sig_type=std_logic lab=VSS}
+T {Linear series resistor of V1's fast-charge path, about 5 kohm: with 4.7 pF on V1, R*C is about 25 ns, so V1 follows VVB from 0 V to within 1 mV inside the FC window, while 1/(w0*C) = 14 ohm leaves V1's swing untouched. Being linear, and carrying no DC, it holds V1's average at VVB whatever the varactor's C-V, so FC's release changes nothing (R8).} 2360 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1050 0 0 {name=Rfv2
+W=1
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 1020 0 0 {name=l230 sig_type=std_logic lab=NF2}
+C {devices/lab_pin.sym} 2300 1080 0 0 {name=l231 sig_type=std_logic lab=V2}
+C {devices/lab_pin.sym} 2280 1050 0 0 {name=l232 sig_type=std_logic lab=VSS}
+T {Twin of Rfv1.} 2360 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=Cfix1 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1470 0 0 {name=l93 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 1900 1530 0 0 {name=l94 sig_type=std_logic lab=TN}

@@ -94,3 +94,25 @@ limit that is still missed are counted under that limit.
   9.9% on the buffer tail). Fix: every net of the bias and buffer is forced at each phase.
 - **Moving Cdc's gate end to VSS for the plain-tail reference shifted f0 by -79 MHz** on the
   stand-in. Fix: the plain copy ties the Mc gates to VDC instead (+7 MHz).
+
+## fratail_bias (second cut)
+
+- **The ENB-gated PMOS headers let a node float above VDD.** In sleep the header's drain was
+  left floating and ENB's 100 ps edge lifted it: MPBB saw 2.10 V drain-source at sleep entry at
+  tt (wake bench, entry_stress_v at 2151.2 ns; limit 1.98 V). Fix: no header; the PMOS
+  sources sit on VDD, and the mirror is standard-Vt pfet_01v8 so that sleep leakage stays low
+  (0.00093 uA at ff_hot, bias_dc) without a floating node.
+- **The fast-charge resistor ratio moved with the corner.** A W = 16 resistor against a W = 1
+  one reads 15.96 at tt, 15.80 at ss and 16.13 at ff (the kit's width offset): the cause of
+  the first cut's VVB residual of +11.5 mV (ss_cold) and -9.0 mV (ff_hot). Fix: identical
+  units, four in series for the running branch against four in parallel for the fast one:
+  -0.8 to +1.1 mV at the five corners (bias_wake).
+- **VVB did not settle in the window** (30 uA with a 12x fast path: 7.7 mV low at ss_cold,
+  still moving at 379 ns). Fix: 50 uA and a 16x fast path.
+- **An L = 1 PMOS reference made its gate line slow** (VBB 146-151 ns, VVB -34 mV at ss_cold).
+  Fix: L = 0.5.
+- **Limit still missed (attempt 1 of VBN's 0.5% fast-charge budget):** VBN's residual at FC
+  release is -0.62% at tt, -1.54% at ss_cold, -1.24% at ss_hot (bias_wake). Cause: the copy MNR
+  of the reference diode has its drain at the PMOS gate line (0.38 V at ss_cold) rather than at
+  the diode's 0.92 V, and the fast VBN source sees a different drain voltage again. Open: a
+  loop that holds MNR's drain at the diode's voltage.

@@ -22,7 +22,7 @@ by a run that passes.
 | R11 | Sleep current counted static leakage only | REFCLK is stopped by a plain AND at the pin (`rtl/fratail_seq.sv`); the pd row with the gate-level sequencer is open (signoff/pending) | STATUS_R11 |
 | R12 | Tuning plan had no slack | `tune` at every corner (row tune_cover) | STATUS_R12 |
 | R13 | Simulation-time budget too small | `signoff run` timed in CI's log; per-bench CPU times in README | STATUS_R13 |
-| R14 | Trapezoidal integration reads frequency low | `tune` at 2 ps; both wake runs at 4 ps so the error cancels in df; the comparison of tune at 2 ps and 1 ps at tt is not run yet | STATUS_R14 |
+| R14 | Trapezoidal integration reads frequency low | `tune` at 2 ps; both wake runs at one 5 ps step so the error cancels in df; tune at tt at 2 ps against 1 ps (a copy of benches/tune.sp with the step halved, `signoff sim` at tt on the netlists of 05:15) | answered: f_lo 2382.8 against 2383.0 MHz, f_hi 2514.6 against 2514.8 MHz, margin 17.17 against 17.03 MHz: 2 ps reads 0.2 MHz low, as (wh)²/12 says |
 
 ## Second review (issue 4)
 
