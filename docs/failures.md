@@ -116,3 +116,26 @@ limit that is still missed are counted under that limit.
   of the reference diode has its drain at the PMOS gate line (0.38 V at ss_cold) rather than at
   the diode's 0.92 V, and the fast VBN source sees a different drain voltage again. Open: a
   loop that holds MNR's drain at the diode's voltage.
+
+## Phase-noise machinery (second cut)
+
+- **The frozen-point check missed 2.16% on an off bank switch** (xmsw2 at code 8: transient
+  [id] 0.77275 mA, .op at the same terminal voltages 0.75606 mA). Cause: the kit's nfet_01v8
+  has diffusion resistance and a body resistor network (rbodymod = 1); in the transient the
+  junction and overlap charge currents flow through them, so the device's internal Vgs and Vbs
+  differ from its terminals' by fractions of a millivolt, which near threshold is 2%. Fix: in
+  each frozen deck every MOSFET's drain, gate and body reach their nets through noiseless DC
+  sources set so that the internal Vgs, Vds and Vbs equal the transient's at the slot (largest
+  offset 8.19 mV; worst mismatch then 0.17% over the 16 phases, on the pre-clamp core at tt).
+  The 2% check and its 10 uA floor are unchanged.
+- **The check found a design fault too: off bank bits conduct.** With a bit off its channel
+  sits at VSS, and the tank swing through the bank MIM pulls the switch's node to -0.58 V: the
+  off switch turns on from that side (0.77 mA near threshold) and its junction is forward
+  biased. Open in the core: the off-state bias of the bank.
+- **Limit missed (pnoise_1m, attempt 1; pre-clamp core at tt, outside the sign-off):** l1m
+  -98.1 dBc/Hz against -110, dominated by FM of slow nodes: G1 and G2 -105.0 dBc/Hz each (K =
+  -211 MHz/V, Rdc's noise on the Mc gates) and VBN -106.6 dBc/Hz (K = -197 MHz/V), against the
+  plan's -122 dBc/Hz a node (R4); white -125.5, 1/f³ -118.1.
+- **The ISF runs began before the amplitude settled** on the clamped core (0.697 V before the
+  slots, 0.640 V after; run build/signoff/pn3). Open: a settling start as in the wake
+  reference.
