@@ -139,3 +139,23 @@ limit that is still missed are counted under that limit.
 - **The ISF runs began before the amplitude settled** on the clamped core (0.697 V before the
   slots, 0.640 V after; run build/signoff/pn3). Open: a settling start as in the wake
   reference.
+
+## fratail_core (second cut: wake)
+
+- **A narrow transmission gate across a swinging varactor node rectifies.** While FC was high
+  the tank already oscillated, and the first cut's bypass (nfet W = 1, pfet W = 2) with V1's
+  coupled swing across it held V1 +133 mV off VVB; after FC fell the error decayed with
+  Rvb·C = 5.7 us: df_mhz 22.3 at code 0 and 15.75 at code 15 (wake at tt, old bias). Fix: a
+  linear path, Rfv about 5 kohm (R·C about 25 ns, so V1 keeps its swing) in series with wide
+  gates (nfet W = 8, pfet W = 16) on the VVB side: V1 within -0.6 to -9 mV at FC release, df
+  2.48 MHz at code 0 and 0.87 MHz at code 15 (runs build/signoff/core2-wake0 and core2-wake1).
+- **A bypass across Rdc to VDC fights the peak clamps.** While FC was high the bypass held G1
+  about 0.13 V above its clamped running level, the amplitude ran about 25% high in the window
+  and fell at release, and that moved the floating varactor nodes' average. Fix: no bypass
+  across Rdc; Rdc 51 k -> 20 k so that G1 and G2 settle through it within the window (R·C about
+  42 ns); G1 read 0.8 mV 100 ns after sleep entry. This departs from the plan's bypass across
+  Rdc (R9) and from R7's closed bypass in sleep: see signoff/pending.
+- **Limit still missed (wake_frequency at tt code 0, attempt 2):** 2.48 MHz against 1 MHz with
+  the old bias (VDC 1.0 V, VVB 0.75 V). Causes measured: the reference at code 0 does not settle
+  (ref_drift 0.69 MHz), the bias's VVB sits 1.5 mV low while FC is high and steps -4 mV at
+  release; the off bank bits conduct (see the phase-noise notes).
