@@ -387,7 +387,7 @@ mult=1}
 C {devices/lab_pin.sym} 2700 420 0 0 {name=l105 sig_type=std_logic lab=NA0}
 C {devices/lab_pin.sym} 2700 480 0 0 {name=l106 sig_type=std_logic lab=NM0}
 C {devices/lab_pin.sym} 2680 450 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 2760 420 0 0 0.2 0.2 {}
+T {Channel bias, 100 kohm: loads an off node lightly; NA0 settles in about 12 ns (Ra0 plus twice the NM0 source on 0.09 pF).} 2760 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 600 0 0 {name=Rb0
 W=0.35
 L=100
@@ -407,7 +407,7 @@ mult=1}
 C {devices/lab_pin.sym} 2700 720 0 0 {name=l111 sig_type=std_logic lab=NM0}
 C {devices/lab_pin.sym} 2700 780 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 750 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 2760 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 2760 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 900 0 0 {name=Rup0
 W=0.35
 L=150
@@ -489,7 +489,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 420 0 0 {name=l133 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 3500 480 0 0 {name=l134 sig_type=std_logic lab=NM1}
 C {devices/lab_pin.sym} 3480 450 0 0 {name=l135 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 3560 420 0 0 0.2 0.2 {}
+T {Channel bias, 100 kohm: NA1 settles in about 24 ns (Ra1 plus twice the NM1 source on 0.18 pF).} 3560 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 600 0 0 {name=Rb1
 W=0.35
 L=100
@@ -509,7 +509,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 720 0 0 {name=l139 sig_type=std_logic lab=NM1}
 C {devices/lab_pin.sym} 3500 780 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3480 750 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 3560 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 3560 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 900 0 0 {name=Rup1
 W=0.35
 L=150
@@ -584,17 +584,17 @@ C {devices/lab_pin.sym} 4320 300 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {Switch, 15 um a unit: about 45 ohm at Vgs 1.5 V, so the unit's Q is near 40; off, about 12 fF a node.} 4360 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 450 0 0 {name=Ra2
 W=0.35
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4300 420 0 0 {name=l161 sig_type=std_logic lab=NA2}
 C {devices/lab_pin.sym} 4300 480 0 0 {name=l162 sig_type=std_logic lab=NM2}
 C {devices/lab_pin.sym} 4280 450 0 0 {name=l163 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 4360 420 0 0 0.2 0.2 {}
+T {Channel bias, 50 kohm (half of bits 0 and 1, as the bit is twice their C): NA2 reaches the off level about 30 ns after EN rises (Ra2 plus twice the NM2 source, 80 kohm, on 0.36 pF) and leaves it as fast after PD; the bank's eight channel resistors load each tank node with about 12 kohm, about 1.2% of its loss.} 4360 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 600 0 0 {name=Rb2
 W=0.35
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -611,7 +611,7 @@ mult=1}
 C {devices/lab_pin.sym} 4300 720 0 0 {name=l167 sig_type=std_logic lab=NM2}
 C {devices/lab_pin.sym} 4300 780 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4280 750 0 0 {name=l169 sig_type=std_logic lab=VSS}
-T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 4360 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 4360 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 900 0 0 {name=Rup2
 W=0.35
 L=150
@@ -686,17 +686,17 @@ C {devices/lab_pin.sym} 5120 300 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {Switch, 15 um a unit: about 45 ohm at Vgs 1.5 V, so the unit's Q is near 40; off, about 12 fF a node.} 5160 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 450 0 0 {name=Ra3
 W=0.35
-L=100
+L=25
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5100 420 0 0 {name=l189 sig_type=std_logic lab=NA3}
 C {devices/lab_pin.sym} 5100 480 0 0 {name=l190 sig_type=std_logic lab=NM3}
 C {devices/lab_pin.sym} 5080 450 0 0 {name=l191 sig_type=std_logic lab=VSS}
-T {Channel bias, 100 kohm: loads an off node lightly (about 0.3% of the tank's loss for the four bits).} 5160 420 0 0 0.2 0.2 {}
+T {Channel bias, 25 kohm (a quarter of bits 0 and 1): NA3 reaches the off level about 40 ns after EN rises (Ra3 plus twice the NM3 source, 56 kohm, on 0.72 pF), well inside the FC window, and leaves it as fast after PD (with 100 kohm it took 94 ns and was 3% short at FC release).} 5160 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 600 0 0 {name=Rb3
 W=0.35
-L=100
+L=25
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -713,7 +713,7 @@ mult=1}
 C {devices/lab_pin.sym} 5100 720 0 0 {name=l195 sig_type=std_logic lab=NM3}
 C {devices/lab_pin.sym} 5100 780 0 0 {name=l196 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5080 750 0 0 {name=l197 sig_type=std_logic lab=VSS}
-T {Off-state bias: pulls the channel to VSS, valid in sleep, no charging at wake, no current.} 5160 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 5160 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 900 0 0 {name=Rup3
 W=0.35
 L=150
@@ -831,3 +831,119 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 2370 0 0 {name=l225 sig_type=std_logic lab=V2}
 C {devices/lab_pin.sym} 300 2430 0 0 {name=l226 sig_type=std_logic lab=VSS}
 T {Wire-load estimate: V2 (delete once the core is drawn).} 360 2370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1500 0 0 {name=Mof0
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 1530 0 0 {name=lo01 sig_type=std_logic lab=NO0}
+C {devices/lab_pin.sym} 2720 1470 0 0 {name=lo02 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2680 1500 0 0 {name=lo03 sig_type=std_logic lab=B0}
+C {devices/lab_pin.sym} 2720 1500 0 0 {name=lo04 sig_type=std_logic lab=VDD}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 2760 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 1650 0 0 {name=Rof0
+W=0.35
+L=27
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2700 1620 0 0 {name=lo05 sig_type=std_logic lab=NO0}
+C {devices/lab_pin.sym} 2700 1680 0 0 {name=lo06 sig_type=std_logic lab=NM0}
+C {devices/lab_pin.sym} 2680 1650 0 0 {name=lo07 sig_type=std_logic lab=VSS}
+T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 2760 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1500 0 0 {name=Mof1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 1530 0 0 {name=lo11 sig_type=std_logic lab=NO1}
+C {devices/lab_pin.sym} 3520 1470 0 0 {name=lo12 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3480 1500 0 0 {name=lo13 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 3520 1500 0 0 {name=lo14 sig_type=std_logic lab=VDD}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 3560 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3500 1650 0 0 {name=Rof1
+W=0.35
+L=27
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 1620 0 0 {name=lo15 sig_type=std_logic lab=NO1}
+C {devices/lab_pin.sym} 3500 1680 0 0 {name=lo16 sig_type=std_logic lab=NM1}
+C {devices/lab_pin.sym} 3480 1650 0 0 {name=lo17 sig_type=std_logic lab=VSS}
+T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 3560 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 1500 0 0 {name=Mof2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 1530 0 0 {name=lo21 sig_type=std_logic lab=NO2}
+C {devices/lab_pin.sym} 4320 1470 0 0 {name=lo22 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 4280 1500 0 0 {name=lo23 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 4320 1500 0 0 {name=lo24 sig_type=std_logic lab=VDD}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 4360 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4300 1650 0 0 {name=Rof2
+W=0.35
+L=27
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4300 1620 0 0 {name=lo25 sig_type=std_logic lab=NO2}
+C {devices/lab_pin.sym} 4300 1680 0 0 {name=lo26 sig_type=std_logic lab=NM2}
+C {devices/lab_pin.sym} 4280 1650 0 0 {name=lo27 sig_type=std_logic lab=VSS}
+T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 4360 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 1500 0 0 {name=Mof3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 1530 0 0 {name=lo31 sig_type=std_logic lab=NO3}
+C {devices/lab_pin.sym} 5120 1470 0 0 {name=lo32 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 5080 1500 0 0 {name=lo33 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 5120 1500 0 0 {name=lo34 sig_type=std_logic lab=VDD}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 5160 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5100 1650 0 0 {name=Rof3
+W=0.35
+L=27
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5100 1620 0 0 {name=lo35 sig_type=std_logic lab=NO3}
+C {devices/lab_pin.sym} 5100 1680 0 0 {name=lo36 sig_type=std_logic lab=NM3}
+C {devices/lab_pin.sym} 5080 1650 0 0 {name=lo37 sig_type=std_logic lab=VSS}
+T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 5160 1620 0 0 0.2 0.2 {}
