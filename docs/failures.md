@@ -159,3 +159,21 @@ limit that is still missed are counted under that limit.
   the old bias (VDC 1.0 V, VVB 0.75 V). Causes measured: the reference at code 0 does not settle
   (ref_drift 0.69 MHz), the bias's VVB sits 1.5 mV low while FC is high and steps -4 mV at
   release; the off bank bits conduct (see the phase-noise notes).
+
+## fratail_core (third cut: bank)
+
+- **Off bank bits conducted.** With a bit off, its channel sat at VSS and the tank swing through
+  the bank MIMs pulled a switch node to -0.58 V (tt, code 8): the off switch turned on from that
+  side and its junction was forward biased. The awake reference at code 0 (all bits off) then
+  did not settle (wake.ref_drift_mhz 0.69 MHz). Fix: while awake, an off bit's channel is lifted
+  to about VDD/2 by Mofk (pfet W = 1, source on EN, gate on Bk: it conducts only awake with the
+  bit off, and carries nothing in sleep) and Rofk (28 kohm) against Rdn (31 kohm); the off nodes
+  stay within 0.49 to 1.46 V at ff_cold, code 0 (core_osc), and ref_drift_mhz fell to 0.0046
+  MHz at code 0 (run build/signoff/core3-wake0). Bit 2 and 3 channel resistors went 100 k ->
+  50 k and 25 k so that they settle within the fast-charge window (estimated by hand).
+- **Limit still missed (wake_frequency, attempt 3):** df_mhz 3.62 at tt code 0 and 1.55 at
+  code 15 (runs core3-wake0b, core3-wake15). Cause seen: V1/V2 run 5-8 mV above VVB in the
+  awake reference, and the woken run's V1/V2 sit 9-16 mV below that at FC release and recover
+  with Rvb·C = 5.7 us. The source of the offset is not found yet.
+- **The pair's gate-source reached 2.17 V at ff_cold, code 0** (core_osc; limit 1.98 V): the
+  amplitude at code 0 is about 1.06 V differential there. Open.
