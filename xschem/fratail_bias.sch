@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VVB}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VBB}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
-T {fratail_bias: NMOS mirror from IBIAS; one standard-Vt PMOS mirror (gate PG) feeds every running branch and, through the FC gate switch, every fast-charge replica, so that a running branch and its fast twin share gate, finger geometry and drain voltage. PMOS finger 2/0.5 at 5 uA. Standard Vt, not lvt: at ff_hot an off lvt PMOS leaks about 2 nA/um, a standard-Vt one 0.6 pA/um (simulated, L = 1), and no header is needed. Power-down by EN/ENB, FC/FCB from the sequencer, no logic gate.} -400 -160 0 0 0.2 0.2 {}
+T {fratail_bias (third cut): NMOS mirror from IBIAS; one standard-Vt PMOS mirror (gate PG) feeds the VDC, VVB and VBB branches and, through the FC gate switch, their fast-charge twins (same gate, finger geometry and drain voltage). VBN: the contract diode M0 through a 250 k / 20 pF filter (corner near 30 kHz; the filter R's own noise sets about 2 nV/rtHz at 1 MHz). Fast VBN: a unity buffer of M0's own node, on only while FC and EN are high, so the value at FC release is the contract voltage plus the buffer's offset (below 1 mV), not a replica whose current copies carried the drain-voltage errors of MNR and the PMOS mirror (-1.5 % at ss_cold in the second cut). Power-down by EN/ENB, FC/FCB from the sequencer, no logic gate.} -400 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M0 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -33,8 +33,7 @@ C {devices/lab_pin.sym} 860 170 0 0 {name=l9 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {copy of M0: 50 uA into the PMOS reference. Its drain (PG, 0.38 V ss_cold to
-0.96 V ff_hot) is not at VBN: the VBN fast replica inherits that error (open)} 780 250 0 0 0.2 0.2 {}
+T {copy of M0: 50 uA into the PMOS reference PG (VDC, VVB, VBB only; VBN's fast path no longer copies currents)} 780 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MPR L=0.5 W=20 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l14 sig_type=std_logic lab=VDD}
@@ -66,45 +65,53 @@ C {devices/lab_pin.sym} 2460 170 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l31 sig_type=std_logic lab=FC}
 C {devices/lab_pin.sym} 2460 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {FC low: PGF to VDD, fast sources off} 2380 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 460 0 0 {name=RFBN W=0.35 L=92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 460 0 0 {name=RFBN W=0.35 L=248 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l33 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 200 490 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {VBN filter, 100 k with CFBN and the 10 pF Mb gates} 140 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 460 0 0 {name=CFBN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l36 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 520 490 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {VBN filter cap, 1 pF} 460 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 460 0 0 {name=MSBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN filter R, 250 k: with MCBN a corner near 30 kHz, so the diode's noise is 30 dB down at 1 MHz and this R's own noise, 4kT/(w^2 R C^2), falls as 1/R} 140 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 460 0 0 {name=MCBN L=4 W=720 nf=72 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 430 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 490 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 460 0 0 {name=l200 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 540 460 0 0 {name=l201 sig_type=std_logic lab=VSS}
+T {VBN filter C, MOS gate, about 20 pF in 2900 um2 (a MIM would take 10000 um2): VBN is a diode's Vgs, so this gate is always inverted as far as M0; no drain current, so no flicker} 460 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 460 0 0 {name=MSBN L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 430 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 860 490 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 460 0 0 {name=l40 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 860 460 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {sleep pull-down} 780 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 460 0 0 {name=MPFBN L=0.5 W=200 nf=100 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 490 0 0 {name=l42 sig_type=std_logic lab=NBF}
-C {devices/lab_pin.sym} 1180 430 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1140 460 0 0 {name=l44 sig_type=std_logic lab=PGF}
-C {devices/lab_pin.sym} 1180 460 0 0 {name=l45 sig_type=std_logic lab=VDD}
-T {fast VBN source: 100 reference fingers, 500 uA (10x)} 1100 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 460 0 0 {name=MNFBN L=1 W=40 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 430 0 0 {name=l46 sig_type=std_logic lab=NBF}
-C {devices/lab_pin.sym} 1500 490 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1460 460 0 0 {name=l48 sig_type=std_logic lab=NBF}
+T {sleep pull-down: 4/0.5 empties the filter C in tens of ns; L = 0.5 keeps its leak through RFBN off VBN} 780 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 460 0 0 {name=MBA L=1 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 430 0 0 {name=l42 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 1180 490 0 0 {name=l43 sig_type=std_logic lab=TL}
+C {devices/lab_pin.sym} 1140 460 0 0 {name=l44 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 1180 460 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {fast VBN: unity buffer of M0's own node (the contract voltage itself), on only while FC and EN are high. Pair 160/1 in 16 fingers: large area for a small offset; lvt for headroom above the tail} 1100 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 460 0 0 {name=MBB L=1 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1500 430 0 0 {name=l46 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1500 490 0 0 {name=l47 sig_type=std_logic lab=TL}
+C {devices/lab_pin.sym} 1460 460 0 0 {name=l48 sig_type=std_logic lab=VBO}
 C {devices/lab_pin.sym} 1500 460 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {fast replica of M0: 10 fingers of 4/1, 50 uA each} 1420 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 460 0 0 {name=MTBNN L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l50 sig_type=std_logic lab=NBF}
-C {devices/lab_pin.sym} 1820 490 0 0 {name=l51 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1780 460 0 0 {name=l52 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1820 460 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {fast bypass TG n, lvt} 1740 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 460 0 0 {name=MTBNP L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 490 0 0 {name=l54 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2140 430 0 0 {name=l55 sig_type=std_logic lab=NBF}
-C {devices/lab_pin.sym} 2100 460 0 0 {name=l56 sig_type=std_logic lab=FCB}
+T {pair, feedback side: gate on the buffer output VBO, drain through MCB} 1420 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 460 0 0 {name=MOA L=4 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 490 0 0 {name=l50 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l51 sig_type=std_logic lab=VOA}
+C {devices/lab_pin.sym} 1780 460 0 0 {name=l52 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 1820 460 0 0 {name=l53 sig_type=std_logic lab=VDD}
+T {mirror load, diode side, lvt for headroom at ss_cold (DA above the cascodes); L = 4 keeps the offset from its Vsd against MOB (DA - VBO from -0.38 to +0.29 V) below 1 mV} 1740 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 460 0 0 {name=MOB L=4 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2140 490 0 0 {name=l54 sig_type=std_logic lab=VBO}
+C {devices/lab_pin.sym} 2140 430 0 0 {name=l55 sig_type=std_logic lab=VOA}
+C {devices/lab_pin.sym} 2100 460 0 0 {name=l56 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 2140 460 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {fast bypass TG p (R9), lvt: passes 0.9 V at ss_cold} 2060 510 0 0 0.2 0.2 {}
+T {mirror load, output side: sources up to the tail current into VBO} 2060 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 460 0 0 {name=MPUA L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 490 0 0 {name=l202 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 2460 430 0 0 {name=l203 sig_type=std_logic lab=VOA}
+C {devices/lab_pin.sym} 2420 460 0 0 {name=l204 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 2460 460 0 0 {name=l205 sig_type=std_logic lab=VDD}
+T {FC low: DA to VOA, loads off} 2380 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MPDC L=0.5 W=14.4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l58 sig_type=std_logic lab=NDC}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l59 sig_type=std_logic lab=VDD}
@@ -230,12 +237,12 @@ C {devices/lab_pin.sym} 2140 1270 0 0 {name=l133 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 2100 1240 0 0 {name=l134 sig_type=std_logic lab=FC}
 C {devices/lab_pin.sym} 2140 1240 0 0 {name=l135 sig_type=std_logic lab=VSS}
 T {fast bypass TG n, lvt} 2060 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1240 0 0 {name=MTVBP L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1240 0 0 {name=MTVBP L=0.35 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 1270 0 0 {name=l136 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 2460 1210 0 0 {name=l137 sig_type=std_logic lab=NVF}
 C {devices/lab_pin.sym} 2420 1240 0 0 {name=l138 sig_type=std_logic lab=FCB}
 C {devices/lab_pin.sym} 2460 1240 0 0 {name=l139 sig_type=std_logic lab=VDD}
-T {fast bypass TG p, lvt: passes 1.03 V at ss_cold} 2380 1290 0 0 0.2 0.2 {}
+T {fast bypass TG p, lvt: passes 1.03 V at ss_cold. W = 10 (was 16) balances its charge injection against the n half: VVB residual 2.06 mV ss_hot, -2.04 mV ff_cold (at 16: 3.26 mV ss_hot)} 2380 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MPBB L=0.5 W=20 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l140 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l141 sig_type=std_logic lab=VDD}
@@ -254,3 +261,85 @@ C {devices/lab_pin.sym} 860 1530 0 0 {name=l149 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l150 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 860 1500 0 0 {name=l151 sig_type=std_logic lab=VSS}
 T {sleep pull-down, buffer off} 780 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MTL L=1 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1730 0 0 {name=l206 sig_type=std_logic lab=TL}
+C {devices/lab_pin.sym} 220 1790 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 1760 0 0 {name=l208 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 220 1760 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {buffer tail: 8 fingers of M0 (4/1) at M0's gate, up to 400 uA while FC is high} 140 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1760 0 0 {name=MTGSN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1730 0 0 {name=l210 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 540 1790 0 0 {name=l211 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l212 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 540 1760 0 0 {name=l213 sig_type=std_logic lab=VSS}
+T {input TG n, lvt: GA = M0's gate while FC high (gates of MBA, MCA, MCB, MTL; no DC current). It opens at FC's edge, so the buffer's turn-off does not kick M0's node} 460 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1760 0 0 {name=MTGSP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 1790 0 0 {name=l214 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 860 1730 0 0 {name=l215 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 820 1760 0 0 {name=l216 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 860 1760 0 0 {name=l217 sig_type=std_logic lab=VDD}
+T {tail gate TG p half, lvt} 780 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1760 0 0 {name=MTGD L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1730 0 0 {name=l218 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 1180 1790 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 1760 0 0 {name=l220 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 1180 1760 0 0 {name=l221 sig_type=std_logic lab=VSS}
+T {FC low: GA to VSS slowly (4/0.42, tens of ns), so TL, PA, PB follow down through the pair instead of being coupled below VSS} 1100 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1760 0 0 {name=MTBNN L=0.35 W=48 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1730 0 0 {name=l222 sig_type=std_logic lab=VBO}
+C {devices/lab_pin.sym} 1500 1790 0 0 {name=l223 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1460 1760 0 0 {name=l224 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 1500 1760 0 0 {name=l225 sig_type=std_logic lab=VSS}
+T {buffer output TG n, standard Vt: off, with VBO at VSS, it leaks nA-less into VBN (an lvt one put 9 nA through RFBN at ff_hot, -2.3 mV); opens at FC's edge, before the buffer's own nodes move} 1420 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1760 0 0 {name=MTBNP L=0.35 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1790 0 0 {name=l226 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1820 1730 0 0 {name=l227 sig_type=std_logic lab=VBO}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l228 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 1820 1760 0 0 {name=l229 sig_type=std_logic lab=VDD}
+T {buffer output TG p (R9), lvt: carries the charge at ss_cold, where the n half barely conducts at 0.9 V; off hard (gate at VDD, both ends below 1 V)} 1740 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 1760 0 0 {name=MHO L=0.35 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1790 0 0 {name=l230 sig_type=std_logic lab=VOA}
+C {devices/lab_pin.sym} 2140 1730 0 0 {name=l231 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 1760 0 0 {name=l232 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2140 1760 0 0 {name=l233 sig_type=std_logic lab=VDD}
+T {buffer supply header, standard Vt, 80/0.35: in sleep it stops the lvt loads' leak (about 2 nA/um at ff_hot). At L = 0.15 it leaked 1.7 uA itself at ff_hot; at 160/0.5 its channel charge lifted VOA 60 mV over VDD at sleep entry} 2060 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 1760 0 0 {name=MNO L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 1730 0 0 {name=l234 sig_type=std_logic lab=VOA}
+C {devices/lab_pin.sym} 2460 1790 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1760 0 0 {name=l236 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2460 1760 0 0 {name=l237 sig_type=std_logic lab=VSS}
+T {sleep: VOA to VSS, so the header's drain never floats (ENB's edge lifted a floating one before)} 2380 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2020 0 0 {name=MSBO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1990 0 0 {name=l238 sig_type=std_logic lab=VBO}
+C {devices/lab_pin.sym} 220 2050 0 0 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 2020 0 0 {name=l240 sig_type=std_logic lab=FCB}
+C {devices/lab_pin.sym} 220 2020 0 0 {name=l241 sig_type=std_logic lab=VSS}
+T {FC low: VBO to VSS; the lvt output TG then sees its gates at the rail beyond both its ends (off hard)} 140 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2020 0 0 {name=MCA L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1990 0 0 {name=l246 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 540 2050 0 0 {name=l247 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 500 2020 0 0 {name=l248 sig_type=std_logic lab=VCG}
+C {devices/lab_pin.sym} 540 2020 0 0 {name=l249 sig_type=std_logic lab=VSS}
+T {pair cascode, lvt 160/0.5: both pair drains sit at VCG - Vgs, about 0.2 V above TL, equal whatever DA and VBO do} 460 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2020 0 0 {name=MCB L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 1990 0 0 {name=l250 sig_type=std_logic lab=VBO}
+C {devices/lab_pin.sym} 860 2050 0 0 {name=l251 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 820 2020 0 0 {name=l252 sig_type=std_logic lab=VCG}
+C {devices/lab_pin.sym} 860 2020 0 0 {name=l253 sig_type=std_logic lab=VSS}
+T {pair cascode, output side} 780 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2280 0 0 {name=MPCB L=0.5 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2310 0 0 {name=l254 sig_type=std_logic lab=VCG}
+C {devices/lab_pin.sym} 220 2250 0 0 {name=l255 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 2280 0 0 {name=l256 sig_type=std_logic lab=PGF}
+C {devices/lab_pin.sym} 220 2280 0 0 {name=l257 sig_type=std_logic lab=VDD}
+T {cascode bias current: one reference finger on PGF, 5 uA while FC and EN are high (taken from DA it deadlocked at start-up: no VCG, no pair current, no DA)} 140 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2280 0 0 {name=MCR L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 2250 0 0 {name=l258 sig_type=std_logic lab=VCG}
+C {devices/lab_pin.sym} 540 2310 0 0 {name=l259 sig_type=std_logic lab=TL}
+C {devices/lab_pin.sym} 500 2280 0 0 {name=l260 sig_type=std_logic lab=VCG}
+C {devices/lab_pin.sym} 540 2280 0 0 {name=l261 sig_type=std_logic lab=VSS}
+T {cascode gate: VCG = TL + Vgs of 1/2 lvt at 5 uA, about 0.2 V more than the cascodes' Vgs at 180 uA} 460 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2280 0 0 {name=CVOA model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2250 0 0 {name=l262 sig_type=std_logic lab=VOA}
+C {devices/lab_pin.sym} 840 2310 0 0 {name=l263 sig_type=std_logic lab=VSS}
+T {VOA decoupling, 6.3 pF MIM (linear in sleep and awake): without it ENB's edges pushed VOA through the header's Cgd to 2.3 V and -0.5 V} 780 2330 0 0 0.2 0.2 {}
