@@ -177,3 +177,30 @@ limit that is still missed are counted under that limit.
   with Rvb·C = 5.7 us. The source of the offset is not found yet.
 - **The pair's gate-source reached 2.17 V at ff_cold, code 0** (core_osc; limit 1.98 V): the
   amplitude at code 0 is about 1.06 V differential there. Open.
+
+## fratail_bias (third cut: VBN)
+
+- **VBN's filter hardly filtered at 1 MHz** (RFBN 93 k with 1 pF: corner near 1.7 MHz): 42.4
+  nV/rtHz on VBN at tt, an FM term of -104.6 dBc/Hz at K = 197 MHz/V (bias_noise) against
+  -122 a node (R4). Fix: RFBN 250 k and a 20 pF MOS capacitor (nfet W = 720 L = 4, always
+  inverted, no drain current): 1.7 to 2.4 nV/rtHz at the five corners, FM -129.6 to -132.3
+  dBc/Hz (bias_noise).
+- **VBN's residual at FC release missed 0.5% (attempt 2: fixed).** The copy-and-mirror fast
+  path saw other drain voltages than the contract diode. Tried first: a common-gate stage to
+  hold MNR's drain at VBN (no headroom at ss_cold; abandoned). Fix: the fast path is a unity
+  buffer of the contract diode's own node, on only while FC and EN are high (lvt pair with
+  cascodes, lvt loads at L = 4, transmission gates on its input and output): -0.017 to
+  -0.137% at the five corners (bias_wake). On the way: standard-Vt loads pushed the pair into
+  triode (6-20 mV offset); the buffer's turn-off kicked VBN by +3.4 mV and the diode's node by
+  0.1-0.17 V (fixed by the output and input gates); an lvt output gate leaked 9 nA through
+  RFBN at ff_hot; native cascodes went into triode at ss_cold (-43 mV); the cascode bias taken
+  from the pair deadlocked at start-up at ss_cold; a header at L = 0.15 leaked 1.7 uA in sleep at
+  ff_hot (L = 0.35); ENB's edges drove the header's drain VOA to 2.3 V and -0.5 V (6.3 pF MIM on
+  VOA and a pull-down in sleep).
+- **Limit missed (VVB's 2 mV fast-charge budget, attempt 3):** with VBN's fast path gone from
+  the PMOS gate line, VVB's own fast copy settles fully and shows its systematic error: 2.06 mV
+  at ss_hot and -2.04 mV at ff_cold (bias_wake; the varactor node stays within 1.53 mV).
+  Charge-injection balancing (MTVBP 16 -> 10 um) recovers part of it. Open: VVB's fast copy has
+  the same kind of drain-voltage mismatch that VBN's had.
+- **VOA and PGF reach 2.000 V at ff_hot for an instant at sleep entry** (20 mV above VDD;
+  scratch rail check). Open: watch device_stress at ff_hot.
