@@ -333,12 +333,15 @@ proc isf::slot_phases {xref times period} {
 # Options: -dir, -tstart, -nper, -width, -save (more vectors written for the reference run),
 # -probe (vectors the reference run prints at its time point nearest each of the first 16
 # slots, written to no file: a frozen operating point needs them at those points alone),
-# -ngspice (a command prefix that runs a deck and returns its log), -tag.
+# -ngspice (a command prefix that runs a deck and returns its log), -tag, -amp_tol (the largest
+# change of the first node's amplitude from before the first slot to the end of the last, as a
+# fraction; 2% unless given: pnoise asks 0.5%).
+# Returns also amp_end (the amplitude at the end) and amp_drift_pct (its change, %).
 # Returns a dict: gamma (node -> list), phase (node -> list), qmax, cnode, amp, period,
 # lin_pct, times, ref (table of the reference run), probe (16 dicts: time, and vector -> value).
 proc isf::run_isf {circuit p n nodes period dq args} {
     variable pi
-    array set o {-dir . -tstart 40e-9 -nper 16 -width 3e-12 -maxstep 1e-12 -save {} -probe {} -ngspice isf::ngspice -tag isf}
+    array set o {-dir . -tstart 40e-9 -nper 16 -width 3e-12 -maxstep 1e-12 -save {} -probe {} -ngspice isf::ngspice -tag isf -amp_tol 0.02}
     array set o $args
     set nslots [expr {16 * [llength $nodes]}]
     lassign [schedule $o(-tstart) $period $o(-nper) $nslots] times t_end
@@ -387,9 +390,12 @@ proc isf::run_isf {circuit p n nodes period dq args} {
     set sp [dict get $ref "v([lindex $nodes 0])"]
     set a0 [amplitude $t $sp [expr {$o(-tstart) - 8 * $per}] [expr {$o(-tstart) - $per}]]
     set a1 [amplitude $t $sp [expr {$t_end - 8 * $per}] $t_end]
-    if {abs($a1 - $a0) > 0.02 * $a0} {
-        error "oscillation not settled: amplitude [format %.4g $a0] V before the slots, [format %.4g $a1] V after"
+    set drift [expr {100.0 * ($a1 - $a0) / $a0}]
+    if {abs($a1 - $a0) > $o(-amp_tol) * $a0} {
+        error "oscillation not settled: amplitude [format %.5g $a0] V before the slots, [format %.5g $a1] V after ([format %+.3f $drift]%, more than [format %.3g [expr {100.0 * $o(-amp_tol)}]]%)"
     }
+    dict set result amp_end $a1
+    dict set result amp_drift_pct $drift
     # q_max = C x A of the first node: C from the voltage step that the first charge makes
     # across its pulse (no earlier slot has moved the phase yet), A its peak swing about its mean.
     set full [dict get $result wave full]

@@ -5,14 +5,28 @@
 #
 # Prints `name = number`: l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs
 # gamma_mean_tp gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_<node>_dbc k_<node>_mhz_per_v
-# i2f_pct lin_pct qmax_fc bias_offset_mv cpu_s. Any failed simulation or check exits non-zero
-# with no l1m_dbc.
+# i2f_pct lin_pct qmax_fc bias_offset_mv amp_drift_pct slow_drift_mv settle_passes
+# settle_drift_pct cpu_s, and as comments the settled start and the slow nodes' averages over
+# the ISF window. Any failed simulation or check exits non-zero with no l1m_dbc.
 #
 # The method (Hajimiri's impulse-sensitivity model, architecture.md "pnoise"):
-#  0. Code: short runs at VTUNE 0.75 V find the bank code whose frequency is nearest 2440 MHz.
+#  0. Settling start (pn::settle, the wake reference's method, benches/wake_ref.sp): from the
+#     awake operating point a 150 ns pass finds where each slow node's running average goes once
+#     the tank swings (extrapolated along the slow mode: the clamps' start-up charge on VDC
+#     relaxes with about 150 ns); the nodes with a DC path that settles within the run (G1 G2
+#     through Rdc and the clamps, VBN VDC VVB, the bank's MIM nodes) start there, V1 V2 (no DC
+#     path) mirrored about their DC level by the shift the pass found (charge conservation),
+#     by .ic; 90 ns check passes correct the start until the amplitude's drift carried over the
+#     ISF window is under 0.25%. 5 ps step.
+#     Code: 40 ns runs at VTUNE 0.75 V from code 8's settled start find the bank code whose
+#     frequency is nearest 2440 MHz; that code is then settled (from code 8's start).
 #  1. Gamma: one transient with 16 charges on TP then 16 on CS (each slot 10 periods, so the
 #     amplitude settles), a reference run with the same sources at zero amplitude, and a run at
-#     half charge on TP (linearity); 1 ps maximum step. Gamma = dphi q_max / dq, q_max = C_TP A_TP.
+#     half charge on TP (linearity); 1 ps maximum step, from the settled start, first slot at
+#     32 ns. The run fails if TP's amplitude before the first slot and after the last differ by
+#     more than 0.5% (amp_drift_pct; a 0.5% amplitude step is a 0.5% error of q_max and Gamma);
+#     the slow nodes' averages over the 16 periods before the first slot and the last 16 are
+#     printed, the largest change as slow_drift_mv. Gamma = dphi q_max / dq, q_max = C_TP A_TP.
 #  2. Densities: at the 16 TP phases, an operating point frozen from the reference run.
 #     Forced by ideal sources (AC shorts): TP, TN, CS (the ISF nodes), G1, G2, V1, V2, VBN
 #     (the slow nodes, whose noise goes to the FM term), every net of the bias and the buffer
@@ -57,7 +71,12 @@
 #               nodes V1 V2 G1 G2 VBN (VCVS, noiseless) at the DC point with TP TN CS forced
 #               to their cycle averages, so the core's own devices cannot reach them; VVB and
 #               VDC reach V1 V2 and G1 G2 through Rvb and Rdc and are counted there. K_n
-#               (Hz/V): two short runs with the node moved +-10 mV by a DC current into it.
+#               (Hz/V): a 24 ns run (2 ps step) from the settled start with the node moved
+#               +10 mV by a DC current into it (and its start with it), against one baseline
+#               run from the settled start.
+#  Settling start (pn::settle, as benches/wake_ref.sp): the ISF and K_n runs start with the slow
+#     nodes at their running averages (.ic); the ISF slots begin at 32 ns, after the start's
+#     own overshoot, and the run fails if the amplitude moves more than 0.5% over the slots.
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] isf.tcl]
 
@@ -69,6 +88,9 @@ namespace eval pn {
     variable vco_ports {TP TN VDD VSS B3 B2 B1 B0 VTUNE IBIAS OUTP OUTN EN ENB FC FCB}
     variable bench_nets {tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb}
     variable slow_nodes {G1 G2 V1 V2}
+    # the amplitude's drift allowed over the ISF window (%): the ISF's linearity needs it
+    # (a 0.5% amplitude step moves q_max and Gamma by 0.5%)
+    variable amp_tol_pct 0.5
 }
 
 proc pn::fail {msg} {
@@ -171,7 +193,7 @@ proc pn::model {ctx} {
         }} $cmap $iname]
         set clist $cports
         if {$icell eq "fratail_core"} {
-            set core [dict create inst $iname map $cmap capnodes {}]
+            set core [dict create inst $iname map $cmap capnodes {} caps {}]
         }
         foreach cl $clines {
             set w [regexp -all -inline {\S+} $cl]
@@ -206,7 +228,7 @@ proc pn::model {ctx} {
                 }
                 if {[regexp {cap_mim|cap_var|cap_vpp} $dmodel]} {
                     if {$icell eq "fratail_core"} {
-                        foreach n $dnodes { dict lappend core capnodes $n }
+                        foreach n $dnodes { dict lappend core capnodes $n; dict lappend core caps $n }
                     } else {
                         foreach n $dnodes { lappend held [{*}$resolve $n] }
                     }
@@ -215,6 +237,7 @@ proc pn::model {ctx} {
                 set ns [string tolower [lrange $w 1 2]]
                 if {$icell eq "fratail_core"} {
                     dict lappend core capnodes {*}$ns
+                    dict lappend core caps {*}$ns
                 } else {
                     foreach n $ns { lappend held [{*}$resolve $n] }
                 }
@@ -250,6 +273,14 @@ proc pn::model {ctx} {
         if {$base} continue
         lappend plain $n
     }
+    # the core's inner nets on a capacitor (the bank's MIM nodes): slow nodes with a DC path
+    # (Ra, Rb, Rdn), started at their running averages by settle
+    set capheld {}
+    foreach n [lsort -unique [dict get $core caps]] {
+        if {$n in $cports || $n in $forced || $n in {0 gnd vss vdd}} continue
+        lappend capheld "xdut.$inst.$n"
+    }
+    dict set ctx capheld $capheld
     dict set ctx plain $plain
     dict set ctx mos $mos
     dict set ctx net $net
@@ -328,12 +359,13 @@ proc pn::run {ctx deck name} {
     return $log
 }
 
-# frequency CTX CODE EXTRA NAME: f0 (Hz) and amplitude from a 40 ns run (2 ps maximum step),
-# measured over 20..40 ns; EXTRA are more lines (a node's DC current).
-proc pn::frequency {ctx code extra name} {
+# frequency CTX CODE EXTRA NAME ?IC? ?TW?: f0 (Hz) and amplitude from a run of 2 TW (2 ps
+# maximum step), measured over TW..2 TW; EXTRA are more lines (a node's DC current), IC an .ic
+# line (the settled start, for the K_n runs: 16 ns suffice from it, 20 for the code search).
+proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9}} {
     set deck [circuit $ctx $code]
-    append deck [join $extra \n] "\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
-    append deck "tran 2p 40n 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
+    append deck "tran 2p [format %.4e [expr {2 * $tw}]] 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata $name.txt v(tp) v(tn)\n.endc\n.end\n"
     set log [run $ctx $deck $name]
     if {[catch {
@@ -341,23 +373,183 @@ proc pn::frequency {ctx code extra name} {
         set t [dict get $w time]
         set s [isf::signal $w tp tn]
         set x [isf::crossings $t $s]
-        set T [isf::period $x 20e-9 40e-9]
-        set a0 [isf::amplitude $t $s 20e-9 30e-9]
-        set a1 [isf::amplitude $t $s 30e-9 40e-9]
+        set T [isf::period $x $tw [expr {2 * $tw}]]
+        set a0 [isf::amplitude $t $s $tw [expr {1.5 * $tw}]]
+        set a1 [isf::amplitude $t $s [expr {1.5 * $tw}] [expr {2 * $tw}]]
     } err]} { fail "$name: $err" }
     if {$a1 < 0.05} { fail "$name: no oscillation (amplitude $a1 V)" }
-    if {abs($a1 - $a0) > 0.03 * $a1} { fail "$name: amplitude not settled by 20 ns ($a0, $a1 V)" }
+    if {abs($a1 - $a0) > 0.03 * $a1} { fail "$name: amplitude not settled by [format %.0f [expr {$tw * 1e9}]] ns ($a0, $a1 V)" }
     return [list [expr {1.0 / $T}] $a1]
 }
 
+# settle CTX CODE ?EXTRA? ?NAME?: the settling start, as the wake reference's (benches/wake_ref.sp).
+# The clamps pump charge into VDC while the swing builds and VDC relaxes through its filter with
+# a time constant of about 150 ns, dragging G1 G2 and the amplitude with it; a run started from
+# the awake operating point is still drifting when the ISF slots begin (pn3). So:
+#  pass 0 (150 ns, from the awake operating point): the slow nodes' running averages and the
+#    amplitude over 60-90, 90-120, 120-150 ns; the slow mode's ratio r per 30 ns from the
+#    amplitude's three windows; each node with a DC path that settles within the run (G1 G2
+#    through Rdc and the clamps, the bias outputs VBN VDC VVB, the bank's MIM nodes through Ra
+#    Rb) is started at its extrapolated average x3 + (x3 - x2) r / (1 - r); the nodes with no DC
+#    path (V1 V2 behind the varactors and MIMs) are started mirrored about their DC level by the
+#    shift that the swing gave their average (charge conservation), the DC level being their
+#    operating point moved as far as VVB's average moved (Rvb ties them to VVB over microseconds).
+#  check passes (90 ns each, started from those .ic values): the amplitude's drift from 30-60 to
+#    60-90 ns, carried over the ISF window; under half the tolerance ends the search, else each
+#    DC-path node's start moves by its remaining offset (its 30-60 ns average less its
+#    extrapolated one: the start's own step cancels) after the first, by a secant on the
+#    amplitude's drift along the last step after the next (the slow mode is one), each floating
+#    node's by its new shift; the pairs G1 G2, V1 V2, NAk NBk start at their mean (the core is
+#    symmetric); at most four, the last accepted up to the full tolerance. Windows are whole
+#    periods. The ISF runs then check the drift themselves (run_isf -amp_tol).
+# Maximum step 5 ps (the averages, not a phase, are wanted). Returns a dict: ic (the .ic line),
+# period, amp, drift_pct (the last pass's drift carried over the ISF window), passes, tail (the
+# MOSFETs between CS and VSS over 60-90 ns, A), start (net -> .ic value), avg (net -> average),
+# op, r. FROM, a result of an earlier call on a near circuit, skips pass 0 and starts from its
+# start (the shaping bench's VBN steps).
+# pairs NETS: the bank's NAk NBk nets among NETS, as a flat list of pairs.
+proc pn::pairs {nets} {
+    set out {}
+    foreach n $nets {
+        if {[regexp {^(.*\.)na(\d+)$} $n -> pre k] && "${pre}nb$k" in $nets} { lappend out $n "${pre}nb$k" }
+    }
+    return $out
+}
+
+proc pn::settle {ctx code {extra {}} {name settle} {from {}}} {
+    variable amp_tol_pct
+    set net [dict get $ctx net]
+    set fl [list [dict get $net v1] [dict get $net v2]]
+    set dcn {}
+    foreach n {g1 g2 vbn vdc vvb} { lappend dcn [dict get $net $n] }
+    foreach n [dict get $ctx capheld] { if {$n ni $dcn && $n ni $fl} { lappend dcn $n } }
+    set vvb [dict get $net vvb]
+    set tail {}
+    foreach m [dict get $ctx mos] {
+        set ds [list [dict get $m d] [dict get $m s]]
+        if {[dict get $net cs] in $ds && "0" in $ds} { lappend tail [dict get $m vec] }
+    }
+    set vecs [list v(tp) v(tn)]
+    foreach n [concat $dcn $fl] { lappend vecs "v($n)" }
+    set vecs [concat $vecs $tail]
+    set ic {}
+    set start [dict create]
+    set op [dict create]
+    set r 0.0
+    set hist {}
+    set lastdrift {}
+    set pass0 0
+    if {$from ne {}} {
+        # warm start from a near circuit's settled start (the shaping bench's VBN steps): no pass 0
+        set start [dict get $from start]
+        set op [dict get $from op]
+        set r [dict get $from r]
+        set ic [dict get $from ic]
+        set pass0 1
+    }
+    for {set pass $pass0} {$pass <= 4} {incr pass} {
+        set len [expr {$pass == 0 ? 150e-9 : 90e-9}]
+        set deck "[circuit $ctx $code][join $extra \n]\n$ic\n.control\nset num_threads=1\nsave [join $vecs { }]\n"
+        append deck "tran 5p [format %.4e $len] 0 5p\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+        append deck "wrdata ${name}_$pass.txt [join $vecs { }]\n.endc\n.end\n"
+        run $ctx $deck "${name}_$pass"
+        if {[catch {
+            set w [isf::read_table [file join [dict get $ctx dir] ${name}_$pass.txt]]
+            set t [dict get $w time]
+            set sig [isf::signal $w tp tn]
+            set sq {}
+            foreach x $sig { lappend sq [expr {$x * $x}] }
+            set win [expr {$pass == 0 ? {60e-9 90e-9 120e-9 150e-9} : {30e-9 60e-9 90e-9}}]
+            set per [isf::period [isf::crossings $t $sig] [lindex $win end-2] [lindex $win end]]
+            # each window a whole number of periods ending at its end: a swinging node's average
+            # over a part period is off by up to its swing / (w0 Tw), about 1 mV at G1
+            set ws {}
+            foreach a [lrange $win 0 end-1] b [lrange $win 1 end] {
+                lappend ws [list [expr {$b - floor(($b - $a) / $per) * $per}] $b]
+            }
+            set A {}
+            foreach ab $ws { lappend A [expr {sqrt(2.0 * [isf::average $t $sq {*}$ab])}] }
+            set x [dict create]
+            foreach n [concat $dcn $fl] {
+                set col [dict get $w v($n)]
+                if {$pass == 0} { dict set op $n [lindex $col 0]; dict set start $n [lindex $col 0] }
+                foreach ab $ws { dict lappend x $n [isf::average $t $col {*}$ab] }
+            }
+            set it 0.0
+            foreach v $tail { set it [expr {$it + [isf::average $t [dict get $w [string tolower $v]] [lindex $win end-1] [lindex $win end]]}] }
+        } err]} { fail "$name pass $pass: $err" }
+        if {[lindex $A end] < 0.05} { fail "$name pass $pass: no oscillation (amplitude [lindex $A end] V)" }
+        if {$pass == 0} {
+            lassign $A a1 a2 a3
+            if {$a2 != $a1} { set r [expr {($a3 - $a2) / ($a2 - $a1)}] }
+            if {!($r > 0.0 && $r < 0.95)} { set r 0.0 }
+
+            puts "# $name pass 0 (from the operating point): amplitude [format %.5f $a1] [format %.5f $a2] [format %.5f $a3] V over 60-90-120-150 ns, slow-mode ratio [format %.3f $r] per 30 ns"
+        } else {
+            lassign $A a2 a3
+            # the drift carried over the ISF window: 2 nodes x 16 slots x 10 periods
+            set lastdrift [expr {100.0 * abs($a3 - $a2) / $a3 * (320 * $per) / 30e-9}]
+            puts "# $name pass $pass: amplitude [format %.5f $a2] [format %.5f $a3] V over 30-60-90 ns, [format %.3f $lastdrift]% carried over the ISF window"
+            if {$lastdrift <= 0.5 * $amp_tol_pct || ($pass == 4 && $lastdrift <= $amp_tol_pct)} break
+            if {$pass == 4} { fail "$name: the slow nodes do not settle: amplitude drifts [format %.2f $lastdrift]% over the ISF window after $pass check passes" }
+        }
+        # the next start
+        # r is per 30 ns, the windows of every pass
+        set g [expr {$r / (1.0 - $r)}]
+        set inf [dict create]
+        foreach n $dcn {
+            set xs [dict get $x $n]
+            dict set inf $n [expr {[lindex $xs end] + ([lindex $xs end] - [lindex $xs end-1]) * $g}]
+        }
+        set ns [dict create]
+        if {$pass > 0} { lappend hist [list $start [expr {[lindex $A end] - [lindex $A end-1]}]] }
+        foreach n $dcn {
+            if {$pass == 0} {
+                dict set ns $n [dict get $inf $n]
+            } elseif {$pass == 1} {
+                dict set ns $n [expr {[dict get $start $n] - ([lindex [dict get $x $n] 0] - [dict get $inf $n])}]
+            } else {
+                # the slow mode is one: a secant on the amplitude's drift along the last step
+                lassign [lindex $hist end-1] s0 d0
+                lassign [lindex $hist end] s1 d1
+                set lam [expr {$d1 != $d0 ? $d1 / ($d0 - $d1) : 0.0}]
+                # a step along a noisy drift is not stretched more than 3 times
+                set lam [expr {max(-0.5, min(3.0, $lam))}]
+                dict set ns $n [expr {[dict get $s1 $n] + $lam * ([dict get $s1 $n] - [dict get $s0 $n])}]
+            }
+        }
+        set dvvb [expr {[dict get $inf $vvb] - [dict get $op $vvb]}]
+        foreach n $fl {
+            set shift [expr {[lindex [dict get $x $n] end] - [dict get $start $n]}]
+            dict set ns $n [expr {[dict get $op $n] + $dvvb - $shift}]
+        }
+        # the core is symmetric: G1 G2, V1 V2 and each bank's NAk NBk start at their pair's
+        # mean, so that no differential offset (noise of the averages, stretched by the secant)
+        # is started that the run must then lose
+        foreach {a b} [concat [list [dict get $net g1] [dict get $net g2] [dict get $net v1] [dict get $net v2]] [pairs [dict keys $ns]]] {
+            if {[dict exists $ns $a] && [dict exists $ns $b]} {
+                set m [expr {0.5 * ([dict get $ns $a] + [dict get $ns $b])}]
+                dict set ns $a $m; dict set ns $b $m
+            }
+        }
+        set start $ns
+        set ic ".ic"
+        dict for {n v} $start { append ic " v($n)=[format %.6f $v]" }
+    }
+    set avg [dict create]
+    foreach n [concat $dcn $fl] { dict set avg $n [lindex [dict get $x $n] end] }
+    return [dict create ic $ic period $per amp [lindex $A end] drift_pct $lastdrift passes $pass tail $it start $start avg $avg op $op r $r]
+}
+
 # search CTX: the code whose frequency is nearest the target, from a few short runs.
-proc pn::search {ctx} {
+# IC, TW: as for frequency (the runs start from code 8's settled start, pnoise's estimate).
+proc pn::search {ctx {ic ""} {tw 20e-9}} {
     variable target_mhz
     set f [dict create]
     set code 8
     for {set iter 0} {$iter < 8} {incr iter} {
         if {![dict exists $f $code]} {
-            dict set f $code [expr {[lindex [frequency $ctx $code {} "code$code"] 0] / 1e6}]
+            dict set f $code [expr {[lindex [frequency $ctx $code {} "code$code" $ic $tw] 0] / 1e6}]
         }
         # step from the nearest code found so far towards the target, by the local slope
         set best {}
@@ -398,6 +590,7 @@ proc pn::figure {name value} {
 proc pn::estimate {ctx} {
     variable target_mhz
     variable slow_nodes
+    variable amp_tol_pct
     set ctx [model $ctx]
     set net [dict get $ctx net]
     set mos [dict get $ctx mos]
@@ -405,15 +598,31 @@ proc pn::estimate {ctx} {
     set out [dict create]
 
     # 0. code
+    # the code search starts from code 8's settled start (from the operating point the clamps'
+    # start-up charge on VDC drifts the amplitude by more than 3% in 10 ns); the code found is
+    # settled from there (a warm start) unless it is code 8
+    set st8 {}
     if {[dict exists $ctx code]} {
         set code [dict get $ctx code]
-        lassign [frequency $ctx $code {} "code$code"] fhz
-        set fmhz [expr {$fhz / 1e6}]
     } else {
-        lassign [search $ctx] code fmhz tried
+        set st8 [settle $ctx 8 {} "settle8[dict get $ctx tag]"]
+        lassign [search $ctx [dict get $st8 ic] 20e-9] code fmhz tried
     }
     dict set out code $code
-    set T [expr {1e-6 / $fmhz}]
+
+    # settling start: the slow nodes' running averages (settle); the period from its last pass
+    # (a caller that has settled this very circuit, the shaping bench's plain copy, passes it)
+    if {[dict exists $ctx settled]} {
+        set st [dict get $ctx settled]
+    } elseif {$code == 8 && $st8 ne {}} {
+        set st $st8
+    } else {
+        set st [settle $ctx $code {} "settle[dict get $ctx tag]" $st8]
+    }
+    set T [dict get $st period]
+    dict set out settle_passes [dict get $st passes]
+    dict set out settle_drift_pct [dict get $st drift_pct]
+    dict set out settle [dict get $st]
 
     # 1. ISF: TP then CS, reference / full / half charge
     set cs [dict get $net cs]
@@ -422,6 +631,8 @@ proc pn::estimate {ctx} {
     # probed at the 16 phases alone (the forced and fed nets, each MOSFET's current and its
     # internal Vgs, Vds, Vbs)
     set save [list "v(tp)" "v(tn)" "v($cs)"]
+    set slowv [dict keys [dict get $st start]]
+    foreach n $slowv { if {"v($n)" ni $save} { lappend save "v($n)" } }
     foreach m $mos {
         set ds [list [dict get $m d] [dict get $m s]]
         if {$cs in $ds && "0" in $ds} { lappend save [dict get $m vec] }
@@ -433,10 +644,15 @@ proc pn::estimate {ctx} {
     # dq: 0.5% of q_max for a node of 2 pF at 0.25 V (half the planned 4.25 pF, so under 1%
     # for any tank near plan; run_isf checks dq <= 1% of the measured q_max)
     set dq [expr {0.005 * 2e-12 * 0.25}]
+    # the first slot: the settled start's own overshoot (the swing building from the kick) has
+    # faded by 30 ns to 1e-4 of the amplitude (pn4: 0.3394 V at 14 ns, 0.3363 V from 30 ns)
+    set tstart 32e-9
     if {[catch {
-        isf::run_isf [circuit $ctx $code] tp tn [list tp $cs] $T $dq -dir $dir -tstart 25e-9 \
-            -nper 10 -save $save -probe $probe -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]"
+        isf::run_isf "[circuit $ctx $code][dict get $st ic]\n" tp tn [list tp $cs] $T $dq -dir $dir -tstart $tstart \
+            -nper 10 -save $save -probe $probe -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]" \
+            -amp_tol [expr {$amp_tol_pct / 100.0}]
     } r]} { fail "ISF: $r" }
+    dict set out amp_drift_pct [dict get $r amp_drift_pct]
     set qmax [dict get $r qmax]
     set per [dict get $r period]
     set f0 [expr {1.0 / $per}]
@@ -457,7 +673,6 @@ proc pn::estimate {ctx} {
     set ref [dict get $r ref]
     set t [dict get $ref time]
     set times [lrange [dict get $r times] 0 15]
-    set tstart 25e-9
 
     # tail current's 2f0 content (R1): the MOSFETs between CS and VSS, over 16 periods
     set tail {}
@@ -479,6 +694,22 @@ proc pn::estimate {ctx} {
         dict set out itail_ma [expr {$idc * 1e3}]
         dict set out i2f_pct [expr {100.0 * [isf::harmonic $t $itail $w0 $w1 [expr {2 * $f0}]] / $idc}]
     }
+
+    # the slow nodes' running averages over the ISF window: 16 periods before the first slot
+    # against the last 16 periods of the last slot (printed; the amplitude's drift is the check)
+    set t_end [dict get $r t_end]
+    set sdrift 0.0; set sdrift_at {}
+    set lines {}
+    foreach n $slowv {
+        set col [dict get $ref v($n)]
+        set b0 [isf::average $t $col [expr {$tstart - 17 * $per}] [expr {$tstart - $per}]]
+        set b1 [isf::average $t $col [expr {$t_end - 16 * $per}] $t_end]
+        lappend lines "[string map {xdut. {}} $n] [format %.4f $b0]->[format %.4f $b1]"
+        if {abs($b1 - $b0) >= $sdrift} { set sdrift [expr {abs($b1 - $b0)}]; set sdrift_at $n }
+    }
+    dict set out slow_avgs [join $lines {, }]
+    dict set out slow_drift_mv [expr {1e3 * $sdrift}]
+    dict set out slow_drift_at $sdrift_at
 
     # 2. frozen operating points and .noise at the 16 TP phases
     set forced {}
@@ -640,6 +871,7 @@ proc pn::estimate {ctx} {
     append deck ".endc\n.end\n"
     set log [run $ctx $deck "fm_r[dict get $ctx tag]"]
     set fmtotal_k {}
+    lassign [frequency $ctx $code {} "k_base[dict get $ctx tag]" [dict get $st ic] 12e-9] fbase
     foreach n $fmnodes {
         set ln [string tolower $n]
         if {![regexp -line "^a_$ln\\s*=\\s*(\\S+)" $log -> va] || ![regexp -line "^b_$ln\\s*=\\s*(\\S+)" $log -> vb]} {
@@ -648,14 +880,19 @@ proc pn::estimate {ctx} {
         set rn [expr {($vb - $va) / 1e-6}]
         if {$rn <= 0} { fail "FM: node $n does not move with current ($rn ohm)" }
         set in [expr {0.010 / $rn}]
-        set fs {}
-        foreach sgn {1 -1} tag {p m} {
-            set hn [dict get $net $ln]
-            set extra [list "Itst 0 $hn DC [format %.6e [expr {$sgn * $in}]]"]
-            lassign [frequency $ctx $code $extra "k_${ln}_$tag[dict get $ctx tag]"] fx
-            lappend fs $fx
+        # from the settled start (settle), this node's start moved by the 10 mV its current
+        # gives: 12 ns settle and 12 ns measure, where 20 and 20 were needed from the operating
+        # point; one run per node against the one baseline (the settled start itself)
+        set hn [dict get $net $ln]
+        set extra [list "Itst 0 $hn DC [format %.6e $in]"]
+        set ic ".ic"
+        dict for {sn sv} [dict get $st start] {
+            if {$sn eq $hn} { set sv [expr {$sv + 0.010}] }
+            append ic " v($sn)=[format %.6f $sv]"
         }
-        set kn [expr {([lindex $fs 0] - [lindex $fs 1]) / (2 * $in * $rn)}]
+        if {![dict exists $st start $hn]} { append ic " v($hn)=[format %.6f [expr {$va + 0.010}]]" }
+        lassign [frequency $ctx $code $extra "k_${ln}_p[dict get $ctx tag]" $ic 12e-9] fx
+        set kn [expr {($fx - $fbase) / ($in * $rn)}]
         dict set out k_${ln}_mhz_per_v [expr {$kn / 1e6}]
         lappend fmtotal_k $n $kn
     }
@@ -724,7 +961,7 @@ proc pn::report {out {prefix ""}} {
                gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_v1_dbc fm_v2_dbc fm_g1_dbc fm_g2_dbc
                fm_vbn_dbc fm_vdc_dbc k_v1_mhz_per_v k_v2_mhz_per_v k_g1_mhz_per_v k_g2_mhz_per_v
                k_vbn_mhz_per_v k_vdc_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned
-               bias_offset_mv} {
+               bias_offset_mv amp_drift_pct slow_drift_mv settle_passes settle_drift_pct} {
         if {[dict exists $out $k]} { figure $prefix$k [dict get $out $k] }
     }
 }
@@ -734,6 +971,9 @@ proc pn::main {} {
     set out [estimate $ctx]
     puts "# worst current mismatch: [dict get $out worst_mismatch_at]"
     puts "# largest internal-bias offset: [dict get $out bias_offset_at]"
+    puts "# settled start: [dict get $out settle ic]"
+    puts "# slow nodes' averages over the ISF window (V): [dict get $out slow_avgs]"
+    puts "# largest slow-node drift: [dict get $out slow_drift_at]"
     report $out
     figure cpu_s [cpu]
 }

@@ -12,7 +12,9 @@
 #            load but for Mc's gate capacitance seen through Cdc. (Moving Cdc's gate end to VSS instead, tried first on the stand-in,
 #            added all of Cdc to the tank and moved f0 by -79 MHz.) VBN is then raised, by a DC current into it
 #            from the bench (noiseless; the bias's own noise stays), until the tail's DC current
-#            (the MOSFETs between CS and VSS, averaged over 10 ns of a running oscillator)
+#            (the MOSFETs between CS and VSS, averaged over 30 ns of a running oscillator
+#            started at its slow nodes' running averages, pn::settle; the shaped one from the
+#            shaped estimate's own settled start)
 #            equals the shaped one within 0.5%. Same bank code as the shaped run (same tank).
 #            The product never holds a switch for this; only the bench's copy differs.
 # Prints gain_db = L_plain - L_shaped at 1 MHz (positive: shaping helps), l1m_shaped_dbc,
@@ -58,25 +60,18 @@ proc sh::plain {netlist out} {
     return $moved
 }
 
-# tail CTX CODE NAME: the tail's DC current (A) over 20..30 ns of a running oscillator.
-proc sh::tail {ctx code name} {
+# tail CTX CODE NAME: the tail's DC current (A) once the slow nodes have settled: the settling
+# start of pnoise (pn::settle, benches/wake_ref.sp's method), the MOSFETs between CS and VSS
+# averaged over 60..90 ns of its last pass. Each step settles from its own operating point: VBN
+# is held by the bias's MOS capacitor XMCBN (W 720, L 4) behind RFBN: microseconds, so a warm start from the
+# last step's settle kept the last step's VBN and made the tail current depend on the history
+# (sh4, first try: no convergence in 8 steps). FROM stays for a caller's warm start. Returns {current settle-result}: the last plain
+# settle is reused by the plain estimate (same circuit, same VBN raise).
+proc sh::tail {ctx code name {from {}}} {
     set ctx [pn::model $ctx]
-    set net [dict get $ctx net]
-    set vecs {}
-    foreach m [dict get $ctx mos] {
-        set ds [list [dict get $m d] [dict get $m s]]
-        if {[dict get $net cs] in $ds && "0" in $ds} { lappend vecs [dict get $m vec] }
-    }
-    if {![llength $vecs]} { pn::fail "no tail MOSFETs between CS and VSS" }
-    set deck [pn::circuit $ctx $code]
-    append deck ".control\nset num_threads=1\nsave [join $vecs { }]\ntran 2p 30n 0 2p\n"
-    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata $name.txt [join $vecs { }]\n.endc\n.end\n"
-    pn::run $ctx $deck $name
-    set w [isf::read_table [file join [dict get $ctx dir] $name.txt]]
-    set t [dict get $w time]
-    set s 0.0
-    foreach v $vecs { set s [expr {$s + [isf::average $t [dict get $w [string tolower $v]] 20e-9 30e-9]}] }
-    return $s
+    set st [pn::settle $ctx $code {} $name $from]
+    if {[dict get $st tail] == 0} { pn::fail "no tail MOSFETs between CS and VSS" }
+    return [list [dict get $st tail] $st]
 }
 
 proc sh::main {} {
@@ -97,7 +92,8 @@ proc sh::main {} {
     # the gates through Rdc and is counted at G1 and G2)
     dict set p fm_extra VDC
     plain [dict get $ctx netlist] [dict get $p netlist]
-    set target [tail $ctx $code tail_s]
+    # the shaped tail current from the shaped estimate's own settled start
+    set target [dict get $s settle tail]
     # VBN's DC resistance, to size the first step (50 mV)
     set deck [pn::circuit $p $code 0]
     append deck "Iraise 0 $vbn DC 0\n.control\nset num_threads=1\nop\nlet a = v($vbn)\nprint a\n"
@@ -107,18 +103,19 @@ proc sh::main {} {
     set rv [expr {($vb - $va) / 1e-6}]
     set i0 0.0
     dict set p extra_lines [list "Iraise 0 $vbn DC 0"]
-    set t0 [tail $p $code tail_p0]
+    lassign [tail $p $code tail_p0] t0 st
     set i1 [expr {0.05 / $rv}]
     set ok 0
     for {set it 1} {$it <= 8} {incr it} {
         dict set p extra_lines [list "Iraise 0 $vbn DC [format %.6e $i1]"]
-        set t1 [tail $p $code tail_p$it]
+        lassign [tail $p $code tail_p$it] t1 st
         if {abs($t1 - $target) <= 0.005 * $target} { set ok 1; break }
         if {$t1 == $t0} { pn::fail "tail current does not move with VBN" }
         set i2 [expr {$i1 + ($target - $t1) * ($i1 - $i0) / ($t1 - $t0)}]
         set i0 $i1; set t0 $t1; set i1 $i2
     }
     if {!$ok} { pn::fail "plain tail: no VBN raise gives [format %.4g $target] A" }
+    dict set p settled $st
     set q [pn::estimate $p]
     puts "# shaped worst current mismatch: [dict get $s worst_mismatch_at]"
     puts "# plain worst current mismatch: [dict get $q worst_mismatch_at]"

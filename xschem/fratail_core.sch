@@ -171,8 +171,8 @@ C {devices/lab_pin.sym} 1080 450 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {Twin of Rdc1.} 1160 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 1200 0 0 {name=Mcl1
 L=0.5
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,11 +187,11 @@ C {devices/lab_pin.sym} 1120 1170 0 0 {name=l37 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1120 1230 0 0 {name=l38 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l39 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1120 1200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {Peak clamp (native, Vt near 0): pins G1's peaks a little above VDC, so Mc's peak current is set by VDC and its conduction narrows as the swing grows. Without it the shaping feeds the amplitude back on itself (tail 1.8 to 7 mA over corners).} 1160 1170 0 0 0.2 0.2 {}
+T {Peak clamp (native, Vt near 0): pins G1's peaks a little above VDC, so Mc's peak current is set by VDC and its conduction narrows as the swing grows. Without it the shaping feeds the amplitude back on itself (tail 1.8 to 7 mA over corners). W = 4 um (2 fingers), not 2: the 2 um clamp could not follow the swing's growth at start-up, so G1's peaks overshot and CS dipped (core_osc ff_cold code 0: M2 gate-source 2.17 V at 13 ns); at 4 um core_osc reads 1.71 V there and 0.89 V of amplitude (was 1.06 V); the cost is 0.31 V against 0.32 V at ss_cold code 15 and 0.59 V against 0.64 V at tt code 8, tail 3.0 mA at tt. 8 um cut ff_cold to 0.77 V but took 9% off ss_cold.} 1160 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 1350 0 0 {name=Mcl2
 L=0.5
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
