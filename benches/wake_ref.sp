@@ -4,15 +4,17 @@
 * script writes {vdd}, {code} and {vtune} as parameters and combines the two runs' figures.
 * Second review, case 1: the reference carries no fast-charge error. Its slow capacitor-held
 * nodes (Mc gates G1 G2 behind Rdc, varactor nodes V1 V2 behind Rvb) start at their running
-* averages: pass 1 (150 ns from the awake operating point) finds where each average goes once
-* the tank swings; pass 2 starts G1 G2 there (they have a DC path, Rdc and the peak clamps,
-* that settles within the run) and V1 V2 as far the other way about their DC level (they have
+* averages: pass 1 (400 ns from the awake operating point; averages over 100 whole cycles
+* from 340 ns, once the amplitude has settled) finds where each average goes once the tank
+* swings; pass 2 starts G1 G2 there (they have a DC path, Rdc and the peak clamps, that
+* settles within the run) and V1 V2 as far the other way about their DC level (they have
 * none: the swing moves their average by charge conservation), so that each runs at its
 * running average; the deck prints how far the averages and the frequency still drift in pass 2
 * (ref_drift_mhz compares 300-360 ns with 400-460 ns).
-* Prints, over 400 to 500 ns of pass 2: f_mhz, amp_mv (TP-TN peak), idd_ma and power_mw
-* (VDD times the average I(VDD); the bench's IBIAS has its own supply), the running averages
-* of VBN VDC VVB G1 G2 V1 V2 (avg_*), and the stress over pass 2 (R5).
+* Prints, over 150 whole cycles from 400 ns of pass 2: f_mhz, idd_ma and power_mw (VDD times
+* the average I(VDD); the bench's IBIAS has its own supply), the running averages
+* of VBN VDC VVB G1 G2 V1 V2 (avg_*); amp_mv (TP-TN peak over 480-500 ns); the stress over
+* pass 2 (R5).
 * Maximum step 5 ps, as in the woken run, so that the trapezoidal rule's frequency error
 * cancels in df_mhz (R14).
 * Start-up: the tank's own thermal noise, 4kT/R with R = 250 ohm differential, as a seeded
@@ -51,13 +53,12 @@ let stress_v = 0
 let stress_t = 0
 set stress_at = "none"
 
-* The awake operating point must converge by itself (R10): a failed .op is an error here.
+* The awake operating point (R10): scripts/wake.tcl prints whether it converged by itself.
 op
 set op_g1 = "$&v(xdut.xcore.g1)"
 set op_g2 = "$&v(xdut.xcore.g2)"
 set op_v1 = "$&v(xdut.xcore.v1)"
 set op_v2 = "$&v(xdut.xcore.v2)"
-echo "ref_op_converged = 1"
 
 * ---- reference, pass 1: where the slow nodes' averages go once the tank swings
 alterparam g1ic = $op_g1
@@ -65,15 +66,20 @@ alterparam g2ic = $op_g2
 alterparam v1ic = $op_v1
 alterparam v2ic = $op_v2
 reset
-tran 5p 150n 0 5p
+tran 5p 400n 0 5p
+* averages over 100 whole cycles from 340 ns, once the amplitude has settled
+let p_c0 = 0
+let p_c1 = 0
+meas tran p_c0 when v(vd)=0 rise=1 from=340n
+meas tran p_c1 when v(vd)=0 rise=101 from=340n
 let a_g1 = 0
 let a_g2 = 0
 let a_v1 = 0
 let a_v2 = 0
-meas tran a_g1 avg v(xdut.xcore.g1) from=120n to=150n
-meas tran a_g2 avg v(xdut.xcore.g2) from=120n to=150n
-meas tran a_v1 avg v(xdut.xcore.v1) from=120n to=150n
-meas tran a_v2 avg v(xdut.xcore.v2) from=120n to=150n
+meas tran a_g1 avg v(xdut.xcore.g1) from=$&p_c0 to=$&p_c1
+meas tran a_g2 avg v(xdut.xcore.g2) from=$&p_c0 to=$&p_c1
+meas tran a_v1 avg v(xdut.xcore.v1) from=$&p_c0 to=$&p_c1
+meas tran a_v2 avg v(xdut.xcore.v2) from=$&p_c0 to=$&p_c1
 * G1 G2 have a DC path (Rdc, and the peak clamps to VDC) that settles within the run: they
 * start at their running average. V1 V2 have none (the varactor and the MIM pass no DC): the
 * swing moves their average by charge conservation, so they start mirrored about their DC level.
@@ -113,7 +119,7 @@ meas tran r_e0 when v(vd)=0 rise=1 from=300n
 meas tran r_e1 when v(vd)=0 rise=151 from=300n
 meas tran r_max max v(vd) from=480n to=500n
 meas tran r_min min v(vd) from=480n to=500n
-meas tran r_idd avg i(vdd) from=400n to=500n
+meas tran r_idd avg i(vdd) from=$&r_t0 to=$&r_t1
 let f_ref = 150/(r_t1 - r_t0)/1e6
 let f_early = 150/(r_e1 - r_e0)/1e6
 let amp_ref = (r_max - r_min)/2
@@ -125,13 +131,13 @@ let r_g1 = 0
 let r_g2 = 0
 let r_v1 = 0
 let r_v2 = 0
-meas tran r_vbn avg v(xdut.vbn) from=400n to=500n
-meas tran r_vdc avg v(xdut.vdc) from=400n to=500n
-meas tran r_vvb avg v(xdut.vvb) from=400n to=500n
-meas tran r_g1 avg v(xdut.xcore.g1) from=400n to=500n
-meas tran r_g2 avg v(xdut.xcore.g2) from=400n to=500n
-meas tran r_v1 avg v(xdut.xcore.v1) from=400n to=500n
-meas tran r_v2 avg v(xdut.xcore.v2) from=400n to=500n
+meas tran r_vbn avg v(xdut.vbn) from=$&r_t0 to=$&r_t1
+meas tran r_vdc avg v(xdut.vdc) from=$&r_t0 to=$&r_t1
+meas tran r_vvb avg v(xdut.vvb) from=$&r_t0 to=$&r_t1
+meas tran r_g1 avg v(xdut.xcore.g1) from=$&r_t0 to=$&r_t1
+meas tran r_g2 avg v(xdut.xcore.g2) from=$&r_t0 to=$&r_t1
+meas tran r_v1 avg v(xdut.xcore.v1) from=$&r_t0 to=$&r_t1
+meas tran r_v2 avg v(xdut.xcore.v2) from=$&r_t0 to=$&r_t1
 let ref_drift_mhz = abs(f_ref - f_early)
 let ref_g1_drift_mv = 1000*(r_g1 - $op_g1)
 let ref_v1_drift_mv = 1000*(r_v1 - $op_v1)

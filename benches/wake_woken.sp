@@ -10,8 +10,8 @@
 * 2350 ns, so that the stress covers asleep, waking, running and going to sleep; the stress
 * of the sleep entry alone is printed too (entry_stress_v).
 * Also prints: the time FC sits between 10% and 90% of VDD (R6; the bench fails over 1 ns),
-* the FC window, the averages of VBN VDC VVB G1 G2 V1 V2 over 1 to 6 ns before FC falls and
-* 4 to 12 ns after it (R8; the script subtracts the reference's running averages), the IBIAS
+* the FC window, the averages of VBN VDC VVB G1 G2 V1 V2 over 10 whole cycles from 6 ns before
+* FC falls and 20 whole cycles from 4 ns after it (R8; the script subtracts the reference's running averages), the IBIAS
 * pin and the supply current asleep (R10), and the supply current 100 ns after PD rises (R7).
 * Maximum step 5 ps, as in the reference (R14).
 * Start-up: the tank's own thermal noise as a seeded gaussian current (see wake_ref.sp).
@@ -105,10 +105,17 @@ echo "idd_entry_ua = $&idd_entry_ua"
 
 * R8: the slow nodes' averages just before FC falls and just after (with FC's charge
 * injection); wake.tcl subtracts the reference's running averages.
-let tb0 = w_tfc - 6n
-let tb1 = w_tfc - 1n
-let ta0 = w_tfc + 4n
-let ta1 = w_tfc + 12n
+* Windows of whole cycles: 10 cycles from 6 ns before FC falls, 20 cycles from 4 ns after.
+let tb_s = w_tfc - 6n
+let ta_s = w_tfc + 4n
+let tb0 = 0
+let tb1 = 0
+let ta0 = 0
+let ta1 = 0
+meas tran tb0 when v(vd)=0 rise=1 from=$&tb_s
+meas tran tb1 when v(vd)=0 rise=11 from=$&tb_s
+meas tran ta0 when v(vd)=0 rise=1 from=$&ta_s
+meas tran ta1 when v(vd)=0 rise=21 from=$&ta_s
 let fcb_vbn = 0
 let fca_vbn = 0
 meas tran fcb_vbn avg v(xdut.xvco.vbn) from=$&tb0 to=$&tb1

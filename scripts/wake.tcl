@@ -74,12 +74,16 @@ proc run {name} {
         # ngspice's exit code alone is not trusted either way: the log decides below.
     }
     set log [slurp $dir/$name.log]
-    set bad [regexp -all -inline -line {^.*(?:Error|ERROR|Fatal|Timestep too small|simulation\(s\) aborted|out of interval|failed|mismatched|can not be reused|upper limit|lower limit).*$} $log]
+    # ngspice's own "gmin stepping failed" notes on the way to an operating point are not
+    # errors; whether the operating point converged is printed (op_converged).
+    set bad [regexp -all -inline -line {^.*(?:Error|ERROR|Fatal|Timestep too small|simulation\(s\) aborted|out of interval|mismatched|can not be reused|upper limit|lower limit|no such vector|is not available).*$} $log]
     if {[llength $bad] > 0} { fail "$name run: [lindex $bad 0] (see $dir/$name.log)" }
     set values [dict create]
     foreach {- k v} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} $log] { dict set values $k $v }
     if {[dict size $values] == 0} { fail "$name run printed no figure (see $dir/$name.log)" }
     set notes [regexp -all -inline -line {^(?:entry )?stress set by .*$} $log]
+    # R10: a failed operating point silently becomes a transient one; say whether it did.
+    dict set values ${name}_op_converged [expr {[string first "Transient op started" $log] < 0 ? 1 : 0}]
     return [list $values $notes]
 }
 
