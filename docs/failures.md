@@ -204,3 +204,43 @@ limit that is still missed are counted under that limit.
   the same kind of drain-voltage mismatch that VBN's had.
 - **VOA and PGF reach 2.000 V at ff_hot for an instant at sleep entry** (20 mV above VDD;
   scratch rail check). Open: watch device_stress at ff_hot.
+
+## Phase-noise machinery (third cut: settling)
+
+- **The ISF runs began while the amplitude still moved** (pn3: 0.697 V before the slots, 0.640
+  V after). Cause: from the operating point the clamps' start-up charge lifts VDC to about
+  1.025 V, which relaxes over about 150 ns. Fix: a settling start, as in the wake reference
+  (a first pass finds each slow node's running average; nodes with a DC path start there, V1
+  and V2 mirrored about their DC level; check passes until the amplitude drift over the ISF
+  window is under 0.25%; the run fails after four): amplitude drift -0.064% over the ISF
+  window (run build/signoff/pn4 at tt).
+- **The settle reported 0.061% and the ISF window drifted +1.62%.** Window averages over partial
+  periods, stretched by the secant, started G1/G2 72 mV apart. Fix: whole-period windows, pairs
+  started at their mean, a limited secant step.
+- **The plain-tail search did not converge in 8 steps** (VBN raise swinging -1.8 to +1.6 uA):
+  VBN now sits behind a microsecond filter and warm starts kept the previous step's VBN. Fix:
+  each step settles from its own operating point.
+- **CPU over budget:** pnoise 6.8 min at tt against 6, shaping 14.9 min against 12 (runs pn4,
+  sh4, on a shared machine). Open.
+
+## fratail_core (fourth cut) and the wake reference
+
+- **The weak peak clamps let the start-up overshoot for hundreds of ns**: the pair's
+  gate-source reached 2.17 V at 13 ns at ff_cold, code 0 (core_osc), and in the macro the
+  amplitude was 1.1-1.2 V at 120-150 ns against 0.77-0.86 V running. Fix: Mcl1/Mcl2 W = 4
+  nf = 2 (from 2): 1.71 V at ff_cold code 0, amplitude 887 mV (core_osc, run core4-osc-ffc0).
+- **The wake reference's pass 1 measured before the amplitude settled.** It took the varactor
+  nodes' shift over 120-150 ns, where the amplitude was still far above its running value, and
+  over a window that was not a whole number of cycles; pass 2 then ran 6-9 mV above VVB
+  (ref_v1_drift_mv 6.1 and ref_v2_drift_mv 8.9 in core3-wake0b), worth about 2 MHz of df at
+  code 0 (-0.34 MHz a mV of V1, core-only runs). Fix: pass 1 runs 400 ns and averages over 100
+  whole cycles from 340 ns; every window of the reference and of the woken run's residuals is
+  whole cycles.
+- **Limit missed (wake_frequency, attempt 4):** with the reference fixed, about 1.4 MHz of the
+  3.48 MHz at tt code 0 is estimated to remain (run core4-wake0, split by the slope above): V1
+  sits 3.85 mV below VVB when FC falls in the macro (0.47 mV core-only with ideal bias), and
+  VVB is still 1.1 mV low at 2 us.
+- **Tune at ff_cold ran out of its 20 minutes.** At -40 C the operating point was singular at
+  the varactor's inner node (xxv1.p2: no DC path), and ngspice fell back to a transient stand-in
+  for each `op`. Fix: `rshunt = 1e12` in the sign-off's spice options (a 1 Tohm resistor from
+  every node to ground); the same operating point then converged in about a second.
