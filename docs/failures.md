@@ -244,3 +244,17 @@ limit that is still missed are counted under that limit.
   the varactor's inner node (xxv1.p2: no DC path), and ngspice fell back to a transient stand-in
   for each `op`. Fix: `rshunt = 1e12` in the sign-off's spice options (a 1 Tohm resistor from
   every node to ground); the same operating point then converged in about a second.
+
+## Device stress at power-on (open)
+
+- **Limit missed (device_stress, attempt 1):** the woken run's stress is set in the first 20 ns
+  of sleep by nodes of the bias's VBN buffer (final run: MCA drain-source 2.25 V at tt, 19.5
+  ns; 2.43 V at ff_cold, 11.3 ns). Cause: d_cosim starts the sequencer's outputs at zero, so
+  the operating point has EN, ENB, FC and FCB all low, a state the sequencer never makes; the
+  buffer's DA node is left near VDD with nothing holding it in sleep while its pair node is
+  coupled below VSS. Tried (not kept, run build/signoff/fix1, ff_cold code 0): an ENB-gated
+  pull-down on DA removed the MCA figure, and the next one was MPCB drain-source 2.24 V at
+  13.6 ns (VCG floating); a 0.29 pF MIM from VOA to EN brought VOA's overshoot at sleep entry
+  from 1.9988 V to below the limit, and the next entry figure was MTGP gate-drain 1.9887 V
+  (PGF above VDD). Open: every node of the bias needs a defined level in sleep and through
+  ENB's and FC's edges, and the bench needs a legal power-on state for the sequencer's view.
