@@ -38,7 +38,9 @@ built and tuned at the typical corner; corners, mismatch and layout come next.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/fratail.toml` on the schematics
-of commit 90c3d14 (the design that this issue's CI runs; the run took 44 min on 8 cores). The
+of commit 90c3d14 (the design that this issue's CI runs; the run took 44 min on 8 cores).
+`.ci/run` on a clean clone of main with an empty HOME gave the same table, SIGNOFF OPEN, in
+2538 s on 8 cores (tcltest: 19 passed, 0 failed). The
 core is not drawn yet, so every row is judged on the schematic. Met means at every corner and
 point of the row.
 
