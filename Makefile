@@ -45,13 +45,18 @@ typ: netlist
 	-signoff sim $(CONFIG) wake --corner tt --samples 0 --at code=$(CODES) --out build/signoff/typ
 	tclsh scripts/typ_table.tcl build/signoff/typ
 
-# Every bench at every corner of its rows, mismatch rows left out.
+# Every bench at every corner of its rows, mismatch rows left out, on the schematics.
+BENCHES    := tune wake pd sequences stability pnoise
 corners: netlist
-	signoff sim $(CONFIG) tune wake pd pnoise --samples 0 --out build/signoff/corners
+	signoff sim $(CONFIG) $(BENCHES) --samples 0 --schematic --out build/signoff/corners
 
 # The mismatch rows alone (wake at tt code 8, pd at ff_hot codes 0 and 15).
 mc: netlist
 	signoff sim $(CONFIG) wake pd --out build/signoff/mc
+
+# The same benches on the drawn core's extraction (make core draws and extracts it).
+core-post: core
+	signoff sim $(CONFIG) $(BENCHES) --samples 0 --out build/signoff/core-post
 
 pnoise: netlist
 	signoff sim $(CONFIG) pnoise --corner $(CORNER) --out build/signoff/pnoise-$(CORNER)
@@ -64,8 +69,11 @@ check: netlist
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 
+# ---- the drawn core: make core (layout/core.mk) -------------------------------------------------
+-include layout/core.mk
+
 # ---- not built yet (listed in signoff/pending) -------------------------------------------------
-core core-post model seq datasheet:
+model seq datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

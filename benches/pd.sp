@@ -1,19 +1,6 @@
-* fratail power-down bench: sleep current after PD rises from a running oscillator
-*
-* Sign-off parameters: {vdd}, {code}. VTUNE 0.75 V. Prints idd_ua (supply current from VDD,
-* the bench's IBIAS current excluded: it comes from its own supply), the current 100 ns after
-* PD rises (R7: the core must be off by then) and the IBIAS pin voltage in sleep (R10).
-* The macro (spice/fratail.spice, sequencer RTL through d_cosim) starts with PD low: its
-* sequencer wakes it at power-on; FC falls at about 0.3 us and the oscillator settles. PD rises
-* at 600 ns, from the running oscillator with FC low (second review, case 4): the run fails
-* unless FC is low just before PD rises and high just after, and unless the tank swings at
-* least 200 mV peak to peak before PD rises. I(VDD) is averaged over the last 200 ns; the bench
-* prints the previous 200 ns window too: a current that still falls makes the figure an upper
-* bound, one that rises by more than 10% fails the run. The RTL view of the sequencer draws
-* no current, so the figure leaves the sequencer out until its gate-level view runs here
-* (signoff/pending says so, R11).
-* Maximum step 10 ps: this bench needs the oscillator running, not its frequency.
-* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake_ref.sp).
+* ---- fratail power-down bench: sleep current after PD rises from a running oscillator ----
+* Method in doc/benches.md. Prints idd_ua (VDD current 600-800 ns after PD rises, IBIAS
+* excluded), idd_prev_ua (400-600 ns after), idd_100ns_ua, ibias_sleep_v, fc_order_ok.
 
 .param code=0 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -26,19 +13,31 @@ xdut vdd 0 pd refclk b3 b2 b1 b0 vtune ibias outp outn fratail
 vdd vdd 0 {vdd}
 vben vbench 0 1.8
 ibias vbench ibias 50u
-vb3 b3 0 {b3v}
-vb2 b2 0 {b2v}
-vb1 b1 0 {b1v}
-vb0 b0 0 {b0v}
-vtun vtune 0 {vtune}
-vpd pd 0 pwl(0 0 600.05n 0 600.15n {vdd})
-vclk refclk 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
+* Pins as the plan's section 2 drives them: CMOS inputs through 1 kohm with 100 ps edges,
+* VTUNE through the loop filter's last section (10 kohm, 5 pF at the pin).
+vb3 b3s 0 {b3v}
+vb2 b2s 0 {b2v}
+vb1 b1s 0 {b1v}
+vb0 b0s 0 {b0v}
+rb3 b3s b3 1k
+rb2 b2s b2 1k
+rb1 b1s b1 1k
+rb0 b0s b0 1k
+vtun vtunes 0 {vtune}
+rtun vtunes vtune 10k
+ctun vtune 0 5p
+* Power-on asleep (PD high); PD falls at 37.2 ns, FC falls within 344-375 ns of it; PD rises
+* at 500 ns from the running oscillator with FC low.
+vpd pds 0 pwl(0 {vdd} 37.15n {vdd} 37.25n 0 500.05n 0 500.15n {vdd})
+rpd pds pd 1k
+vclk refclks 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
+rclk refclks refclk 1k
 cop outp 0 50f
 con outn 0 50f
 inoise xdut.tp xdut.tn dc 0 trrandom(2 100p 0 0.58u 0)
 
 .control
-tran 10p 1400n 0 10p
+tran 20p 1300n 0 20p
 let fc_before = 0
 let fc_after = 0
 let amp_run = 0
@@ -46,13 +45,13 @@ let i_100 = 0
 let i_w1 = 0
 let i_w2 = 0
 let v_ib = 0
-meas tran fc_before find v(xdut.fc) at=598n
-meas tran fc_after find v(xdut.fc) at=602n
-meas tran amp_run pp v(xdut.tp) from=580n to=600n
-meas tran i_100 avg i(vdd) from=695n to=705n
-meas tran i_w1 avg i(vdd) from=1000n to=1200n
-meas tran i_w2 avg i(vdd) from=1200n to=1400n
-meas tran v_ib avg v(ibias) from=1200n to=1400n
+meas tran fc_before find v(xdut.fc) at=498n
+meas tran fc_after find v(xdut.fc) at=502n
+meas tran amp_run pp v(xdut.tp) from=480n to=500n
+meas tran i_100 avg i(vdd) from=595n to=605n
+meas tran i_w1 avg i(vdd) from=900n to=1100n
+meas tran i_w2 avg i(vdd) from=1100n to=1300n
+meas tran v_ib avg v(ibias) from=1100n to=1300n
 let idd_100ns_ua = -1e6*i_100
 let idd_prev_ua = -1e6*i_w1
 let idd_ua = -1e6*i_w2

@@ -1,18 +1,6 @@
-* fratail tune bench: the bank code that covers 2400 to 2480 MHz over VTUNE 0.3 to 1.2 V
-*
-* Sign-off parameter: {vdd}. Prints margin_mhz (least margin beyond the band at the chosen
-* code), code, f_lo_mhz, f_hi_mhz, buf_mvpp (the least buffer swing, differential peak to
-* peak into the 50 fF divider load, at the chosen code's two ends).
-* Each point is fratail_vco held awake (EN high, FC low) at one code and one VTUNE end, run
-* twice: pass 1 (50 ns at a 4 ps step, averages over its last 15 ns) finds how far the slow
-* capacitor-held nodes' averages (Mc gates G1 G2, varactor nodes V1 V2) move once the tank
-* swings; pass 2 (60 ns at 2 ps) starts G1 G2 at that average (they have a DC path) and V1 V2
-* as far the other way about their DC level (charge conservation), so they run at their
-* running averages, and measures frequency over 20 cycles after 45 ns and the buffer swing.
-* Maximum step 2 ps in pass 2 (the trapezoidal rule reads 0.2 MHz low there, R14).
-* The search (not all 16 codes): start at code 8 and step towards the code whose band centre
-* is nearest 2440 MHz while the margin min(2400 - f_lo, f_hi - 2480) grows; at most 6 codes.
-* Start-up: the tank's thermal noise as a seeded gaussian current (see benches/wake_ref.sp).
+* ---- fratail tune bench: the bank code that covers 2400 to 2480 MHz over VTUNE 0.3 to 1.2 V ----
+* Method in doc/benches.md. Prints margin_mhz (least margin beyond the band at the chosen code),
+* code, f_lo_mhz, f_hi_mhz, buf_mvpp (least buffer swing at the chosen code's two ends).
 
 .param code=8 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -25,15 +13,28 @@ xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco
 vdd vdd 0 {vdd}
 vben vbench 0 1.8
 ibias vbench ibias 50u
-vb3 b3 0 {b3v}
-vb2 b2 0 {b2v}
-vb1 b1 0 {b1v}
-vb0 b0 0 {b0v}
-vtun vtune 0 {vtune}
-ven en 0 {vdd}
-venb enb 0 0
-vfc fc 0 0
-vfcb fcb 0 {vdd}
+* Pins as the plan's section 2 drives them (S6): CMOS inputs through 1 kohm, VTUNE through the
+* loop filter's last section (10 kohm, 5 pF at the pin); the sequencer's four controls held
+* awake, each through 1 kohm as the sequencer's view drives them.
+vb3 b3s 0 {b3v}
+vb2 b2s 0 {b2v}
+vb1 b1s 0 {b1v}
+vb0 b0s 0 {b0v}
+rb3 b3s b3 1k
+rb2 b2s b2 1k
+rb1 b1s b1 1k
+rb0 b0s b0 1k
+vtun vtunes 0 {vtune}
+rtun vtunes vtune 10k
+ctun vtune 0 5p
+ven ens 0 {vdd}
+venb enbs 0 0
+vfc fcs 0 0
+vfcb fcbs 0 {vdd}
+ren ens en 1k
+renb enbs enb 1k
+rfc fcs fc 1k
+rfcb fcbs fcb 1k
 cop outp 0 50f
 con outn 0 50f
 inoise tp tn dc 0 trrandom(2 100p 0 0.58u 0)

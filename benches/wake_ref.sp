@@ -1,50 +1,46 @@
-* fratail wake bench, the reference: fratail_vco held awake (EN high, FC low throughout)
-*
-* Run by scripts/wake.tcl (the wake bench) with the woken run, benches/wake_woken.sp; the
-* script writes {vdd}, {code} and {vtune} as parameters and combines the two runs' figures.
-* Second review, case 1: the reference carries no fast-charge error. Its slow capacitor-held
-* nodes (Mc gates G1 G2 behind Rdc, varactor nodes V1 V2 behind Rvb) start at their running
-* averages: pass 1 (400 ns from the awake operating point; averages over 100 whole cycles
-* from 340 ns, once the amplitude has settled) finds where each average goes once the tank
-* swings; pass 2 starts G1 G2 there (they have a DC path, Rdc and the peak clamps, that
-* settles within the run) and V1 V2 as far the other way about their DC level (they have
-* none: the swing moves their average by charge conservation), so that each runs at its
-* running average; the deck prints how far the averages and the frequency still drift in pass 2
-* (ref_drift_mhz compares 300-360 ns with 400-460 ns).
-* Prints, over 150 whole cycles from 400 ns of pass 2: f_mhz, idd_ma and power_mw (VDD times
-* the average I(VDD); the bench's IBIAS has its own supply), the running averages
-* of VBN VDC VVB G1 G2 V1 V2 (avg_*); amp_mv (TP-TN peak over 480-500 ns); the stress over
-* pass 2 (R5).
-* Maximum step 5 ps, as in the woken run, so that the trapezoidal rule's frequency error
-* cancels in df_mhz (R14).
-* Start-up: the tank's own thermal noise, 4kT/R with R = 250 ohm differential, as a seeded
-* gaussian current across TP-TN (trrandom, 100 ps samples: 0.58 uA rms); never a larger kick.
+* ---- fratail wake bench: the reference, fratail_vco held awake at its running averages ----
+* Run and combined with benches/wake_woken.sp by scripts/wake.tcl; method in doc/benches.md.
+* Prints f_mhz, amp_mv, idd_ma, power_mw, the running averages avg_* of the slow nodes, the
+* drift of the second pass (ref_drift_mhz, ref_*_drift_mv) and stress_v.
 
 .param code=8 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
 .param b1v={vdd*(floor(code/2)-2*floor(code/4))} b0v={vdd*(code-2*floor(code/2))}
-.param g1ic=1 g2ic=1 v1ic=0.75 v2ic=0.75
+.param g1ic=1 g2ic=1 v1ic=0.75 v2ic=0.75 vdcic=1 vvbic=0.75 vbnic=0.6
 
 .include $ROOT/spice/fratail.spice
 
 xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco
-ven  en  0 {vdd}
-venb enb 0 0
-vfc  fc  0 0
-vfcb fcb 0 {vdd}
+* The sequencer's four controls held awake, each through 1 kohm as the sequencer's view drives
+* them; the pins as the plan's section 2 drives them (S6).
+ven  ens  0 {vdd}
+venb enbs 0 0
+vfc  fcs  0 0
+vfcb fcbs 0 {vdd}
+ren  ens  en  1k
+renb enbs enb 1k
+rfc  fcs  fc  1k
+rfcb fcbs fcb 1k
 vdd vdd 0 {vdd}
 vben vbench 0 1.8
 ibias vbench ibias 50u
-vb3 b3 0 {b3v}
-vb2 b2 0 {b2v}
-vb1 b1 0 {b1v}
-vb0 b0 0 {b0v}
-vtun vtune 0 {vtune}
+vb3 b3s 0 {b3v}
+vb2 b2s 0 {b2v}
+vb1 b1s 0 {b1v}
+vb0 b0s 0 {b0v}
+rb3 b3s b3 1k
+rb2 b2s b2 1k
+rb1 b1s b1 1k
+rb0 b0s b0 1k
+vtun vtunes 0 {vtune}
+rtun vtunes vtune 10k
+ctun vtune 0 5p
 cop outp 0 50f
 con outn 0 50f
 inoise tp tn dc 0 trrandom(2 100p 0 0.58u 0)
 bvd vd 0 v=v(tp)-v(tn)
 .ic v(xdut.xcore.g1)={g1ic} v(xdut.xcore.g2)={g2ic} v(xdut.xcore.v1)={v1ic} v(xdut.xcore.v2)={v2ic}
+.ic v(xdut.vdc)={vdcic} v(xdut.vvb)={vvbic} v(xdut.vbn)={vbnic}
 
 .control
 * Values carried from one run to the next are kept in variables (set), not vectors, since
@@ -59,14 +55,20 @@ set op_g1 = "$&v(xdut.xcore.g1)"
 set op_g2 = "$&v(xdut.xcore.g2)"
 set op_v1 = "$&v(xdut.xcore.v1)"
 set op_v2 = "$&v(xdut.xcore.v2)"
+set op_vdc = "$&v(xdut.vdc)"
+set op_vvb = "$&v(xdut.vvb)"
+set op_vbn = "$&v(xdut.vbn)"
 
 * ---- reference, pass 1: where the slow nodes' averages go once the tank swings
 alterparam g1ic = $op_g1
 alterparam g2ic = $op_g2
 alterparam v1ic = $op_v1
 alterparam v2ic = $op_v2
+alterparam vdcic = $op_vdc
+alterparam vvbic = $op_vvb
+alterparam vbnic = $op_vbn
 reset
-tran 5p 400n 0 5p
+tran 10p 400n 0 10p
 * averages over 100 whole cycles from 340 ns, once the amplitude has settled
 let p_c0 = 0
 let p_c1 = 0
@@ -80,7 +82,13 @@ meas tran a_g1 avg v(xdut.xcore.g1) from=$&p_c0 to=$&p_c1
 meas tran a_g2 avg v(xdut.xcore.g2) from=$&p_c0 to=$&p_c1
 meas tran a_v1 avg v(xdut.xcore.v1) from=$&p_c0 to=$&p_c1
 meas tran a_v2 avg v(xdut.xcore.v2) from=$&p_c0 to=$&p_c1
-* G1 G2 have a DC path (Rdc, and the peak clamps to VDC) that settles within the run: they
+let a_vdc = 0
+let a_vvb = 0
+let a_vbn = 0
+meas tran a_vdc avg v(xdut.vdc) from=$&p_c0 to=$&p_c1
+meas tran a_vvb avg v(xdut.vvb) from=$&p_c0 to=$&p_c1
+meas tran a_vbn avg v(xdut.vbn) from=$&p_c0 to=$&p_c1
+* G1 G2, and the bias's outputs VDC VVB VBN behind their filters, have a DC path (Rdc, and the peak clamps to VDC) that settles within the run: they
 * start at their running average. V1 V2 have none (the varactor and the MIM pass no DC): the
 * swing moves their average by charge conservation, so they start mirrored about their DC level.
 let i_g1 = a_g1
@@ -91,6 +99,9 @@ set i_g1 = "$&i_g1"
 set i_g2 = "$&i_g2"
 set i_v1 = "$&i_v1"
 set i_v2 = "$&i_v2"
+set i_vdc = "$&a_vdc"
+set i_vvb = "$&a_vvb"
+set i_vbn = "$&a_vbn"
 destroy all
 
 * ---- reference, pass 2: started at the running averages, held awake
@@ -98,8 +109,11 @@ alterparam g1ic = $i_g1
 alterparam g2ic = $i_g2
 alterparam v1ic = $i_v1
 alterparam v2ic = $i_v2
+alterparam vdcic = $i_vdc
+alterparam vvbic = $i_vvb
+alterparam vbnic = $i_vbn
 reset
-tran 5p 500n 0 5p
+tran 10p 400n 0 10p
 let stress_v = 0
 let stress_t = 0
 set stress_i0 = 0
@@ -113,12 +127,14 @@ let r_e1 = 0
 let r_max = 0
 let r_min = 0
 let r_idd = 0
-meas tran r_t0 when v(vd)=0 rise=1 from=400n
-meas tran r_t1 when v(vd)=0 rise=151 from=400n
-meas tran r_e0 when v(vd)=0 rise=1 from=300n
-meas tran r_e1 when v(vd)=0 rise=151 from=300n
-meas tran r_max max v(vd) from=480n to=500n
-meas tran r_min min v(vd) from=480n to=500n
+* frequency over 150 whole cycles from 300 ns against 150 from 200 ns (the drift); amplitude
+* over the last 20 ns
+meas tran r_t0 when v(vd)=0 rise=1 from=300n
+meas tran r_t1 when v(vd)=0 rise=151 from=300n
+meas tran r_e0 when v(vd)=0 rise=1 from=200n
+meas tran r_e1 when v(vd)=0 rise=151 from=200n
+meas tran r_max max v(vd) from=380n to=400n
+meas tran r_min min v(vd) from=380n to=400n
 meas tran r_idd avg i(vdd) from=$&r_t0 to=$&r_t1
 let f_ref = 150/(r_t1 - r_t0)/1e6
 let f_early = 150/(r_e1 - r_e0)/1e6

@@ -1,20 +1,7 @@
-* fratail wake bench, the woken run: the macro woken from a settled sleep
-*
-* Run by scripts/wake.tcl (the wake bench) with the reference, benches/wake_ref.sp; the
-* script writes {vdd}, {code} and {vtune} as parameters and combines the two runs' figures.
-* The macro (spice/fratail.spice: fratail_vco and the sequencer's RTL through d_cosim, with
-* its simulation-only power-on wrapper) sleeps from t = 0 (PD high, REFCLK running) and PD
-* falls at 50 ns. Prints the amplitude (TP-TN peak) over 1040-1050 ns, 1 us after PD falls,
-* and the frequency over 150 cycles from 2050 ns, 2.0 us after it. PD rises again at 2150 ns
-* from the running oscillator with FC low (second review, case 3) and the run goes on to
-* 2350 ns, so that the stress covers asleep, waking, running and going to sleep; the stress
-* of the sleep entry alone is printed too (entry_stress_v).
-* Also prints: the time FC sits between 10% and 90% of VDD (R6; the bench fails over 1 ns),
-* the FC window, the averages of VBN VDC VVB G1 G2 V1 V2 over 10 whole cycles from 6 ns before
-* FC falls and 20 whole cycles from 4 ns after it (R8; the script subtracts the reference's running averages), the IBIAS
-* pin and the supply current asleep (R10), and the supply current 100 ns after PD rises (R7).
-* Maximum step 5 ps, as in the reference (R14).
-* Start-up: the tank's own thermal noise as a seeded gaussian current (see wake_ref.sp).
+* ---- fratail wake bench: the macro woken from sleep at its shortest fast-charge window ----
+* Run and combined with benches/wake_ref.sp by scripts/wake.tcl; method in doc/benches.md.
+* Prints amp_woken_mv (1 us after PD falls), f_woken_mhz (2 us after), stress_v over the whole
+* run, fc_mid_ns, fc_window_ns, the slow nodes' averages around FC release, sleep figures.
 
 .param code=8 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -27,37 +14,38 @@ xdut vdd 0 pd refclk b3 b2 b1 b0 vtune ibias outp outn fratail
 vdd vdd 0 {vdd}
 vben vbench 0 1.8
 ibias vbench ibias 50u
-vb3 b3 0 {b3v}
-vb2 b2 0 {b2v}
-vb1 b1 0 {b1v}
-vb0 b0 0 {b0v}
-vtun vtune 0 {vtune}
-vpd pd 0 pwl(0 {vdd} 50.05n {vdd} 50.15n 0 2150.05n 0 2150.15n {vdd})
-vclk refclk 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
+* Pins as the plan's section 2 drives them: CMOS inputs through 1 kohm with 100 ps edges,
+* VTUNE through the loop filter's last section (10 kohm, 5 pF at the pin).
+vb3 b3s 0 {b3v}
+vb2 b2s 0 {b2v}
+vb1 b1s 0 {b1v}
+vb0 b0s 0 {b0v}
+rb3 b3s b3 1k
+rb2 b2s b2 1k
+rb1 b1s b1 1k
+rb0 b0s b0 1k
+vtun vtunes 0 {vtune}
+rtun vtunes vtune 10k
+ctun vtune 0 5p
+* PD falls 1.06 ns before a REFCLK rising edge (38.263 ns): the clock gate passes that edge, so
+* the window is the shortest the sequencer makes (11 cycles, 344 ns; plan section 5).
+vpd pds 0 pwl(0 {vdd} 37.15n {vdd} 37.25n 0)
+rpd pds pd 1k
+vclk refclks 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
+rclk refclks refclk 1k
 cop outp 0 50f
 con outn 0 50f
 inoise xdut.tp xdut.tn dc 0 trrandom(2 100p 0 0.58u 0)
 bvd vd 0 v=v(xdut.tp)-v(xdut.tn)
 
 .control
-tran 5p 2350n 0 5p
+tran 10p 2105n 0 10p
 let vddv = mean(v(vdd))
 
-* R5 and second review, case 3: the stress of going to sleep alone (from PD rising at
-* 2150 ns), then over the whole run.
+* R5: the stress over the whole run: asleep, waking and running (sleep entry: the sequences
+* bench).
 let last = length(time) - 1
-let first_entry = floor(mean(time lt 2150n)*length(time))
-set stress_i0 = "$&first_entry"
 set stress_i1 = "$&last"
-let stress_v = 0
-let stress_t = 0
-set stress_at = "none"
-.include stress_macro.inc
-let entry_stress_v = stress_v
-let entry_stress_t_ns = 1e9*stress_t
-echo "entry_stress_v = $&entry_stress_v"
-echo "entry_stress_t_ns = $&entry_stress_t_ns"
-echo "entry stress set by $stress_at"
 set stress_i0 = 0
 let stress_v = 0
 let stress_t = 0
@@ -82,26 +70,24 @@ let w_t0 = 0
 let w_t1 = 0
 let w_ib = 0
 let w_isl = 0
-let w_ient = 0
-meas tran w_tfc when v(xdut.fc)=$&fc_half fall=1 from=55n
-meas tran w_max max v(vd) from=1040n to=1050n
-meas tran w_min min v(vd) from=1040n to=1050n
-meas tran w_t0 when v(vd)=0 rise=1 from=2050n
-meas tran w_t1 when v(vd)=0 rise=151 from=2050n
-meas tran w_ib avg v(ibias) from=30n to=45n
-meas tran w_isl avg i(vdd) from=30n to=45n
-meas tran w_ient avg i(vdd) from=2245n to=2250n
+* PD crosses mid-supply at 37.2 ns: amplitude over the 10 ns that end 1 us later, frequency
+* over 150 cycles from 2 us later.
+meas tran w_tfc when v(xdut.fc)=$&fc_half fall=1 from=40n
+meas tran w_max max v(vd) from=1027.2n to=1037.2n
+meas tran w_min min v(vd) from=1027.2n to=1037.2n
+meas tran w_t0 when v(vd)=0 rise=1 from=2037.2n
+meas tran w_t1 when v(vd)=0 rise=151 from=2037.2n
+meas tran w_ib avg v(ibias) from=20n to=35n
+meas tran w_isl avg i(vdd) from=20n to=35n
 let f_woken_mhz = 150/(w_t1 - w_t0)/1e6
 let amp_woken_mv = 1000*(w_max - w_min)/2
-let fc_window_ns = 1e9*(w_tfc - 50n)
+let fc_window_ns = 1e9*(w_tfc - 37.2n)
 let idd_sleep_ua = -1e6*w_isl
-let idd_entry_ua = -1e6*w_ient
 echo "f_woken_mhz = $&f_woken_mhz"
 echo "amp_woken_mv = $&amp_woken_mv"
 echo "fc_window_ns = $&fc_window_ns"
 echo "ibias_sleep_v = $&w_ib"
 echo "idd_sleep_ua = $&idd_sleep_ua"
-echo "idd_entry_ua = $&idd_entry_ua"
 
 * R8: the slow nodes' averages just before FC falls and just after (with FC's charge
 * injection); wake.tcl subtracts the reference's running averages.

@@ -1,26 +1,37 @@
-// Simulation-only wrapper of fratail_seq for ngspice's d_cosim (Icarus). Not part of the product.
+// ---- fratail_seq_sim: simulation-only wrapper of fratail_seq for ngspice's d_cosim -------------
+// Not part of the product.
 //
-// d_cosim starts the digital side with no event on pd, so an asynchronous set that waits for
-// a posedge of pd would never run when PD is high from t = 0 (review R6). On silicon the set
-// acts on the level; this wrapper reproduces that by forcing the flops to their sleep values
-// for the first nanosecond, then releasing them. One input vector {pd, clk} and one output
-// vector {en, enb, fc, fcb}, as the d_cosim instance in spice/fratail_seq_cosim.spice.
+// d_cosim starts the digital side with no event on pd, so an asynchronous set that waits for a
+// posedge of pd would never run when PD is high from t = 0 (review R6). On silicon the set acts
+// on the level; this wrapper reproduces that by forcing the flops and the clock gate's latch to
+// their sleep values for the first nanosecond, then releasing them.
+// d_cosim also starts every output at 0 and holds it there through the operating point. So that
+// the operating point is the sequencer's own sleep state (EN 0, ENB 1, FC 1, FCB 0) and never all
+// four controls low (second review, S2), ENB and FC leave this wrapper inverted (enb_n, fc_n: 0
+// in sleep) and spice/fratail_seq_cosim.spice inverts them back with XSPICE inverters, whose
+// outputs are 1 at the operating point. One input vector {pd, clk} and one output vector
+// {en, enb_n, fc_n, fcb}, as the d_cosim instance there.
 `timescale 1ns/1ps
 module fratail_seq_sim (
     input  wire pd,
     input  wire clk,
     output wire en,
-    output wire enb,
-    output wire fc,
+    output wire enb_n,
+    output wire fc_n,
     output wire fcb
 );
+    wire enb, fc;
     fratail_seq dut (.clk(clk), .pd(pd), .en(en), .enb(enb), .fc(fc), .fcb(fcb));
+    assign enb_n = ~enb;
+    assign fc_n  = ~fc;
 
     initial begin
-        force dut.sync  = 2'b11;
-        force dut.count = '0;
+        force dut.sync     = 2'b11;
+        force dut.count    = '0;
+        force dut.cg.en_l  = 1'b0;
         #1;
         release dut.sync;
         release dut.count;
+        release dut.cg.en_l;
     end
 endmodule

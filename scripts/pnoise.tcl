@@ -18,8 +18,8 @@
 #     path) mirrored about their DC level by the shift the pass found (charge conservation),
 #     by .ic; 90 ns check passes correct the start until the amplitude's drift carried over the
 #     ISF window is under 0.25%. 5 ps step.
-#     Code: 40 ns runs at VTUNE 0.75 V from code 8's settled start find the bank code whose
-#     frequency is nearest 2440 MHz; that code is then settled (from code 8's start).
+#     Code: 40 ns runs at VTUNE 0.75 V from the awake operating point find the bank code whose
+#     frequency is nearest 2440 MHz; that code alone is then settled.
 #  1. Gamma: one transient with 16 charges on TP then 16 on CS (each slot 10 periods, so the
 #     amplitude settles), a reference run with the same sources at zero amplitude, and a run at
 #     half charge on TP (linearity); 1 ps maximum step, from the settled start, first slot at
@@ -336,11 +336,18 @@ proc pn::circuit {ctx code {kick 1}} {
     foreach f [dict get $ctx extra_includes] { append c ".include $f\n" }
     append c ".include [dict get $ctx top]\n"
     append c "xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco\n"
-    append c "Vdd vdd 0 $vdd\nVen en 0 $vdd\nVenb enb 0 0\nVfc fc 0 0\nVfcb fcb 0 $vdd\n"
-    foreach b {3 2 1 0} {
-        append c "Vb$b b$b 0 [expr {(($code >> $b) & 1) ? $vdd : 0}]\n"
+    # the pins as the plan's section 2 drives them (S6): the controls and the bank code through
+    # 1 kohm; VTUNE through the loop filter's last section, 10 kohm and 5 pF at the pin, its
+    # resistor noiseless (the loop filter's noise belongs to the synthesiser; S8)
+    append c "Vdd vdd 0 $vdd\n"
+    foreach {n v} [list en $vdd enb 0 fc 0 fcb $vdd] {
+        append c "V$n ${n}_s 0 $v\nR$n ${n}_s $n 1k\n"
     }
-    append c "Vtune vtune 0 $vtune\nVbias vbsup 0 1.8\nIbias vbsup ibias 50u\n"
+    foreach b {3 2 1 0} {
+        append c "Vb$b b${b}_s 0 [expr {(($code >> $b) & 1) ? $vdd : 0}]\nRb$b b${b}_s b$b 1k\n"
+    }
+    append c "Vtune vtune_s 0 $vtune\nRtune vtune_s vtune 10k noisy=0\nCtune vtune 0 5p\n"
+    append c "Vbias vbsup 0 1.8\nIbias vbsup ibias 50u\n"
     append c "Coutp outp 0 50f\nCoutn outn 0 50f\n"
     if {$kick} {
         # start-up: 0.5 pC from TN to TP, near the running swing (pnoise judges no wake time)
@@ -362,7 +369,9 @@ proc pn::run {ctx deck name} {
 # frequency CTX CODE EXTRA NAME ?IC? ?TW?: f0 (Hz) and amplitude from a run of 2 TW (2 ps
 # maximum step), measured over TW..2 TW; EXTRA are more lines (a node's DC current), IC an .ic
 # line (the settled start, for the K_n runs: 16 ns suffice from it, 20 for the code search).
-proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9}} {
+# SETTLED 0 drops the check that the amplitude has settled (the code search wants only the
+# nearest code, and at the slow corners another code's amplitude still grows from code 8's start).
+proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
     set deck [circuit $ctx $code]
     append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
     append deck "tran 2p [format %.4e [expr {2 * $tw}]] 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
@@ -378,7 +387,7 @@ proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9}} {
         set a1 [isf::amplitude $t $s [expr {1.5 * $tw}] [expr {2 * $tw}]]
     } err]} { fail "$name: $err" }
     if {$a1 < 0.05} { fail "$name: no oscillation (amplitude $a1 V)" }
-    if {abs($a1 - $a0) > 0.03 * $a1} { fail "$name: amplitude not settled by [format %.0f [expr {$tw * 1e9}]] ns ($a0, $a1 V)" }
+    if {$settled && abs($a1 - $a0) > 0.03 * $a1} { fail "$name: amplitude not settled by [format %.0f [expr {$tw * 1e9}]] ns ($a0, $a1 V)" }
     return [list [expr {1.0 / $T}] $a1]
 }
 
@@ -549,7 +558,7 @@ proc pn::search {ctx {ic ""} {tw 20e-9}} {
     set code 8
     for {set iter 0} {$iter < 8} {incr iter} {
         if {![dict exists $f $code]} {
-            dict set f $code [expr {[lindex [frequency $ctx $code {} "code$code" $ic $tw] 0] / 1e6}]
+            dict set f $code [expr {[lindex [frequency $ctx $code {} "code$code" $ic $tw 0] 0] / 1e6}]
         }
         # step from the nearest code found so far towards the target, by the local slope
         set best {}
@@ -598,15 +607,14 @@ proc pn::estimate {ctx} {
     set out [dict create]
 
     # 0. code
-    # the code search starts from code 8's settled start (from the operating point the clamps'
-    # start-up charge on VDC drifts the amplitude by more than 3% in 10 ns); the code found is
-    # settled from there (a warm start) unless it is code 8
+    # the code search runs from the awake operating point: it wants only the nearest code (an
+    # amplitude still drifting moves f0 by far less than the 20 MHz between codes), and the
+    # settling start is then made once, at the code found
     set st8 {}
     if {[dict exists $ctx code]} {
         set code [dict get $ctx code]
     } else {
-        set st8 [settle $ctx 8 {} "settle8[dict get $ctx tag]"]
-        lassign [search $ctx [dict get $st8 ic] 20e-9] code fmhz tried
+        lassign [search $ctx "" 20e-9] code fmhz tried
     }
     dict set out code $code
 
@@ -855,7 +863,15 @@ proc pn::estimate {ctx} {
     dict set out flicker_dbc [isf::db $flick]
 
     # 3. FM of the slow nodes: K_n from +-10 mV, densities at the DC point
-    set fmnodes [concat $slow_nodes VBN [expr {[dict exists $ctx fm_extra] ? [dict get $ctx fm_extra] : ""}]]
+    # every slow node of the plan's section 6 (S8): the core's G1 G2 V1 V2, the bias's outputs
+    # VBN VDC VVB, and the VTUNE pin behind its noiseless 10 kohm. VDC and VVB also reach G1 G2 and
+    # V1 V2 through Rdc and Rvb, whose densities carry that path already; their own K_n runs let
+    # part of it in again (G1 G2 follow VDC within the run), which can only overstate the term.
+    set fmnodes {}
+    foreach n [concat $slow_nodes VBN VDC VVB VTUNE [expr {[dict exists $ctx fm_extra] ? [dict get $ctx fm_extra] : ""}]] {
+        if {$n ni $fmnodes} { lappend fmnodes $n }
+    }
+    dict set net vtune vtune
     set avg [dict create]
     foreach n {tp tn cs} {
         dict set avg $n [isf::average $t [dict get $ref v([dict get $net $n])] [expr {$tstart - 16 * $per}] [expr {$tstart - $per}]]
@@ -960,7 +976,8 @@ proc pn::report {out {prefix ""}} {
     foreach k {l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs gamma_mean_tp
                gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_v1_dbc fm_v2_dbc fm_g1_dbc fm_g2_dbc
                fm_vbn_dbc fm_vdc_dbc k_v1_mhz_per_v k_v2_mhz_per_v k_g1_mhz_per_v k_g2_mhz_per_v
-               k_vbn_mhz_per_v k_vdc_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned
+               fm_vvb_dbc fm_vtune_dbc k_vbn_mhz_per_v k_vdc_mhz_per_v k_vvb_mhz_per_v
+               k_vtune_mhz_per_v i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned
                bias_offset_mv amp_drift_pct slow_drift_mv settle_passes settle_drift_pct} {
         if {[dict exists $out $k]} { figure $prefix$k [dict get $out $k] }
     }

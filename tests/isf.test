@@ -117,4 +117,7 @@ test isf-s.1 {rms of a cosine on unevenly spaced phases} -body {
     expr {abs([isf::prms $ph $g] * sqrt(2) - 1) < 0.02}
 } -result 1
 
+foreach f {short.txt cut.txt ideal} {
+    file delete -force [file join [tcltest::temporaryDirectory] $f]
+}
 cleanupTests
