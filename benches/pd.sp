@@ -36,6 +36,11 @@ cop outp 0 50f
 con outn 0 50f
 inoise xdut.tp xdut.tn dc 0 trrandom(2 100p 0 0.58u 0)
 
+* The operating point is the sleep state; Newton is started at its levels (tank at VDD, varactor
+* and bank nodes at VSS): from ngspice's own start it fails at ff_cold with a bank bit on, and a
+* trial of its gmin stepping overflows cosh() in the kit's varactor model (issue 6, item 6).
+.nodeset v(xdut.tp)={vdd} v(xdut.tn)={vdd} v(xdut.xvco.xcore.v1)=0 v(xdut.xvco.xcore.v2)=0
+.nodeset v(xdut.xvco.xcore.na0)=0 v(xdut.xvco.xcore.nb0)=0 v(xdut.xvco.xcore.nm0)=0 v(xdut.xvco.xcore.na1)=0 v(xdut.xvco.xcore.nb1)=0 v(xdut.xvco.xcore.nm1)=0 v(xdut.xvco.xcore.na2)=0 v(xdut.xvco.xcore.nb2)=0 v(xdut.xvco.xcore.nm2)=0 v(xdut.xvco.xcore.na3)=0 v(xdut.xvco.xcore.nb3)=0 v(xdut.xvco.xcore.nm3)=0
 .control
 tran 20p 1300n 0 20p
 let fc_before = 0

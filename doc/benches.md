@@ -22,6 +22,24 @@ decks and scripts themselves carry only a banner and the figures they print; the
 - PD edges sit 50 ps off the 100 ps grid of the noise source (a PD edge on that grid stopped a
   run with "timestep too small").
 
+## Time steps (R14)
+
+The trapezoidal rule reads an oscillator's frequency low by (wh)²/12, 1.2 MHz at 5 ps and 4.8 MHz
+at 10 ps at 2.44 GHz. The plan allows a longer step where a recorded run at half the step shows
+the figure unchanged within a tenth of its limit. Checked on the netlists of 09:58 (one copy of
+the project, two copies of each deck differing only in the step, `signoff sim` at the corner
+named):
+
+| Bench | Point | Half step | Step | Figures |
+|---|---|---|---|---|
+| wake | tt, code 0 | 5 ps: df 0.64 MHz, amp_err 0.828%, stress 1.8238 V, 426 CPU-s | 10 ps: df 0.64 MHz, amp_err 0.846%, stress 1.8238 V, 264 CPU-s | df and stress unchanged; amp_err within 0.02% (limit 10%) |
+| sequences | ff_hot, code 0 | 5 ps: stress 2.0197 V, 157 CPU-s | 10 ps: stress 2.0192 V, 97 CPU-s | within 0.5 mV (limit 1.98 V) |
+| pd | ff_hot, code 0 | 10 ps: idd 0.39712 uA | 20 ps: idd 0.39716 uA | within 0.01% |
+
+Both wake runs take the same 10 ps step, so the frequency error cancels in df. The tune bench
+keeps 2 ps in its measuring pass (it reads absolute frequency), checked against 1 ps in the
+first cut (f_lo 2382.8 against 2383.0 MHz).
+
 ## tune (`benches/tune.sp`, deck)
 
 fratail_vco held awake at one code and one VTUNE end, run twice for each point: pass 1 (50 ns at

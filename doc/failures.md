@@ -258,3 +258,44 @@ limit that is still missed are counted under that limit.
   from 1.9988 V to below the limit, and the next entry figure was MTGP gate-drain 1.9887 V
   (PGF above VDD). Open: every node of the bias needs a defined level in sleep and through
   ENB's and FC's edges, and the bench needs a legal power-on state for the sequencer's view.
+
+## Benches and sequencer (issue 6)
+
+- **Every bench with the sequencer started with all four controls low** (second review, S2).
+  d_cosim holds its outputs at 0 through the operating point, so EN, ENB, FC and FCB were all 0
+  there, a state the sequencer never makes, and the bias's VBN buffer started from it (2.43 V at
+  ff_cold in the first cut's sign-off). Fix: the simulation-only wrapper hands out ENB and FC
+  inverted and two XSPICE inverters restore them; the operating point is then EN 0, ENB 1,
+  FC 1, FCB 0 (a 600 ns test deck with the view alone printed those four levels at t = 0 and FC
+  falling 364 ns after PD).
+- **An `op` command before `tran` in a deck with d_cosim hung ngspice** (0% CPU, no output, in
+  that test deck). Fix: no bench with the sequencer runs `op` on its own; `tran` makes its own
+  operating point.
+- **The fast-charge window was shortened by a runt clock edge** (S7): `clk & ~pd` made an edge
+  when PD fell while REFCLK was high. Fix: a latch-based clock gate (the behaviour of the kit's
+  sky130_fd_sc_hd__dlclkp), N_FC = 10: FC falls on the 12th gated edge, 344 to 375 ns after PD
+  falls; the wake bench's PD falls 1.06 ns before a REFCLK edge, the shortest window (345.0 ns
+  measured in the wake bench at tt, run lead-wake-tt0).
+- **The phase-noise bench's code search stopped at the slow corners** ("amplitude not settled
+  by 20 ns at code 7", first cut's sign-off at ss_cold and ss_hot). Cause: the search's
+  frequency runs applied the settling check that only the K_n runs need. Fix: the search checks
+  only that the tank oscillates, and runs from the awake operating point; the settling start is
+  made once, at the code found (pnoise at ss_cold then ran through: -113.3 dBc/Hz, code 5, run
+  lead-pn-ssc).
+- **The wake reference drifted at ss_cold and ff_cold code 0** (wake_ref_steady 0.46 and 0.15
+  MHz in the first cut's sign-off). Cause: pass 2 started only G1 G2 V1 V2 at their running
+  averages; VDC, VVB and VBN started at the operating point and moved behind their filters while
+  the frequency was measured (the clamps' rectified current lifts VDC by tens of mV once the
+  tank swings). Fix: pass 2 starts VDC, VVB and VBN at their pass-1 averages too.
+- **ff_cold code 15 did not simulate ("-1241.09 out of range for cosh", item 6).** Not a runaway
+  of the circuit: the woken run's operating point, in sleep, failed plain Newton at ff_cold with
+  a bank bit on; in ngspice's dynamic gmin stepping a trial solution overflowed cosh() in the
+  kit's cap_var_lvt, which prints an error line that voids the run, and source stepping then
+  converged. Reduced by the core's designer to one nfet_01v8 with its diffusion resistance
+  (nrd, nrs) between two res_high_po, failing plain Newton at ff_cold alone. The awake
+  reference's operating point at ff_cold code 15 failed all three continuations and fell back
+  to a transient one. Fix, in the benches: .nodeset at the state's own levels (asleep: tank at
+  VDD, varactor and bank nodes at VSS; awake: varactor nodes near VVB, on bank channels near
+  0.31 V, off ones near VDD/2). On the decks of that failing run: the woken run's operating
+  point then completes in dynamic gmin stepping with no error, and the reference's converges in
+  plain Newton (V1 0.863 V, VVB 0.863 V).
