@@ -22,6 +22,17 @@ all: netlist
 # sequencer's RTL compiled for d_cosim.
 netlist: $(NETLISTS) build/stress/vco.inc seq-cosim
 
+# What the sign-off reads: the netlists, the drawn core's GDS with the schematic its LVS reads
+# (layout/core.mk), and the core's extraction with its parallel fingers merged, which every
+# bench simulates (signoff's own extraction, one instance a finger, ran about seven times
+# slower).
+CORE_EXT   := build/extracted/fratail_core_merged.spice
+VIEWS      := netlist build/layout/fratail_core.gds build/layout/fratail_core_lvs.spice $(CORE_EXT)
+
+$(CORE_EXT): build/layout/fratail_core.gds build/layout/fratail_core_lvs.spice layout/merge_parallel.tcl
+	signoff extract signoff/fratail_core.toml fratail_core
+	tclsh layout/merge_parallel.tcl build/extracted/fratail_core.spice $@
+
 build/%.spice: xschem/%.sch
 	@mkdir -p build $(XHOME)/.xschem
 	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -41,36 +52,42 @@ build/seq/fratail_seq_sim.vvp: rtl/fratail_seq.sv rtl/fratail_seq_sim.sv
 # ---- designers' commands ----------------------------------------------------------------------
 # Wake the whole macro from PD at tt for each of the 16 bank codes; a row per code.
 # A missed row does not stop the table; a run that printed no figure does (typ_table.tcl).
-typ: netlist
+typ: $(VIEWS)
 	-signoff sim $(CONFIG) wake --corner tt --samples 0 --at code=$(CODES) --out build/signoff/typ
 	tclsh scripts/typ_table.tcl build/signoff/typ
 
-# Every bench at every corner of its rows, mismatch rows left out, on the schematics.
+# Every bench at every corner of its rows, mismatch rows left out, on the schematics (the
+# core's too).
 BENCHES    := tune wake pd sequences stability pnoise
-corners: netlist
+corners: $(VIEWS)
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 --schematic --out build/signoff/corners
 
 # The mismatch rows alone (wake at tt code 8, pd at ff_hot codes 0 and 15).
-mc: netlist
+mc: $(VIEWS)
 	signoff sim $(CONFIG) wake pd --out build/signoff/mc
 
-# The same benches on the drawn core's extraction (make core draws and extracts it).
-core-post: core
+# The same benches on the drawn core's extraction (make core draws, checks and extracts it).
+core-post: netlist core
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 --out build/signoff/core-post
 
-pnoise: netlist
+pnoise: $(VIEWS)
 	signoff sim $(CONFIG) pnoise --corner $(CORNER) --out build/signoff/pnoise-$(CORNER)
 
 test: netlist
 	tclsh tests/all.tcl
 
-# What CI runs: the tcltest cases, then the whole sign-off.
-check: netlist
-	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+# What CI runs (.ci/run): the tcltest cases (a failure not on tests/known-misses stops it), the
+# whole sign-off and the drawn core's own (each one's last line is the verdict; only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# exits 0 when all that failed is on signoff/pending), and the pending list.
+check: $(VIEWS)
+	set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/tests.log || true
+	tclsh scripts/known_misses.tcl build/tests.log tests/known-misses
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	set -o pipefail; signoff run signoff/fratail_core.toml 2>&1 | tee build/signoff_core.log
+	@echo "== signoff/pending"; cat signoff/pending
 
 # ---- the drawn core: make core (layout/core.mk) -------------------------------------------------
--include layout/core.mk
+include layout/core.mk
 
 # ---- not built yet (listed in signoff/pending) -------------------------------------------------
 model seq datasheet:

@@ -48,24 +48,24 @@ bvo vo 0 v=v(outp)-v(outn)
 .nodeset v(tp)={vdd} v(tn)={vdd} v(xdut.xcore.v1)=1 v(xdut.xcore.v2)=1
 .nodeset v(xdut.xcore.na0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.nb0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.nm0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.na1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.nb1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.nm1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.na2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.nb2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.nm2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.na3)={0.31*b3v/vdd+0.5*(vdd-b3v)} v(xdut.xcore.nb3)={0.31*b3v/vdd+0.5*(vdd-b3v)} v(xdut.xcore.nm3)={0.31*b3v/vdd+0.5*(vdd-b3v)}
 .control
-* ---- one point: code $code_now at VTUNE $vt_now; leaves f_pt and buf_pt
-* (written out for each call below, since a .control section has no procedures)
-let best_margin = -1e9
-let best_code = -1
-let best_lo = 0
-let best_hi = 0
-let best_buf = 0
+* The search: code 8, then the code that a step of about 20 MHz a code predicts (at least its
+* neighbour towards 2440 MHz), then the code that the two centres' slope predicts, then neighbours of the best code so far until both of its neighbours are
+* measured and no better (or are off the bank's ends). At most 8 codes; a search that ends
+* there without that proof prints no margin, and the run fails.
+let marg = vector(16)*0 - 1e9
+let done = vector(16)*0
+let flo = vector(16)*0
+let fhi = vector(16)*0
+let bufv = vector(16)*0
+let cen = vector(16)*0
 let code_now = 8
 let tried = 0
-let step = 0
-let last_margin = -1e9
-let fa = 0
-let fb = 0
-let bufa = 0
-let bufb = 0
+let found = 0
+let c_first = 8
+let c_second = -1
 set vt_list = ( 0.3 1.2 )
 
-while tried lt 6
+while tried lt 8
   let which = 0
   foreach vt $vt_list
     alterparam code = $&code_now
@@ -151,38 +151,83 @@ while tried lt 6
   end
   echo "tune code $&code_now: f_lo $&f_lo f_hi $&f_hi margin $&m"
   let tried = tried + 1
-  if m gt best_margin
-    let best_margin = m
-    let best_code = code_now
-    let best_lo = f_lo
-    let best_hi = f_hi
-    let best_buf = bufm
-  else
-    break
+  let marg[code_now] = m
+  let done[code_now] = 1
+  let flo[code_now] = f_lo
+  let fhi[code_now] = f_hi
+  let bufv[code_now] = bufm
+  let cen[code_now] = (f_lo + f_hi)/2
+  * the next code
+  let next = -1
+  if tried eq 1
+    * more bank capacitance (a higher code) lowers the frequency, by about 20 MHz a code
+    let next = floor(c_first + (cen[c_first] - 2440)/20 + 0.5)
+    if next eq c_first
+      let next = c_first - 1
+      if cen[c_first] gt 2440
+        let next = c_first + 1
+      end
+    end
+    if next lt 0
+      let next = 0
+    end
+    if next gt 15
+      let next = 15
+    end
+    let c_second = next
   end
-  * more bank capacitance (a higher code) lowers the frequency
-  let centre = (f_lo + f_hi)/2
-  if step eq 0
-    if centre gt 2440
-      let step = 1
-    else
-      let step = -1
+  if tried eq 2
+    let slope = cen[c_second] - cen[c_first]
+    if slope lt 0
+      let next = floor(c_second + (2440 - cen[c_second])/slope + 0.5)
+      if next lt 0
+        let next = 0
+      end
+      if next gt 15
+        let next = 15
+      end
+      if done[next] eq 1
+        let next = -1
+      end
     end
   end
-  if step eq 1 and centre lt 2440
-    break
+  if next lt 0
+    * neighbours of the best code so far
+    let bc = 0
+    let k = 0
+    while k lt 16
+      if marg[k] gt marg[bc]
+        let bc = k
+      end
+      let k = k + 1
+    end
+    if bc gt 0
+      if done[bc - 1] eq 0
+        let next = bc - 1
+      end
+    end
+    if next lt 0 and bc lt 15
+      if done[bc + 1] eq 0
+        let next = bc + 1
+      end
+    end
+    if next lt 0
+      let found = 1
+      let best_code = bc
+      break
+    end
   end
-  if step eq -1 and centre gt 2440
-    break
-  end
-  let code_now = code_now + step
-  if code_now lt 0 or code_now gt 15
-    break
-  end
+  let code_now = next
 end
 
-if best_code lt 0
-  echo "tune failed: no code was measured"
+if found eq 1
+  let best_margin = marg[best_code]
+  let best_lo = flo[best_code]
+  let best_hi = fhi[best_code]
+  let best_buf = bufv[best_code]
+end
+if found eq 0
+  echo "tune failed: the search ended after $&tried codes without a best code between two worse ones"
 else
   echo "code = $&best_code"
   echo "f_lo_mhz = $&best_lo"

@@ -74,39 +74,105 @@ alterparam vvbic = $op_vvb
 alterparam vbnic = $op_vbn
 reset
 tran 10p 400n 0 10p
-* averages over 100 whole cycles from 340 ns, once the amplitude has settled
+* averages over 100 whole cycles from 160, 250 and 340 ns. VDC settles with a time constant
+* of about 120 ns once the tank swings (the peak clamps load it), and G1 G2 follow it through
+* Rdc, so each of these nodes starts pass 2 at the limit of its three averages (Aitken's
+* extrapolation of a decaying exponential; the last average where the steps do not shrink).
+let p_c0 = 0
+let p_c1 = 0
+meas tran p_c0 when v(vd)=0 rise=1 from=160n
+meas tran p_c1 when v(vd)=0 rise=101 from=160n
+let a1_g1 = 0
+meas tran a1_g1 avg v(xdut.xcore.g1) from=$&p_c0 to=$&p_c1
+let a1_g2 = 0
+meas tran a1_g2 avg v(xdut.xcore.g2) from=$&p_c0 to=$&p_c1
+let a1_vdc = 0
+meas tran a1_vdc avg v(xdut.vdc) from=$&p_c0 to=$&p_c1
+let a1_vvb = 0
+meas tran a1_vvb avg v(xdut.vvb) from=$&p_c0 to=$&p_c1
+let a1_vbn = 0
+meas tran a1_vbn avg v(xdut.vbn) from=$&p_c0 to=$&p_c1
+let a1_v1 = 0
+meas tran a1_v1 avg v(xdut.xcore.v1) from=$&p_c0 to=$&p_c1
+let a1_v2 = 0
+meas tran a1_v2 avg v(xdut.xcore.v2) from=$&p_c0 to=$&p_c1
+let p_c0 = 0
+let p_c1 = 0
+meas tran p_c0 when v(vd)=0 rise=1 from=250n
+meas tran p_c1 when v(vd)=0 rise=101 from=250n
+let a2_g1 = 0
+meas tran a2_g1 avg v(xdut.xcore.g1) from=$&p_c0 to=$&p_c1
+let a2_g2 = 0
+meas tran a2_g2 avg v(xdut.xcore.g2) from=$&p_c0 to=$&p_c1
+let a2_vdc = 0
+meas tran a2_vdc avg v(xdut.vdc) from=$&p_c0 to=$&p_c1
+let a2_vvb = 0
+meas tran a2_vvb avg v(xdut.vvb) from=$&p_c0 to=$&p_c1
+let a2_vbn = 0
+meas tran a2_vbn avg v(xdut.vbn) from=$&p_c0 to=$&p_c1
+let a2_v1 = 0
+meas tran a2_v1 avg v(xdut.xcore.v1) from=$&p_c0 to=$&p_c1
+let a2_v2 = 0
+meas tran a2_v2 avg v(xdut.xcore.v2) from=$&p_c0 to=$&p_c1
 let p_c0 = 0
 let p_c1 = 0
 meas tran p_c0 when v(vd)=0 rise=1 from=340n
 meas tran p_c1 when v(vd)=0 rise=101 from=340n
-let a_g1 = 0
-let a_g2 = 0
-let a_v1 = 0
-let a_v2 = 0
-meas tran a_g1 avg v(xdut.xcore.g1) from=$&p_c0 to=$&p_c1
-meas tran a_g2 avg v(xdut.xcore.g2) from=$&p_c0 to=$&p_c1
-meas tran a_v1 avg v(xdut.xcore.v1) from=$&p_c0 to=$&p_c1
-meas tran a_v2 avg v(xdut.xcore.v2) from=$&p_c0 to=$&p_c1
-let a_vdc = 0
-let a_vvb = 0
-let a_vbn = 0
-meas tran a_vdc avg v(xdut.vdc) from=$&p_c0 to=$&p_c1
-meas tran a_vvb avg v(xdut.vvb) from=$&p_c0 to=$&p_c1
-meas tran a_vbn avg v(xdut.vbn) from=$&p_c0 to=$&p_c1
-* G1 G2, and the bias's outputs VDC VVB VBN behind their filters, have a DC path (Rdc, and the peak clamps to VDC) that settles within the run: they
-* start at their running average. V1 V2 have none (the varactor and the MIM pass no DC): the
-* swing moves their average by charge conservation, so they start mirrored about their DC level.
-let i_g1 = a_g1
-let i_g2 = a_g2
-let i_v1 = 2*$op_v1 - a_v1
-let i_v2 = 2*$op_v2 - a_v2
+let a3_g1 = 0
+meas tran a3_g1 avg v(xdut.xcore.g1) from=$&p_c0 to=$&p_c1
+let a3_g2 = 0
+meas tran a3_g2 avg v(xdut.xcore.g2) from=$&p_c0 to=$&p_c1
+let a3_vdc = 0
+meas tran a3_vdc avg v(xdut.vdc) from=$&p_c0 to=$&p_c1
+let a3_vvb = 0
+meas tran a3_vvb avg v(xdut.vvb) from=$&p_c0 to=$&p_c1
+let a3_vbn = 0
+meas tran a3_vbn avg v(xdut.vbn) from=$&p_c0 to=$&p_c1
+let a3_v1 = 0
+meas tran a3_v1 avg v(xdut.xcore.v1) from=$&p_c0 to=$&p_c1
+let a3_v2 = 0
+meas tran a3_v2 avg v(xdut.xcore.v2) from=$&p_c0 to=$&p_c1
+let d1 = a2_g1 - a1_g1
+let d2 = a3_g1 - a2_g1
+let i_g1 = a3_g1
+if d1*d2 > 0 and abs(d2) < 0.9*abs(d1)
+  let i_g1 = a3_g1 + d2*d2/(d1 - d2)
+end
+let d1 = a2_g2 - a1_g2
+let d2 = a3_g2 - a2_g2
+let i_g2 = a3_g2
+if d1*d2 > 0 and abs(d2) < 0.9*abs(d1)
+  let i_g2 = a3_g2 + d2*d2/(d1 - d2)
+end
+let d1 = a2_vdc - a1_vdc
+let d2 = a3_vdc - a2_vdc
+let i_vdc = a3_vdc
+if d1*d2 > 0 and abs(d2) < 0.9*abs(d1)
+  let i_vdc = a3_vdc + d2*d2/(d1 - d2)
+end
+let d1 = a2_vvb - a1_vvb
+let d2 = a3_vvb - a2_vvb
+let i_vvb = a3_vvb
+if d1*d2 > 0 and abs(d2) < 0.9*abs(d1)
+  let i_vvb = a3_vvb + d2*d2/(d1 - d2)
+end
+let d1 = a2_vbn - a1_vbn
+let d2 = a3_vbn - a2_vbn
+let i_vbn = a3_vbn
+if d1*d2 > 0 and abs(d2) < 0.9*abs(d1)
+  let i_vbn = a3_vbn + d2*d2/(d1 - d2)
+end
+* V1 V2 have no path that settles within the run (Rvb is long): the swing moves their average
+* by charge conservation, so they start mirrored about their DC level.
+let i_v1 = 2*$op_v1 - a3_v1
+let i_v2 = 2*$op_v2 - a3_v2
 set i_g1 = "$&i_g1"
 set i_g2 = "$&i_g2"
 set i_v1 = "$&i_v1"
 set i_v2 = "$&i_v2"
-set i_vdc = "$&a_vdc"
-set i_vvb = "$&a_vvb"
-set i_vbn = "$&a_vbn"
+set i_vdc = "$&i_vdc"
+set i_vvb = "$&i_vvb"
+set i_vbn = "$&i_vbn"
 destroy all
 
 * ---- reference, pass 2: started at the running averages, held awake
@@ -118,7 +184,7 @@ alterparam vdcic = $i_vdc
 alterparam vvbic = $i_vvb
 alterparam vbnic = $i_vbn
 reset
-tran 10p 400n 0 10p
+tran 10p 500n 0 10p
 let stress_v = 0
 let stress_t = 0
 set stress_i0 = 0
@@ -132,14 +198,14 @@ let r_e1 = 0
 let r_max = 0
 let r_min = 0
 let r_idd = 0
-* frequency over 150 whole cycles from 300 ns against 150 from 200 ns (the drift); amplitude
+* frequency over 150 whole cycles from 400 ns against 150 from 300 ns (the drift); amplitude
 * over the last 20 ns
-meas tran r_t0 when v(vd)=0 rise=1 from=300n
-meas tran r_t1 when v(vd)=0 rise=151 from=300n
-meas tran r_e0 when v(vd)=0 rise=1 from=200n
-meas tran r_e1 when v(vd)=0 rise=151 from=200n
-meas tran r_max max v(vd) from=380n to=400n
-meas tran r_min min v(vd) from=380n to=400n
+meas tran r_t0 when v(vd)=0 rise=1 from=400n
+meas tran r_t1 when v(vd)=0 rise=151 from=400n
+meas tran r_e0 when v(vd)=0 rise=1 from=300n
+meas tran r_e1 when v(vd)=0 rise=151 from=300n
+meas tran r_max max v(vd) from=480n to=500n
+meas tran r_min min v(vd) from=480n to=500n
 meas tran r_idd avg i(vdd) from=$&r_t0 to=$&r_t1
 let f_ref = 150/(r_t1 - r_t0)/1e6
 let f_early = 150/(r_e1 - r_e0)/1e6

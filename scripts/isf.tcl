@@ -1,5 +1,5 @@
-# isf.tcl: the arithmetic of fratail's phase-noise estimate (Hajimiri's impulse-sensitivity
-# model), shared by scripts/pnoise.tcl, scripts/shaping.tcl and the tcltest cases.
+# ---- isf.tcl: the arithmetic of fratail's phase-noise estimate (Hajimiri's ISF) ---------------
+# Shared by scripts/pnoise.tcl, scripts/shaping.tcl and the tcltest cases.
 #
 #   reading    read_table (ngspice wrdata, rejected when cut short), read_raw (ascii rawfile)
 #   waveforms  crossings, window_phase, period, interp, sample
@@ -218,16 +218,27 @@ proc isf::nearest {t tx} {
     return [expr {($tx - $a) <= ($b - $tx) ? $a : $b}]
 }
 
-# average T V T0 T1: time average of V over [T0, T1] (trapezoid).
+# average T V T0 T1: time average of V over [T0, T1], the record taken as linear between its
+# points (each segment clipped at the window's ends, so a short window is not biased by the
+# part of a step it would otherwise leave out). A window outside the record is an error.
 proc isf::average {t v t0 t1} {
+    if {!($t1 > $t0) || $t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "waveform too short: nothing in [format %.4g $t0]..[format %.4g $t1] s"
+    }
     set s 0.0
     set tp {}; set vp {}
     foreach ti $t vi $v {
-        if {$ti < $t0 || $ti > $t1} continue
-        if {$tp ne {}} { set s [expr {$s + 0.5 * ($vi + $vp) * ($ti - $tp)}] }
+        if {$tp ne {} && $ti > $t0 && $tp < $t1 && $ti > $tp} {
+            set a [expr {max($tp, $t0)}]
+            set b [expr {min($ti, $t1)}]
+            set k [expr {($vi - $vp) / ($ti - $tp)}]
+            set va [expr {$vp + $k * ($a - $tp)}]
+            set vb [expr {$vp + $k * ($b - $tp)}]
+            set s [expr {$s + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        if {$ti >= $t1} break
         set tp $ti; set vp $vi
     }
-    if {$tp eq {}} { error "waveform too short: nothing in [format %.4g $t0]..[format %.4g $t1] s" }
     return [expr {$s / ($t1 - $t0)}]
 }
 
@@ -335,13 +346,15 @@ proc isf::slot_phases {xref times period} {
 # slots, written to no file: a frozen operating point needs them at those points alone),
 # -ngspice (a command prefix that runs a deck and returns its log), -tag, -amp_tol (the largest
 # change of the first node's amplitude from before the first slot to the end of the last, as a
-# fraction; 2% unless given: pnoise asks 0.5%).
+# fraction; 2% unless given: pnoise asks 0.5%), -opts (.control lines before each tran, such as
+# a fixed step), -same_steps (1: the full and half runs must take the reference run's time
+# points, else an error: their phase then differs by the charge alone).
 # Returns also amp_end (the amplitude at the end) and amp_drift_pct (its change, %).
 # Returns a dict: gamma (node -> list), phase (node -> list), qmax, cnode, amp, period,
 # lin_pct, times, ref (table of the reference run), probe (16 dicts: time, and vector -> value).
 proc isf::run_isf {circuit p n nodes period dq args} {
     variable pi
-    array set o {-dir . -tstart 40e-9 -nper 16 -width 3e-12 -maxstep 1e-12 -save {} -probe {} -ngspice isf::ngspice -tag isf -amp_tol 0.02}
+    array set o {-dir . -tstart 40e-9 -nper 16 -width 3e-12 -maxstep 1e-12 -save {} -probe {} -ngspice isf::ngspice -tag isf -amp_tol 0.02 -opts {} -same_steps 0}
     array set o $args
     set nslots [expr {16 * [llength $nodes]}]
     lassign [schedule $o(-tstart) $period $o(-nper) $nslots] times t_end
@@ -371,6 +384,7 @@ proc isf::run_isf {circuit p n nodes period dq args} {
         set stop [expr {$run eq "half" ? $t_half + 2 * $period : $tstop}]
         set file [file join $o(-dir) "$o(-tag)_$run.txt"]
         set deck "* fratail ISF run: $run\n$circuit\n[join $src \n]\n.control\nset num_threads=1\n"
+        if {$o(-opts) ne ""} { append deck "$o(-opts)\n" }
         append deck "save [join [concat $save $probe] { }]\n"
         append deck "tran [format %.3e $o(-maxstep)] [format %.6e $stop] 0 [format %.3e $o(-maxstep)]\n"
         append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
@@ -384,14 +398,26 @@ proc isf::run_isf {circuit p n nodes period dq args} {
     set ref [dict get $result wave ref]
     set t [dict get $ref time]
     if {[lindex $t end] < $t_end - 0.25 * $period} { error "waveform too short: run ends at [lindex $t end] s" }
+    if {$o(-same_steps)} {
+        # the half run up to its last slot's window (it has no sources on the other nodes, whose
+        # breakpoints the reference run takes after it)
+        foreach run {full half} tl [list $t_end [expr {$t_half - 2 * $o(-width)}]] {
+            set ti [dict get $result wave $run time]
+            set nn [llength $ti]
+            while {$nn > 0 && [lindex $ti [expr {$nn - 1}]] > $tl} { incr nn -1 }
+            if {$nn < 3 || $nn > [llength $t] || [lrange $t 0 [expr {$nn - 1}]] ne [lrange $ti 0 [expr {$nn - 1}]]} {
+                error "the $run run did not take the reference run's time points"
+            }
+        }
+    }
     set xref [crossings $t [signal $ref $p $n]]
     # period and amplitude from the reference run, before the first slot and at the end
-    set per [period $xref [expr {$o(-tstart) - 20 * $period}] [expr {$o(-tstart) - $period}]]
+    set per [period $xref [expr {max($period, $o(-tstart) - 20 * $period)}] [expr {$o(-tstart) - $period}]]
     set sp [dict get $ref "v([lindex $nodes 0])"]
     set a0 [amplitude $t $sp [expr {$o(-tstart) - 8 * $per}] [expr {$o(-tstart) - $per}]]
     set a1 [amplitude $t $sp [expr {$t_end - 8 * $per}] $t_end]
     set drift [expr {100.0 * ($a1 - $a0) / $a0}]
-    if {abs($a1 - $a0) > $o(-amp_tol) * $a0} {
+    if {!(abs($a1 - $a0) <= $o(-amp_tol) * $a0)} {
         error "oscillation not settled: amplitude [format %.5g $a0] V before the slots, [format %.5g $a1] V after ([format %+.3f $drift]%, more than [format %.3g [expr {100.0 * $o(-amp_tol)}]]%)"
     }
     dict set result amp_end $a1

@@ -1,82 +1,16 @@
-# pnoise.tcl: fratail's phase-noise bench (signoff command bench, cell fratail_core).
+# ---- pnoise.tcl: fratail's phase-noise bench (signoff command bench, cells of fratail_vco) ----
 #
 #   tclsh scripts/pnoise.tcl      from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-#                                 SIGNOFF_VDD and SIGNOFF_DIR set (signoff sets them)
+#                                 SIGNOFF_VDD and SIGNOFF_DIR set (signoff sets them);
+#                                 PNOISE_STEP overrides the fixed step (2e-12 s) and
+#                                 PNOISE_SETTLE_STEP the settling passes' own, for step checks
 #
 # Prints `name = number`: l1m_dbc f0_mhz code worst_mismatch_pct gamma_rms_tp gamma_rms_cs
 # gamma_mean_tp gamma_mean_cs white_dbc flicker_dbc fm_dbc fm_<node>_dbc k_<node>_mhz_per_v
-# i2f_pct lin_pct qmax_fc bias_offset_mv amp_drift_pct slow_drift_mv settle_passes
-# settle_drift_pct cpu_s, and as comments the settled start and the slow nodes' averages over
-# the ISF window. Any failed simulation or check exits non-zero with no l1m_dbc.
-#
-# The method (Hajimiri's impulse-sensitivity model, architecture.md "pnoise"):
-#  0. Settling start (pn::settle, the wake reference's method, benches/wake_ref.sp): from the
-#     awake operating point a 150 ns pass finds where each slow node's running average goes once
-#     the tank swings (extrapolated along the slow mode: the clamps' start-up charge on VDC
-#     relaxes with about 150 ns); the nodes with a DC path that settles within the run (G1 G2
-#     through Rdc and the clamps, VBN VDC VVB, the bank's MIM nodes) start there, V1 V2 (no DC
-#     path) mirrored about their DC level by the shift the pass found (charge conservation),
-#     by .ic; 90 ns check passes correct the start until the amplitude's drift carried over the
-#     ISF window is under 0.25%. 5 ps step.
-#     Code: 40 ns runs at VTUNE 0.75 V from the awake operating point find the bank code whose
-#     frequency is nearest 2440 MHz; that code alone is then settled.
-#  1. Gamma: one transient with 16 charges on TP then 16 on CS (each slot 10 periods, so the
-#     amplitude settles), a reference run with the same sources at zero amplitude, and a run at
-#     half charge on TP (linearity); 1 ps maximum step, from the settled start, first slot at
-#     32 ns. The run fails if TP's amplitude before the first slot and after the last differ by
-#     more than 0.5% (amp_drift_pct; a 0.5% amplitude step is a 0.5% error of q_max and Gamma);
-#     the slow nodes' averages over the 16 periods before the first slot and the last 16 are
-#     printed, the largest change as slow_drift_mv. Gamma = dphi q_max / dq, q_max = C_TP A_TP.
-#  2. Densities: at the 16 TP phases, an operating point frozen from the reference run.
-#     Forced by ideal sources (AC shorts): TP, TN, CS (the ISF nodes), G1, G2, V1, V2, VBN
-#     (the slow nodes, whose noise goes to the FM term), every net of the bias and the buffer
-#     (the bias's filtered VDC, VVB; the buffer's tail, which its device capacitance holds at
-#     2f0) and the loaded buffer outputs (noise weight 0). Every other capacitor-held node of the
-#     core (the bank's MIM-switch nodes; in fact every inner core net) is forced through a 1 kH
-#     feed: held for the operating point, free for .noise, so its devices' noise reaches TP and
-#     TN by its real path. The values are the reference run's own at its time point on the
-#     slot, printed by that run (12 digits), not read back from a waveform file.
-#     Internal bias: the kit's MOSFETs have inner nodes behind their diffusion resistance
-#     (rsh x nrd, nrs) and body network (rbodymod = 1). In the transient the junction and
-#     overlap charge currents flow through them and move each device's internal Vgs, Vds, Vbs
-#     by up to a few mV from what its frozen nets give. So each MOSFET's drain, gate and body
-#     reach their nets through noiseless DC offsets (a copy of the cells per run), set from a
-#     first operating point so that the internal Vgs, Vds, Vbs equal the transient's
-#     (@m[vgs], [vds], [vbs] at the slot); a second correction if a current is still 0.2% off.
-#     A phase passes only if every MOSFET's conduction current (BSIM [id], no charge current)
-#     matches the transient's within 2% (floor 10 uA); one miss fails the run. The largest
-#     offset is printed (bias_offset_mv).
-#     Noise sanity: .noise runs with sqrnoise (power densities); any source at any phase, or in
-#     the FM deck, whose density is negative or not a number fails the run (the kit's fully-on
-#     nfet_g5v0d10v5, which Mc is, can compute a negative thermal noise).
-#     Referral: each forced ISF node's source current I_n is the short-circuit noise current
-#     that would have charged that node. The .noise output is W = G_TP I_TP + G_TN I_TN +
-#     G_CS I_CS at that phase (CCVS, noiseless), so a device that pushes into two nodes (the
-#     pair, drain on TP, source on CS) is weighted by its own effective ISF with its
-#     correlation kept, and each source is counted once. G_TN(phi) = G_TP(phi + pi) (the
-#     tank's symmetry). Noise into G1 G2 V1 V2 VBN (Rdc, Rvb, the bias) is absorbed by their
-#     sources, weight 0 here: it is counted once, in the FM term.
-#  3. L = white + flicker + FM:
-#     white   = (1/2pi) int S_W(f0) dphi / (2 q_max^2 dw^2), S_W the density at the weighted
-#               output at f0 (well above every flicker corner; the inductor's series-R noise
-#               reaches the forced tank nodes at f0 as 4kT/Rp).
-#     flicker = sum over MOSFETs of [mean_phi sgn(h) sqrt(E)]^2 / (2 q_max^2 dw^2), E the
-#               device's excess of weighted density at 1 MHz over f0, sgn(h) the sign of its
-#               effective ISF: G(source node) - G(drain node) for a channel current drain to
-#               source. Devices with no terminal on an ISF node give no sign; they are counted
-#               as if of one sign at every phase (the worst case) and reported in n_unsigned.
-#               Resistors and the inductor are not in it (their baseband noise into a forced
-#               tank node is a DC shift the inductor carries, not a charge on the tank).
-#     FM      = S_F(1 MHz) / (2 df^2), S_F the density of F = sum_n K_n v(n) over the slow
-#               nodes V1 V2 G1 G2 VBN (VCVS, noiseless) at the DC point with TP TN CS forced
-#               to their cycle averages, so the core's own devices cannot reach them; VVB and
-#               VDC reach V1 V2 and G1 G2 through Rvb and Rdc and are counted there. K_n
-#               (Hz/V): a 24 ns run (2 ps step) from the settled start with the node moved
-#               +10 mV by a DC current into it (and its start with it), against one baseline
-#               run from the settled start.
-#  Settling start (pn::settle, as benches/wake_ref.sp): the ISF and K_n runs start with the slow
-#     nodes at their running averages (.ic); the ISF slots begin at 32 ns, after the start's
-#     own overshoot, and the run fails if the amplitude moves more than 0.5% over the slots.
+# i2f_pct itail_ma amp_v qmax_fc cnode_pf lin_pct n_unsigned bias_offset_mv amp_drift_pct
+# slow_drift_mv settle_passes settle_drift_pct cpu_s, and as comments each settling pass, each K
+# run, the settled state and the slow nets' averages over the ISF window. The method is in
+# doc/benches.md (pnoise).
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] isf.tcl]
 
@@ -91,6 +25,14 @@ namespace eval pn {
     # the amplitude's drift allowed over the ISF window (%): the ISF's linearity needs it
     # (a 0.5% amplitude step moves q_max and Gamma by 0.5%)
     variable amp_tol_pct 0.5
+    # the fixed step of the settling passes, the ISF runs and the K_n runs (doc/benches.md: the
+    # check at half of it); every run at this step takes the same time points as its reference
+    variable step [expr {[info exists ::env(PNOISE_STEP)] ? $::env(PNOISE_STEP) : 2e-12}]
+    # the settling passes' step (the same unless a step check asks otherwise)
+    variable settle_step [expr {[info exists ::env(PNOISE_SETTLE_STEP)] ? $::env(PNOISE_SETTLE_STEP) : $step}]
+    # the ISF runs: the first slot after 18 periods, then 32 slots of 10 periods
+    variable isf_start_periods 18
+    variable isf_len_periods 338
 }
 
 proc pn::fail {msg} {
@@ -175,6 +117,7 @@ proc pn::model {ctx} {
     set mos {}
     set core {}
     set held {}
+    set cellres {}
     foreach line $vlines {
         set w [regexp -all -inline {\S+} $line]
         if {![string match -nocase x* [lindex $w 0]]} continue
@@ -215,6 +158,13 @@ proc pn::model {ctx} {
                     lappend held [{*}$resolve $n]
                 }
             }
+            if {([string match x* $first] && [regexp {res_} [lindex [xline $w] 2]]) || [string match r* $first]} {
+                if {$icell eq "fratail_core"} {
+                    dict lappend core res [lrange $allnodes 0 1]
+                } else {
+                    lappend cellres [list [{*}$resolve [lindex $allnodes 0]] [{*}$resolve [lindex $allnodes 1]]]
+                }
+            }
             if {[string match x* $first]} {
                 lassign [xline $w] dname dnodes dmodel
                 if {[regexp {[np]fet} $dmodel] && ![regexp {cap_var} $dmodel]} {
@@ -236,8 +186,9 @@ proc pn::model {ctx} {
             } elseif {[string match c* $first]} {
                 set ns [string tolower [lrange $w 1 2]]
                 if {$icell eq "fratail_core"} {
+                    # a plain capacitor (a wire load, or the extraction's parasitics) holds a net
+                    # for the freeze, but makes no slow net for the settling passes
                     dict lappend core capnodes {*}$ns
-                    dict lappend core caps {*}$ns
                 } else {
                     foreach n $ns { lappend held [{*}$resolve $n] }
                 }
@@ -273,14 +224,52 @@ proc pn::model {ctx} {
         if {$base} continue
         lappend plain $n
     }
-    # the core's inner nets on a capacitor (the bank's MIM nodes): slow nodes with a DC path
-    # (Ra, Rb, Rdn), started at their running averages by settle
+    # the core's inner nets on a capacitor device (the bank's MIM nodes, NF1 NF2): slow nodes
+    # with a DC path (Ra, Rb, Rdn) or floating with V1 V2, moved by settle
     set capheld {}
-    foreach n [lsort -unique [dict get $core caps]] {
+    foreach n [lsort -unique [expr {[dict exists $core caps] ? [dict get $core caps] : {}}]] {
         if {$n in $cports || $n in $forced || $n in {0 gnd vss vdd}} continue
         lappend capheld "xdut.$inst.$n"
     }
     dict set ctx capheld $capheld
+    # the nets that a core resistor alone ties to V1 or V2 (the fast-charge path's NF1 NF2): they
+    # float with them (pn::settle)
+    set flpart {}
+    if {[dict exists $core res]} {
+        foreach rr [dict get $core res] {
+            lassign $rr a b
+            foreach {x y} [list $a $b $b $a] {
+                if {$x in {v1 v2} && $y ni $cports && $y ni {0 gnd vss vdd}} { lappend flpart [dict get $net $x] "xdut.$inst.$y" }
+            }
+        }
+    }
+    dict set ctx flpart $flpart
+    # the core nets that a core resistor ties to a bias output (G1 G2 through Rdc to VDC)
+    set followers {}
+    if {[dict exists $core res]} {
+        foreach rr [dict get $core res] {
+            lassign $rr a b
+            foreach {x y} [list $a $b $b $a] {
+                if {$x in {g1 g2} && $y in {vdc vvb vbn}} { lappend followers [dict get $net $x] [dict get $net $y] }
+            }
+        }
+    }
+    dict set ctx followers $followers
+    # the bias's filtered outputs and the one resistor of the other cells that feeds each: with no
+    # other DC path into the node once the core's gates have settled, its average tends to the
+    # average of that resistor's far end (pn::settle); the VTUNE pin's is the loop filter's source
+    set feeds [dict create vtune vtune_s]
+    foreach n {vbn vdc vvb} {
+        set hn [dict get $net $n]
+        set far {}
+        foreach rr $cellres {
+            lassign $rr a b
+            if {$a eq $hn && $b ne $hn} { lappend far $b }
+            if {$b eq $hn && $a ne $hn} { lappend far $a }
+        }
+        if {[llength $far] == 1 && [lindex $far 0] ne "0"} { dict set feeds $hn [lindex $far 0] }
+    }
+    dict set ctx feeds $feeds
     dict set ctx plain $plain
     dict set ctx mos $mos
     dict set ctx net $net
@@ -336,6 +325,20 @@ proc pn::circuit {ctx code {kick 1}} {
     foreach f [dict get $ctx extra_includes] { append c ".include $f\n" }
     append c ".include [dict get $ctx top]\n"
     append c "xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco\n"
+    # Newton starts at the awake levels, as the tune and wake benches' (a start from zero sent
+    # the kit's varactor out of range for cosh on the way at tt and ff_cold): the tank at VDD, the
+    # varactor nodes at 1 V, each bank bit's nets at 0.31 V on and VDD/2 off
+    if {[dict exists $ctx net]} {
+        set ns ".nodeset v(tp)=$vdd v(tn)=$vdd v([dict get $ctx net v1])=1 v([dict get $ctx net v2])=1"
+        foreach k {0 1 2 3} {
+            set na [lsearch -inline -glob [dict get $ctx capheld] *.na$k]
+            if {$na eq {}} continue
+            set pre [string range $na 0 end-3]
+            set lv [expr {(($code >> $k) & 1) ? 0.31 : 0.5 * $vdd}]
+            foreach x {na nb nm} { append ns " v($pre$x$k)=$lv" }
+        }
+        append c "$ns\n"
+    }
     # the pins as the plan's section 2 drives them (S6): the controls and the bank code through
     # 1 kohm; VTUNE through the loop filter's last section, 10 kohm and 5 pF at the pin, its
     # resistor noiseless (the loop filter's noise belongs to the synthesiser; S8)
@@ -366,17 +369,16 @@ proc pn::run {ctx deck name} {
     return $log
 }
 
-# frequency CTX CODE EXTRA NAME ?IC? ?TW?: f0 (Hz) and amplitude from a run of 2 TW (2 ps
-# maximum step), measured over TW..2 TW; EXTRA are more lines (a node's DC current), IC an .ic
-# line (the settled start, for the K_n runs: 16 ns suffice from it, 20 for the code search).
-# SETTLED 0 drops the check that the amplitude has settled (the code search wants only the
-# nearest code, and at the slow corners another code's amplitude still grows from code 8's start).
+# frequency CTX CODE EXTRA NAME ?IC? ?TW? ?SETTLED?: f0 (Hz) and amplitude from a run of 2 TW
+# (2 ps maximum step) from the awake operating point and the kick, measured over TW..2 TW; EXTRA
+# are more lines. SETTLED 0 drops the check that the amplitude has settled (the code search wants
+# only the nearest code, and at the slow corners another code's amplitude still grows).
 proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
     set deck [circuit $ctx $code]
     append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
     append deck "tran 2p [format %.4e [expr {2 * $tw}]] 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata $name.txt v(tp) v(tn)\n.endc\n.end\n"
-    set log [run $ctx $deck $name]
+    run $ctx $deck $name
     if {[catch {
         set w [isf::read_table [file join [dict get $ctx dir] $name.txt]]
         set t [dict get $w time]
@@ -391,31 +393,173 @@ proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
     return [list [expr {1.0 / $T}] $a1]
 }
 
-# settle CTX CODE ?EXTRA? ?NAME?: the settling start, as the wake reference's (benches/wake_ref.sp).
-# The clamps pump charge into VDC while the swing builds and VDC relaxes through its filter with
-# a time constant of about 150 ns, dragging G1 G2 and the amplitude with it; a run started from
-# the awake operating point is still drifting when the ISF slots begin (pn3). So:
-#  pass 0 (150 ns, from the awake operating point): the slow nodes' running averages and the
-#    amplitude over 60-90, 90-120, 120-150 ns; the slow mode's ratio r per 30 ns from the
-#    amplitude's three windows; each node with a DC path that settles within the run (G1 G2
-#    through Rdc and the clamps, the bias outputs VBN VDC VVB, the bank's MIM nodes through Ra
-#    Rb) is started at its extrapolated average x3 + (x3 - x2) r / (1 - r); the nodes with no DC
-#    path (V1 V2 behind the varactors and MIMs) are started mirrored about their DC level by the
-#    shift that the swing gave their average (charge conservation), the DC level being their
-#    operating point moved as far as VVB's average moved (Rvb ties them to VVB over microseconds).
-#  check passes (90 ns each, started from those .ic values): the amplitude's drift from 30-60 to
-#    60-90 ns, carried over the ISF window; under half the tolerance ends the search, else each
-#    DC-path node's start moves by its remaining offset (its 30-60 ns average less its
-#    extrapolated one: the start's own step cancels) after the first, by a secant on the
-#    amplitude's drift along the last step after the next (the slow mode is one), each floating
-#    node's by its new shift; the pairs G1 G2, V1 V2, NAk NBk start at their mean (the core is
-#    symmetric); at most four, the last accepted up to the full tolerance. Windows are whole
-#    periods. The ISF runs then check the drift themselves (run_isf -amp_tol).
-# Maximum step 5 ps (the averages, not a phase, are wanted). Returns a dict: ic (the .ic line),
-# period, amp, drift_pct (the last pass's drift carried over the ISF window), passes, tail (the
-# MOSFETs between CS and VSS over 60-90 ns, A), start (net -> .ic value), avg (net -> average),
-# op, r. FROM, a result of an earlier call on a near circuit, skips pass 0 and starts from its
-# start (the shaping bench's VBN steps).
+# kfreq CTX CODE EXTRA NAME LINES NODES: f0 (Hz), amplitude and NODES' averages (dict) of a run
+# of 16 ns at the fixed step from the state that LINES start (state_start), measured over 4..16
+# ns, the averages over the whole periods that end at 16 ns (the K_n runs).
+proc pn::kfreq {ctx code extra name lines nodes} {
+    variable step
+    set vecs [list v(tp) v(tn)]
+    foreach n $nodes { if {"v($n)" ni $vecs} { lappend vecs "v($n)" } }
+    set deck "[circuit $ctx $code 0][join $extra \n]\n$lines.control\nset num_threads=1\noption trtol=1e6\nsave [join $vecs { }]\n"
+    append deck "tran [format %.3e $step] 16e-9 0 [format %.3e $step]\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck "wrdata $name.txt [join $vecs { }]\n.endc\n.end\n"
+    run $ctx $deck $name
+    if {[catch {
+        set w [isf::read_table [file join [dict get $ctx dir] $name.txt]]
+        set t [dict get $w time]
+        if {abs([lindex $t end] - 16e-9) > 1e-12} { error "the run ends at [lindex $t end] s" }
+        set sg [isf::signal $w tp tn]
+        set T [isf::period [isf::crossings $t $sg] 4e-9 16e-9]
+        set a [isf::amplitude $t $sg 4e-9 16e-9]
+        set t0 [expr {16e-9 - floor(12e-9 / $T) * $T}]
+        set x [dict create]
+        foreach n $nodes { dict set x $n [isf::average $t [dict get $w v($n)] $t0 16e-9] }
+    } err]} { fail "$name: $err" }
+    if {$a < 0.05} { fail "$name: no oscillation (amplitude $a V)" }
+    return [list [expr {1.0 / $T}] $a $x]
+}
+
+# ---------------------------------------------------------------------------- the running state
+# A run's state at its last time point is carried into the next run whole (doc/benches.md,
+# pnoise): the voltage of every net but those an ideal source drives, the inductors' inner nets
+# (set through their currents) and the devices' own inner nodes, which the operating point
+# solves; and the current of every inductor. ngspice holds the nets at their .ic values for the
+# transient's operating point, where an inductor is a short: its current there is set by the
+# circuit around it, not by the run. So a source across each inductor carries the difference for
+# that operating point alone and falls to zero in 0.1 ps (PWL), leaving the inductor's current
+# at the run's value at t = 0; from there the run goes on as the one it continues.
+
+# statesetup CTX CODE: CTX with st_nodes (the nets carried), st_inds (inductors: vec, n+, n-),
+# from the cells' text and a listing of the bench's vectors at the operating point.
+proc pn::statesetup {ctx code} {
+    if {[dict exists $ctx st_nodes]} { return $ctx }
+    variable vco_ports
+    variable bench_nets
+    set files [list [dict get $ctx top] {*}[dict get $ctx extra_includes] [dict get $ctx netlist]]
+    foreach line [logical_lines [readfile [dict get $ctx top]]] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> f]} { lappend files [string trim $f {"'}] }
+    }
+    set all ""
+    foreach f [lsort -unique $files] {
+        if {![file exists $f]} { fail "state: no $f" }
+        append all [readfile $f] "\n"
+    }
+    set subs [subckts $all]
+    lassign [dict get $subs fratail_vco] vports vlines
+    set vmap [dict create]
+    foreach p $vports b $bench_nets { dict set vmap $p $b }
+    set inds {}
+    set inner {}
+    foreach line $vlines {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string match -nocase l* [lindex $w 0]]} { fail "state: an inductor at the level of fratail_vco ([lindex $w 0]) has no inner net to set its current" }
+        if {![string match -nocase x* [lindex $w 0]]} continue
+        lassign [xline $w] iname inodes icell
+        if {![dict exists $subs $icell]} continue
+        lassign [dict get $subs $icell] cports clines
+        set cmap [dict create]
+        foreach cp $cports vn $inodes {
+            if {$vn in {0 gnd}} { dict set cmap $cp 0; continue }
+            dict set cmap $cp [expr {[dict exists $vmap $vn] ? [dict get $vmap $vn] : "xdut.$vn"}]
+        }
+        foreach cl $clines {
+            set cw [regexp -all -inline {\S+} $cl]
+            if {![string match -nocase l* [lindex $cw 0]]} continue
+            set ends {}
+            set inn {}
+            foreach n [string tolower [lrange $cw 1 2]] {
+                if {[dict exists $cmap $n]} { lappend ends [dict get $cmap $n] } else { lappend ends "xdut.$iname.$n"; lappend inn "xdut.$iname.$n" }
+            }
+            if {[llength $inn] != 1} { fail "state: inductor [lindex $cw 0] of $icell has [llength $inn] inner nets, not one" }
+            lappend inds [dict create vec "i(l.xdut.$iname.[string tolower [lindex $cw 0]])" a [lindex $ends 0] b [lindex $ends 1]]
+            lappend inner {*}$inn
+        }
+    }
+    if {![llength $inds]} { fail "state: no inductor found in the cells of fratail_vco" }
+    # the nets an ideal voltage source of the bench drives
+    set circ [circuit $ctx $code 0]
+    set driven {0}
+    foreach line [split $circ \n] {
+        if {[regexp -nocase {^v\S*\s+(\S+)\s+(\S+)} $line -> a b]} { lappend driven [string tolower $a] [string tolower $b] }
+    }
+    run $ctx "$circ.control\nset num_threads=1\nop\nset filetype=ascii\nwrite st_names.raw all\n.endc\n.end\n" st_names
+    set raw [isf::read_raw [file join [dict get $ctx dir] st_names.raw]]
+    set nodes {}
+    foreach k [dict keys $raw] {
+        if {![regexp {^v\((.*)\)$} $k -> n]} continue
+        # devices' inner nodes (n#body) and the charge-defined capacitors' inner nodes of the kit's
+        # varactor (cg_int): the operating point solves them from the nets around
+        if {[string first # $n] >= 0 || [string match *cg_int* $n]} continue
+        if {$n in $driven || $n in $inner} continue
+        lappend nodes $n
+    }
+    foreach d $inds {
+        if {![dict exists $raw [dict get $d vec]]} { fail "state: no vector [dict get $d vec]" }
+    }
+    foreach n {tp tn} { if {$n ni $nodes} { fail "state: $n is not among the nets carried" } }
+    dict set ctx st_nodes $nodes
+    dict set ctx st_inds $inds
+    return $ctx
+}
+
+# state_save CTX: vectors a run must save to report its state
+proc pn::state_save {ctx} {
+    set v {}
+    foreach n [dict get $ctx st_nodes] { lappend v "v($n)" }
+    foreach d [dict get $ctx st_inds] { lappend v [dict get $d vec] }
+    return $v
+}
+
+# state_control CTX: .control lines that print the state at the run's last time point (12 digits)
+proc pn::state_control {ctx} {
+    set c "set numdgt=12\nlet st_n = length(time) - 1\nlet st_t = time\[st_n\]\nprint st_t\n"
+    set j 0
+    foreach v [state_save $ctx] {
+        append c "let st_$j = $v\[st_n\]\nprint st_$j\n"
+        incr j
+    }
+    return $c
+}
+
+# state_read CTX LOG: the state printed by state_control: dict t, v (net -> V), i (vec -> A).
+proc pn::state_read {ctx log} {
+    set got [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^st_(t|\d+)\s*=\s*(\S+)\s*$} $line -> k x]} { dict set got $k $x }
+    }
+    set st [dict create t {} v [dict create] i [dict create]]
+    if {![dict exists $got t]} { fail "state: the run printed no state" }
+    dict set st t [dict get $got t]
+    set j 0
+    foreach v [state_save $ctx] {
+        if {![dict exists $got $j] || ![string is double -strict [dict get $got $j]]} { fail "state: no value of $v" }
+        if {[regexp {^v\((.*)\)$} $v -> n]} { dict set st v $n [dict get $got $j] } else { dict set st i $v [dict get $got $j] }
+        incr j
+    }
+    return $st
+}
+
+# state_start CTX CODE STATE NAME ?EXTRA?: the lines that start a run at STATE (.ic of every net
+# carried, and the sources across the inductors), from a first operating point of the same lines.
+proc pn::state_start {ctx code state name {extra {}}} {
+    set ic ".ic"
+    dict for {n v} [dict get $state v] { append ic " v($n)=[format %.12e $v]" }
+    set deck "[circuit $ctx $code 0][join $extra \n]\n$ic\n.control\nset num_threads=1\ntran 1e-15 2e-15 0 1e-15\nset numdgt=12\n"
+    set k 0
+    foreach d [dict get $ctx st_inds] { append deck "let so_$k = [dict get $d vec]\[0\]\nprint so_$k\n"; incr k }
+    append deck ".endc\n.end\n"
+    set log [run $ctx $deck $name]
+    set lines $ic
+    set k 0
+    foreach d [dict get $ctx st_inds] {
+        if {![regexp -line "^so_$k\\s*=\\s*(\\S+)" $log -> o] || ![string is double -strict $o]} { fail "state: no operating current of [dict get $d vec]" }
+        set x [expr {$o - [dict get $state i [dict get $d vec]]}]
+        append lines "\nIst_$k [dict get $d a] [dict get $d b] PWL(0 [format %.12e $x] 0.1p 0)"
+        incr k
+    }
+    return "$lines\n"
+}
+
 # pairs NETS: the bank's NAk NBk nets among NETS, as a flat list of pairs.
 proc pn::pairs {nets} {
     set out {}
@@ -425,53 +569,87 @@ proc pn::pairs {nets} {
     return $out
 }
 
+# settle CTX CODE ?EXTRA? ?NAME? ?FROM?: the settled running state (doc/benches.md, pnoise):
+# pass 0 from the operating point with the filtered outputs held, then passes that each start at
+# the last one's state with the slow nets moved to where they tend, until the amplitude's drift
+# carried over the ISF runs is under half the tolerance (the sixth pass up to the whole; else the
+# bench fails). Returns a dict: ic (the lines that start a run at the final state), state,
+# period, amp, drift_pct, passes, tail (the MOSFETs between CS and VSS over the last window, A),
+# start (net -> value at the final state), avg (net -> average over the last window), op, r.
+# FROM, a result of an earlier call on a near circuit, replaces pass 0 with its state.
 proc pn::settle {ctx code {extra {}} {name settle} {from {}}} {
     variable amp_tol_pct
+    variable settle_step
+    variable isf_len_periods
+    set ctx [statesetup $ctx $code]
     set net [dict get $ctx net]
-    set fl [list [dict get $net v1] [dict get $net v2]]
+    set vvb [dict get $net vvb]
+    # floating groups: V1, V2 and the nets a core resistor alone ties to them
+    set groups [dict create]
+    foreach n {v1 v2} { dict set groups [dict get $net $n] [list [dict get $net $n]] }
+    foreach {lead p} [dict get $ctx flpart] { dict lappend groups $lead $p }
+    set flall [concat {*}[dict values $groups]]
     set dcn {}
     foreach n {g1 g2 vbn vdc vvb} { lappend dcn [dict get $net $n] }
-    foreach n [dict get $ctx capheld] { if {$n ni $dcn && $n ni $fl} { lappend dcn $n } }
-    set vvb [dict get $net vvb]
+    lappend dcn vtune
+    foreach n [dict get $ctx capheld] { if {$n ni $dcn && $n ni $flall} { lappend dcn $n } }
     set tail {}
     foreach m [dict get $ctx mos] {
         set ds [list [dict get $m d] [dict get $m s]]
         if {[dict get $net cs] in $ds && "0" in $ds} { lappend tail [dict get $m vec] }
     }
+    # a node that a bench line drives as well (the shaping bench's current into VBN) has no feed
+    # level to tend to: it is extrapolated like the others
+    set feeds [dict create]
+    set more [string tolower [join [concat $extra [dict get $ctx extra_lines]] " "]]
+    dict for {n f} [dict get $ctx feeds] {
+        if {[lsearch -exact [regexp -all -inline {\S+} $more] $n] < 0} { dict set feeds $n $f }
+    }
     set vecs [list v(tp) v(tn)]
-    foreach n [concat $dcn $fl] { lappend vecs "v($n)" }
+    foreach n [lsort -unique [concat $dcn $flall [dict values $feeds]]] { lappend vecs "v($n)" }
     set vecs [concat $vecs $tail]
-    set ic {}
-    set start [dict create]
+    set save [lsort -unique [concat $vecs [state_save $ctx]]]
     set op [dict create]
     set r 0.0
-    set hist {}
-    set lastdrift {}
+    set state {}
+    set lines {}
     set pass0 0
     if {$from ne {}} {
-        # warm start from a near circuit's settled start (the shaping bench's VBN steps): no pass 0
-        set start [dict get $from start]
+        set state [dict get $from state]
         set op [dict get $from op]
-        set r [dict get $from r]
-        set ic [dict get $from ic]
         set pass0 1
+        set lines [state_start $ctx $code $state "${name}_s1" $extra]
     }
-    for {set pass $pass0} {$pass <= 4} {incr pass} {
-        set len [expr {$pass == 0 ? 150e-9 : 90e-9}]
-        set deck "[circuit $ctx $code][join $extra \n]\n$ic\n.control\nset num_threads=1\nsave [join $vecs { }]\n"
-        append deck "tran 5p [format %.4e $len] 0 5p\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-        append deck "wrdata ${name}_$pass.txt [join $vecs { }]\n.endc\n.end\n"
-        run $ctx $deck "${name}_$pass"
+    set lastdrift {}
+    for {set pass $pass0} {$pass <= 6} {incr pass} {
+        if {$pass == 0} {
+            # each filtered output held at its feed's level while the swing builds and the core's
+            # gates settle: 10 mS across its resistor from 1 ps on (a behavioural source, which
+            # leaves the operating point as it is: a 0 V source there sent the kit's varactor
+            # out of range on the way at ss_cold)
+            set len 150e-9; set h 5e-12; set win {60e-9 90e-9 120e-9 150e-9}
+            set hold {}
+            set k 0
+            dict for {n f} $feeds { lappend hold "Bhold_$k $n $f I = v($n,$f) * 0.01 * min(time * 1e12, 1)"; incr k }
+            set deck "[circuit $ctx $code][join $extra \n]\n[join $hold \n]\n.control\nset num_threads=1\n"
+        } else {
+            set len 80e-9; set h $settle_step; set win {20e-9 40e-9 60e-9 80e-9}
+            set deck "[circuit $ctx $code 0][join $extra \n]\n$lines.control\nset num_threads=1\noption trtol=1e6\n"
+        }
+        append deck "save [join $save { }]\ntran [format %.3e $h] [format %.4e $len] 0 [format %.3e $h]\n"
+        append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=10\nwrdata ${name}_$pass.txt [join $vecs { }]\n"
+        append deck [state_control $ctx] ".endc\n.end\n"
+        set log [run $ctx $deck "${name}_$pass"]
+        set end [state_read $ctx $log]
         if {[catch {
             set w [isf::read_table [file join [dict get $ctx dir] ${name}_$pass.txt]]
             set t [dict get $w time]
+            if {abs([lindex $t end] - $len) > 1e-12} { error "the run ends at [lindex $t end] s, not $len s" }
             set sig [isf::signal $w tp tn]
             set sq {}
             foreach x $sig { lappend sq [expr {$x * $x}] }
-            set win [expr {$pass == 0 ? {60e-9 90e-9 120e-9 150e-9} : {30e-9 60e-9 90e-9}}]
-            set per [isf::period [isf::crossings $t $sig] [lindex $win end-2] [lindex $win end]]
-            # each window a whole number of periods ending at its end: a swinging node's average
-            # over a part period is off by up to its swing / (w0 Tw), about 1 mV at G1
+            set per [isf::period [isf::crossings $t $sig] [lindex $win 1] [lindex $win end]]
+            # each window a whole number of periods ending at its end
             set ws {}
             foreach a [lrange $win 0 end-1] b [lrange $win 1 end] {
                 lappend ws [list [expr {$b - floor(($b - $a) / $per) * $per}] $b]
@@ -479,79 +657,100 @@ proc pn::settle {ctx code {extra {}} {name settle} {from {}}} {
             set A {}
             foreach ab $ws { lappend A [expr {sqrt(2.0 * [isf::average $t $sq {*}$ab])}] }
             set x [dict create]
-            foreach n [concat $dcn $fl] {
+            set xe [dict create]
+            foreach n [lsort -unique [concat $dcn $flall [dict values $feeds]]] {
                 set col [dict get $w v($n)]
-                if {$pass == 0} { dict set op $n [lindex $col 0]; dict set start $n [lindex $col 0] }
+                if {$pass == 0} { dict set op $n [lindex $col 0] }
                 foreach ab $ws { dict lappend x $n [isf::average $t $col {*}$ab] }
+                # its level at the run's end: the average over the last two periods
+                dict set xe $n [isf::average $t $col [expr {$len - 2 * $per}] $len]
             }
             set it 0.0
-            foreach v $tail { set it [expr {$it + [isf::average $t [dict get $w [string tolower $v]] [lindex $win end-1] [lindex $win end]]}] }
+            foreach v $tail { set it [expr {$it + [isf::average $t [dict get $w [string tolower $v]] {*}[lindex $ws end]]}] }
         } err]} { fail "$name pass $pass: $err" }
-        if {[lindex $A end] < 0.05} { fail "$name pass $pass: no oscillation (amplitude [lindex $A end] V)" }
-        if {$pass == 0} {
-            lassign $A a1 a2 a3
-            if {$a2 != $a1} { set r [expr {($a3 - $a2) / ($a2 - $a1)}] }
-            if {!($r > 0.0 && $r < 0.95)} { set r 0.0 }
-
-            puts "# $name pass 0 (from the operating point): amplitude [format %.5f $a1] [format %.5f $a2] [format %.5f $a3] V over 60-90-120-150 ns, slow-mode ratio [format %.3f $r] per 30 ns"
-        } else {
-            lassign $A a2 a3
-            # the drift carried over the ISF window: 2 nodes x 16 slots x 10 periods
-            set lastdrift [expr {100.0 * abs($a3 - $a2) / $a3 * (320 * $per) / 30e-9}]
-            puts "# $name pass $pass: amplitude [format %.5f $a2] [format %.5f $a3] V over 30-60-90 ns, [format %.3f $lastdrift]% carried over the ISF window"
-            if {$lastdrift <= 0.5 * $amp_tol_pct || ($pass == 4 && $lastdrift <= $amp_tol_pct)} break
-            if {$pass == 4} { fail "$name: the slow nodes do not settle: amplitude drifts [format %.2f $lastdrift]% over the ISF window after $pass check passes" }
+        foreach a $A { if {!($a >= 0.05)} { fail "$name pass $pass: no oscillation (amplitude $a V)" } }
+        lassign $A a1 a2 a3
+        # the slow mode's ratio per window, from the amplitude
+        set r 0.0
+        if {$a2 != $a1} { set r [expr {($a3 - $a2) / ($a2 - $a1)}] }
+        if {!($r > 0.0 && $r < 0.95)} { set r 0.0 }
+        set wlen [expr {[lindex $win 2] - [lindex $win 1]}]
+        set lastdrift [expr {100.0 * abs($a3 - $a2) / $a3 * ($isf_len_periods * $per) / $wlen}]
+        puts "# $name pass $pass: amplitude [format %.5f $a1] [format %.5f $a2] [format %.5f $a3] V over [join [lmap v $win {format %.0f [expr {$v * 1e9}]}] -] ns, [format %.3f $lastdrift]% carried over the ISF runs"
+        set state $end
+        if {$pass > 0 && ($lastdrift <= 0.5 * $amp_tol_pct || ($pass == 6 && $lastdrift <= $amp_tol_pct))} break
+        if {$pass == 6} { fail "$name: the slow nodes do not settle: amplitude drifts [format %.2f $lastdrift]% over the ISF runs after $pass passes" }
+        # the next start: this state, each slow node moved to where its average tends. A pair
+        # (G1 G2, the bank's NAk NBk) is extrapolated on its mean, where a slow differential
+        # swap of the halves (seen at 1 ps at ff_cold, +-4 mV) cancels
+        set prs0 [concat [list [dict get $net g1] [dict get $net g2]] [pairs $dcn]]
+        foreach {a b} $prs0 {
+            if {![dict exists $x $a] || ![dict exists $x $b]} continue
+            set m {}
+            foreach u [dict get $x $a] v [dict get $x $b] { lappend m [expr {0.5 * ($u + $v)}] }
+            dict set x $a $m; dict set x $b $m
+            set me [expr {0.5 * ([dict get $xe $a] + [dict get $xe $b])}]
+            dict set xe $a $me; dict set xe $b $me
         }
-        # the next start
-        # r is per 30 ns, the windows of every pass
-        set g [expr {$r / (1.0 - $r)}]
+        set d [dict create]
         set inf [dict create]
         foreach n $dcn {
-            set xs [dict get $x $n]
-            dict set inf $n [expr {[lindex $xs end] + ([lindex $xs end] - [lindex $xs end-1]) * $g}]
-        }
-        set ns [dict create]
-        if {$pass > 0} { lappend hist [list $start [expr {[lindex $A end] - [lindex $A end-1]}]] }
-        foreach n $dcn {
-            if {$pass == 0} {
-                dict set ns $n [dict get $inf $n]
-            } elseif {$pass == 1} {
-                dict set ns $n [expr {[dict get $start $n] - ([lindex [dict get $x $n] 0] - [dict get $inf $n])}]
+            lassign [dict get $x $n] x1 x2 x3
+            if {[dict exists $feeds $n] && $pass == 0} {
+                # a filtered output released from its hold: its far end's average
+                dict set inf $n [lindex [dict get $x [dict get $feeds $n]] end]
             } else {
-                # the slow mode is one: a secant on the amplitude's drift along the last step
-                lassign [lindex $hist end-1] s0 d0
-                lassign [lindex $hist end] s1 d1
-                set lam [expr {$d1 != $d0 ? $d1 / ($d0 - $d1) : 0.0}]
-                # a step along a noisy drift is not stretched more than 3 times
-                set lam [expr {max(-0.5, min(3.0, $lam))}]
-                dict set ns $n [expr {[dict get $s1 $n] + $lam * ([dict get $s1 $n] - [dict get $s0 $n])}]
+                # geometric, on its own ratio; none when its averages show no decaying mode
+                set rn 0.0
+                if {abs($x2 - $x1) > 2e-6} {
+                    set q [expr {($x3 - $x2) / ($x2 - $x1)}]
+                    if {$q > 0.0 && $q < 0.95} { set rn $q }
+                }
+                dict set inf $n [expr {$x3 + ($x3 - $x2) * $rn / (1.0 - $rn)}]
+            }
+            dict set d $n [expr {[dict get $inf $n] - [dict get $xe $n]}]
+        }
+        # a core net that a resistor ties to a filtered output (G1 G2 through Rdc to VDC): the
+        # clamps hold its peaks to that output within nanoseconds, so it moves with it and keeps
+        # its present offset, which the swing sets (extrapolating the offset fed the amplitude's
+        # own drift back: ss_cold stalled at 0.6%)
+        foreach {n p} [dict get $ctx followers] {
+            if {![dict exists $d $n] || ![dict exists $feeds $p]} continue
+            dict set inf $n [expr {[dict get $xe $n] + [dict get $d $p]}]
+            dict set d $n [dict get $d $p]
+        }
+        # the floating groups: their average to VVB's
+        dict for {lead members} $groups {
+            set dl [expr {[dict get $inf $vvb] - [dict get $xe $lead]}]
+            foreach m $members { dict set d $m $dl }
+        }
+        # the pairs (G1 G2, V1 V2 and their groups, the bank's NAk NBk) to one level, their mean
+        set prs [concat [list [dict get $net g1] [dict get $net g2]] [pairs [dict keys $d]]]
+        foreach a [dict get $groups [dict get $net v1]] b [dict get $groups [dict get $net v2]] { lappend prs $a $b }
+        foreach {a b} $prs {
+            if {[dict exists $d $a] && [dict exists $d $b]} {
+                set m [expr {0.5 * ([dict get $xe $a] + [dict get $d $a] + [dict get $xe $b] + [dict get $d $b])}]
+                dict set d $a [expr {$m - [dict get $xe $a]}]
+                dict set d $b [expr {$m - [dict get $xe $b]}]
             }
         }
-        set dvvb [expr {[dict get $inf $vvb] - [dict get $op $vvb]}]
-        foreach n $fl {
-            set shift [expr {[lindex [dict get $x $n] end] - [dict get $start $n]}]
-            dict set ns $n [expr {[dict get $op $n] + $dvvb - $shift}]
+        set big [lrange [lsort -stride 2 -index 1 -real -decreasing [concat {*}[lmap {n dv} $d {list $n [expr {abs($dv)}]}]]] 0 7]
+        puts "# $name pass $pass: the next start moves [join [lmap {n dv} $big {format "%s %+.2f mV" [string map {xdut. {}} $n] [expr {1e3 * [dict get $d $n]}]}] {, }]"
+        set next $state
+        dict for {n dv} $d {
+            if {![dict exists $next v $n]} { fail "$name: slow node $n is not in the state" }
+            dict set next v $n [expr {[dict get $next v $n] + $dv}]
         }
-        # the core is symmetric: G1 G2, V1 V2 and each bank's NAk NBk start at their pair's
-        # mean, so that no differential offset (noise of the averages, stretched by the secant)
-        # is started that the run must then lose
-        foreach {a b} [concat [list [dict get $net g1] [dict get $net g2] [dict get $net v1] [dict get $net v2]] [pairs [dict keys $ns]]] {
-            if {[dict exists $ns $a] && [dict exists $ns $b]} {
-                set m [expr {0.5 * ([dict get $ns $a] + [dict get $ns $b])}]
-                dict set ns $a $m; dict set ns $b $m
-            }
-        }
-        set start $ns
-        set ic ".ic"
-        dict for {n v} $start { append ic " v($n)=[format %.6f $v]" }
+        set lines [state_start $ctx $code $next "${name}_s[expr {$pass + 1}]" $extra]
     }
+    set lines [state_start $ctx $code $state "${name}_end" $extra]
     set avg [dict create]
-    foreach n [concat $dcn $fl] { dict set avg $n [lindex [dict get $x $n] end] }
-    return [dict create ic $ic period $per amp [lindex $A end] drift_pct $lastdrift passes $pass tail $it start $start avg $avg op $op r $r]
+    foreach n [concat $dcn $flall] { dict set avg $n [lindex [dict get $x $n] end] }
+    return [dict create ic $lines state $state period $per amp $a3 drift_pct $lastdrift passes $pass tail $it start [dict get $state v] avg $avg op $op r $r]
 }
 
 # search CTX: the code whose frequency is nearest the target, from a few short runs.
-# IC, TW: as for frequency (the runs start from code 8's settled start, pnoise's estimate).
+# IC, TW: as for frequency.
 proc pn::search {ctx {ic ""} {tw 20e-9}} {
     variable target_mhz
     set f [dict create]
@@ -600,6 +799,8 @@ proc pn::estimate {ctx} {
     variable target_mhz
     variable slow_nodes
     variable amp_tol_pct
+    variable step
+    variable isf_start_periods
     set ctx [model $ctx]
     set net [dict get $ctx net]
     set mos [dict get $ctx mos]
@@ -609,8 +810,7 @@ proc pn::estimate {ctx} {
     # 0. code
     # the code search runs from the awake operating point: it wants only the nearest code (an
     # amplitude still drifting moves f0 by far less than the 20 MHz between codes), and the
-    # settling start is then made once, at the code found
-    set st8 {}
+    # settled state is then made once, at the code found
     if {[dict exists $ctx code]} {
         set code [dict get $ctx code]
     } else {
@@ -618,14 +818,13 @@ proc pn::estimate {ctx} {
     }
     dict set out code $code
 
-    # settling start: the slow nodes' running averages (settle); the period from its last pass
-    # (a caller that has settled this very circuit, the shaping bench's plain copy, passes it)
+    # the settled running state (settle); a caller that has settled this very circuit (the
+    # shaping bench's plain copy) passes it
+    set ctx [statesetup $ctx $code]
     if {[dict exists $ctx settled]} {
         set st [dict get $ctx settled]
-    } elseif {$code == 8 && $st8 ne {}} {
-        set st $st8
     } else {
-        set st [settle $ctx $code {} "settle[dict get $ctx tag]" $st8]
+        set st [settle $ctx $code {} "settle[dict get $ctx tag]"]
     }
     set T [dict get $st period]
     dict set out settle_passes [dict get $st passes]
@@ -639,7 +838,7 @@ proc pn::estimate {ctx} {
     # probed at the 16 phases alone (the forced and fed nets, each MOSFET's current and its
     # internal Vgs, Vds, Vbs)
     set save [list "v(tp)" "v(tn)" "v($cs)"]
-    set slowv [dict keys [dict get $st start]]
+    set slowv [dict keys [dict get $st avg]]
     foreach n $slowv { if {"v($n)" ni $save} { lappend save "v($n)" } }
     foreach m $mos {
         set ds [list [dict get $m d] [dict get $m s]]
@@ -652,13 +851,14 @@ proc pn::estimate {ctx} {
     # dq: 0.5% of q_max for a node of 2 pF at 0.25 V (half the planned 4.25 pF, so under 1%
     # for any tank near plan; run_isf checks dq <= 1% of the measured q_max)
     set dq [expr {0.005 * 2e-12 * 0.25}]
-    # the first slot: the settled start's own overshoot (the swing building from the kick) has
-    # faded by 30 ns to 1e-4 of the amplitude (pn4: 0.3394 V at 14 ns, 0.3363 V from 30 ns)
-    set tstart 32e-9
+    # the runs start at the settled state itself (no kick): the first slot after 18 periods, so
+    # that the windows before it (period, amplitude, the tail's 2f0 content over 16 periods)
+    # hold no slot; the fixed step gives every run the reference's time points (checked)
+    set tstart [expr {$isf_start_periods * $T}]
     if {[catch {
-        isf::run_isf "[circuit $ctx $code][dict get $st ic]\n" tp tn [list tp $cs] $T $dq -dir $dir -tstart $tstart \
+        isf::run_isf "[circuit $ctx $code 0][dict get $st ic]\n" tp tn [list tp $cs] $T $dq -dir $dir -tstart $tstart \
             -nper 10 -save $save -probe $probe -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]" \
-            -amp_tol [expr {$amp_tol_pct / 100.0}]
+            -amp_tol [expr {$amp_tol_pct / 100.0}] -maxstep $step -opts "option trtol=1e6" -same_steps 1
     } r]} { fail "ISF: $r" }
     dict set out amp_drift_pct [dict get $r amp_drift_pct]
     set qmax [dict get $r qmax]
@@ -669,7 +869,7 @@ proc pn::estimate {ctx} {
     dict set out cnode_pf [expr {[dict get $r cnode] * 1e12}]
     dict set out amp_v [dict get $r amp]
     dict set out lin_pct [dict get $r lin_pct]
-    if {[dict get $r lin_pct] > 10.0} { fail "ISF not linear: half charge differs by [format %.1f [dict get $r lin_pct]]%" }
+    if {!([dict get $r lin_pct] <= 10.0)} { fail "ISF not linear: half charge differs by [format %.1f [dict get $r lin_pct]]%" }
     set ptp [dict get $r phase tp]
     set gtp [dict get $r gamma tp]
     set pcs [dict get $r phase $cs]
@@ -759,11 +959,13 @@ proc pn::estimate {ctx} {
         # the operating point lacks (an off bank switch pulled 0.58 V below VSS read 2.2% low
         # on that alone). So each MOSFET gets noiseless DC offsets in series with its drain,
         # gate and body in this deck's copy of the cells, set from an operating point without
-        # them so that its internal Vds, Vgs, Vbs equal the transient's at this time point; a
-        # second correction if any current is still over 0.2% off. The 2% check is then made.
+        # them so that its internal Vds, Vgs, Vbs equal the transient's at this time point; more
+        # corrections, up to five, while any current is still over 0.2% off (an on bank switch
+        # at -24 uV drain-source closed its gap by about half a pass at ff_cold: 2.88, 3.68,
+        # 4.03 against 4.29 uA). The 2% check is then made.
         set off [dict create]
         foreach m $mos { dict set off [dict get $m name] {0.0 0.0 0.0} }
-        for {set pass 0} {$pass < 3} {incr pass} {
+        for {set pass 0} {$pass < 6} {incr pass} {
             set final [expr {$pass > 0}]
             set name "phase$k${tag}_$pass"
             set cells [file join $dir "cells_$name.spice"]
@@ -795,7 +997,7 @@ proc pn::estimate {ctx} {
                 lassign $got iop vgs vds vbs
                 set itr [dict get $pr [dict get $m vec]]
                 set mm [expr {100.0 * abs($iop - $itr) / max(abs($itr), 10e-6)}]
-                if {$mm > 2.0 && $pmiss eq {}} {
+                if {!($mm <= 2.0) && $pmiss eq {}} {
                     set pmiss "phase $k: [dict get $m name] conduction current [format %.4g $iop] A frozen against [format %.4g $itr] A in the transient ([format %.2f $mm]% > 2%)"
                 }
                 if {$mm >= $pworst} {
@@ -811,7 +1013,7 @@ proc pn::estimate {ctx} {
                 set ob [expr {$ob + $ty * ([dict get $pr [dict get $m vbs]] - $vbs)}]
                 dict set next [dict get $m name] [list $od $og $ob]
             }
-            if {$final && ($pworst <= 0.2 || $pass == 2)} break
+            if {$final && ($pworst <= 0.2 || $pass == 5)} break
             set off $next
         }
         if {$pmiss ne {}} { fail $pmiss }
@@ -887,7 +1089,11 @@ proc pn::estimate {ctx} {
     append deck ".endc\n.end\n"
     set log [run $ctx $deck "fm_r[dict get $ctx tag]"]
     set fmtotal_k {}
-    lassign [frequency $ctx $code {} "k_base[dict get $ctx tag]" [dict get $st ic] 12e-9] fbase
+    set hns {}
+    foreach n $fmnodes { lappend hns [dict get $net [string tolower $n]] }
+    lassign [kfreq $ctx $code {} "k_base[dict get $ctx tag]" [dict get $st ic] $hns] fbase abase xbase
+    set groups [dict create]
+    foreach {lead p} [dict get $ctx flpart] { dict lappend groups $lead $p }
     foreach n $fmnodes {
         set ln [string tolower $n]
         if {![regexp -line "^a_$ln\\s*=\\s*(\\S+)" $log -> va] || ![regexp -line "^b_$ln\\s*=\\s*(\\S+)" $log -> vb]} {
@@ -896,21 +1102,26 @@ proc pn::estimate {ctx} {
         set rn [expr {($vb - $va) / 1e-6}]
         if {$rn <= 0} { fail "FM: node $n does not move with current ($rn ohm)" }
         set in [expr {0.010 / $rn}]
-        # from the settled start (settle), this node's start moved by the 10 mV its current
-        # gives: 12 ns settle and 12 ns measure, where 20 and 20 were needed from the operating
-        # point; one run per node against the one baseline (the settled start itself)
+        # from the settled state, this node (and the nets that float with it) moved by the 10 mV
+        # that its DC current holds; one run per node against the settled state itself, at the
+        # same fixed step (kfreq)
         set hn [dict get $net $ln]
         set extra [list "Itst 0 $hn DC [format %.6e $in]"]
-        set ic ".ic"
-        dict for {sn sv} [dict get $st start] {
-            if {$sn eq $hn} { set sv [expr {$sv + 0.010}] }
-            append ic " v($sn)=[format %.6f $sv]"
-        }
-        if {![dict exists $st start $hn]} { append ic " v($hn)=[format %.6f [expr {$va + 0.010}]]" }
-        lassign [frequency $ctx $code $extra "k_${ln}_p[dict get $ctx tag]" $ic 12e-9] fx
+        set sx [dict get $st state]
+        if {![dict exists $sx v $hn]} { fail "FM: $hn is not in the settled state" }
+        set moved [concat [list $hn] [expr {[dict exists $groups $hn] ? [dict get $groups $hn] : ""}]]
+        foreach mn $moved { dict set sx v $mn [expr {[dict get $sx v $mn] + 0.010}] }
+        set lines [state_start $ctx $code $sx "k_${ln}_s[dict get $ctx tag]" $extra]
+        lassign [kfreq $ctx $code $extra "k_${ln}_p[dict get $ctx tag]" $lines $hns] fx ax xx
+        # per unit of the current that holds the node 10 mV off at the DC point: under the swing
+        # the node settles where the running circuit puts it (G1 G2 nearer, the clamps conduct)
         set kn [expr {($fx - $fbase) / ($in * $rn)}]
         dict set out k_${ln}_mhz_per_v [expr {$kn / 1e6}]
         lappend fmtotal_k $n $kn
+        # the slow nodes' shifts over the run's window (printed: which nodes follow which)
+        set sh {}
+        foreach h $hns { lappend sh "[string map {xdut. {} xcore. {}} $h] [format %+.2f [expr {1e3 * ([dict get $xx $h] - [dict get $xbase $h])}]]" }
+        puts "# K run $n: f [format %+.4f [expr {($fx - $fbase) / 1e6}]] MHz, slow nodes (mV): [join $sh {, }]"
     }
     # densities: one .noise for the weighted sum and one per node
     set deck [circuit $ctx $code 0]
@@ -988,7 +1199,9 @@ proc pn::main {} {
     set out [estimate $ctx]
     puts "# worst current mismatch: [dict get $out worst_mismatch_at]"
     puts "# largest internal-bias offset: [dict get $out bias_offset_at]"
-    puts "# settled start: [dict get $out settle ic]"
+    set sv {}
+    dict for {n v} [dict get $out settle avg] { lappend sv "[string map {xdut. {}} $n] [format %.4f [dict get $out settle start $n]]" }
+    puts "# settled state (t = [dict get $out settle state t] s of the last pass), slow nets (V): [join $sv {, }]"
     puts "# slow nodes' averages over the ISF window (V): [dict get $out slow_avgs]"
     puts "# largest slow-node drift: [dict get $out slow_drift_at]"
     report $out

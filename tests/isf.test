@@ -108,6 +108,19 @@ test isf-e.2 {the same source with a non-zero mean does add to 1/f^3} -body {
     expr {abs($fl / (0.09e-22 / (2e-24 * (2 * acos(-1) * 1e6) ** 2)) - 1) < 1e-6}
 } -result 1
 
+# averages over windows that do not fall on the record's points (the settling passes' two-period
+# levels): a 2 ps record of 0.9 V + a ramp, read over 0.811 ns, is not read 2 steps' share low
+test isf-s.2 {average over a short window between record points is exact for a linear record} -body {
+    set t {}; set v {}
+    for {set i 0} {$i <= 1000} {incr i} { lappend t [expr {$i * 2e-12}]; lappend v [expr {0.9 + 1e8 * $i * 2e-12}] }
+    set a [isf::average $t $v 1.0003e-9 1.8113e-9]
+    # the exact mean: 0.9 + 1e8 * (t0 + t1) / 2
+    expr {abs($a - (0.9 + 1e8 * (1.0003e-9 + 1.8113e-9) / 2)) < 1e-12}
+} -result 1
+test isf-s.3 {average over a window outside the record is an error} -body {
+    isf::average {0 1e-12 2e-12} {0 1 2} 1e-12 3e-12
+} -returnCodes error -match glob -result {*too short*}
+
 # the periodic integrals on uneven phases
 test isf-s.1 {rms of a cosine on unevenly spaced phases} -body {
     set ph {}; set g {}

@@ -35,8 +35,15 @@ C {devices/lab_pin.sym} 1160 230 0 0 {name=l13 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {load, matched to RL1} 1100 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 200 0 0 {name=MT L=0.5 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l15 sig_type=std_logic lab=CSB}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l15 sig_type=std_logic lab=XT}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l17 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {tail: 40 x MNBB of the bias (2/0.5, 50 uA), 2 mA; off when VBB is at VSS} 1420 250 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MTC L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l19 sig_type=std_logic lab=CSB}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l21 sig_type=std_logic lab=XT}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {tail cascode, gate on VDD, 80/0.15: in sleep CSB floats near VDD - Vt and VBB edges couple into it; MT then keeps XT, below VDD - Vt} 1740 250 0 0 0.2 0.2 {}

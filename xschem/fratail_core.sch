@@ -6,7 +6,7 @@ S {}
 E {}
 T {fratail_core: NMOS cross-coupled pair with a shaping tail, MIM-coupled varactors and a 4-bit binary MIM bank. tt: 3.0 mA tail, 2f0 content >= 30% (R1).} 0 -400 0 0 0.2 0.2 {}
 T {Bias contract: VBN = diode nfet_01v8 W=4 L=1 at 50 uA; VDC = 0.93 V at tt (best made by a diode-connected nfet_g5v0d10v5 replica of Mc, so that it tracks Mc's Vt); VVB = 1.00 V.} 0 -370 0 0 0.2 0.2 {}
-T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB close the fast-charge transmission gates that, with Rfv, bypass Rvb; the Mc gates need none (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
+T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB: the fast-charge switches (FCB low while FC is high) with Rfv bypass Rvb; MIMs from FC to NF1, NF2 and VVB take back their charge at FC's release. The Mc gates need no fast charge (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=TN}
 C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=VTUNE}
@@ -247,27 +247,8 @@ C {devices/lab_pin.sym} 1900 720 0 0 {name=l74 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1900 780 0 0 {name=l75 sig_type=std_logic lab=V2}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {Twin of Rvb1.} 1960 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 900 0 0 {name=Mfv1
-L=0.15
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 870 0 0 {name=l77 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1920 930 0 0 {name=l78 sig_type=std_logic lab=NF1}
-C {devices/lab_pin.sym} 1880 900 0 0 {name=l79 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1920 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {Fast-charge gate to Rfv1, NMOS half (R9). It sits on the VVB side of Rfv1, which drops nearly all of V1's swing, so its channel stays near VVB and the path is linear: V1 averages VVB while FC is high, as it does behind Rvb when running (the narrow gate of the first cut, across the whole swing, rectified it to +133 mV). 8 um: its on-resistance is a small part of the path.} 1960 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1050 0 0 {name=Mfvp1
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1050 0 0 {name=Mfvp1
+L=0.35
 W=16
 nf=1
 mult=1
@@ -277,35 +258,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 1080 0 0 {name=l81 sig_type=std_logic lab=NF1}
 C {devices/lab_pin.sym} 1920 1020 0 0 {name=l82 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1880 1050 0 0 {name=l83 sig_type=std_logic lab=FCB}
 C {devices/lab_pin.sym} 1920 1050 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {PMOS half, 16 um, so that the pair conducts at VVB from 0 to 1.0 V at every supply and their injected charges cancel in part; the rest lands on NF1 and splits between VVB and 4.7 pF on V1.} 1960 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=Mfv2
-L=0.15
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 1170 0 0 {name=l85 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1920 1230 0 0 {name=l86 sig_type=std_logic lab=NF2}
-C {devices/lab_pin.sym} 1880 1200 0 0 {name=l87 sig_type=std_logic lab=FC}
-C {devices/lab_pin.sym} 1920 1200 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {Fast-charge gate to Rfv2, NMOS half, twin of Mfv1.} 1960 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1350 0 0 {name=Mfvp2
-L=0.15
+T {Fast-charge switch to Rfv1 (R9, S1), on the VVB side so that its channel stays near VVB: a low-Vt PMOS alone, at the kit's least L (0.35). VVB sits at 0.87 to 1.12 V over the corners, where it keeps 0.32 V of overdrive or more (core_fc; a standard-Vt gate had none at ss_cold); an NMOS half would have none at ss and only add charge. 16 um: 0.76 kohm at ss_cold, a fifth of the path. Off in sleep (VVB at VSS): V1 drains through Rvb.} 1960 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1350 0 0 {name=Mfvp2
+L=0.35
 W=16
 nf=1
 mult=1
@@ -315,27 +277,43 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 1380 0 0 {name=l89 sig_type=std_logic lab=NF2}
 C {devices/lab_pin.sym} 1920 1320 0 0 {name=l90 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1880 1350 0 0 {name=l91 sig_type=std_logic lab=FCB}
 C {devices/lab_pin.sym} 1920 1350 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {PMOS half, twin of Mfvp1.} 1960 1320 0 0 0.2 0.2 {}
+T {Fast-charge switch to Rfv2, twin of Mfvp1.} 1960 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=Cfq1 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 870 0 0 {name=l311 sig_type=std_logic lab=NF1}
+C {devices/lab_pin.sym} 1500 930 0 0 {name=l312 sig_type=std_logic lab=FC}
+T {Charge return on NF1, 13 fF: FC falls by VDD as FCB rises, taking back the charge Mfvp1 leaves on NF1 (half its channel and one overlap, about 23 fC at tt). A MIM, not a pfet dummy on FC: a dummy sat at VDD gate to channel in sleep and failed stress (1.9807 V, sequences ff_hot). Bottom plate on FC.} 1560 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=Cfq2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1170 0 0 {name=l319 sig_type=std_logic lab=NF2}
+C {devices/lab_pin.sym} 1500 1230 0 0 {name=l320 sig_type=std_logic lab=FC}
+T {Twin of Cfq1.} 1560 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=Cvq1 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1470 0 0 {name=l327 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1500 1530 0 0 {name=l328 sig_type=std_logic lab=FC}
+T {Charge return on VVB, half of it (Cvq2 the other half, one on each side of the layout): Mfvp1 and Mfvp2 each leave about 23 fC on VVB, so 2 x 13 fF.} 1560 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1650 0 0 {name=Cvq2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1620 0 0 {name=l329 sig_type=std_logic lab=VVB}
+C {devices/lab_pin.sym} 1500 1680 0 0 {name=l330 sig_type=std_logic lab=FC}
+T {Twin of Cvq1.} 1560 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 900 0 0 {name=Rfv1
 W=1
-L=15
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 870 0 0 {name=l227 sig_type=std_logic lab=NF1}
 C {devices/lab_pin.sym} 2300 930 0 0 {name=l228 sig_type=std_logic lab=V1}
 C {devices/lab_pin.sym} 2280 900 0 0 {name=l229 sig_type=std_logic lab=VSS}
-T {Linear series resistor of V1's fast-charge path, about 5 kohm: with 4.7 pF on V1, R*C is about 25 ns, so V1 follows VVB from 0 V to within 1 mV inside the FC window, while 1/(w0*C) = 14 ohm leaves V1's swing untouched. Being linear, and carrying no DC, it holds V1's average at VVB whatever the varactor's C-V, so FC's release changes nothing (R8).} 2360 870 0 0 0.2 0.2 {}
+T {Linear series resistor of V1's fast-charge path, about 3.2 kohm: with the gate and the bias's fast copy, R*C on V1's 4.7 pF is about 25 to 40 ns, so V1 comes from 0 V to within 0.4 mV of VVB in the 344 ns window at every corner, while it leaves V1's swing untouched (1/(w0*C) = 14 ohm). Linear and carrying no DC, it holds V1's average at VVB whatever the varactor's C-V.} 2360 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 1050 0 0 {name=Rfv2
 W=1
-L=15
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -343,11 +321,19 @@ C {devices/lab_pin.sym} 2300 1020 0 0 {name=l230 sig_type=std_logic lab=NF2}
 C {devices/lab_pin.sym} 2300 1080 0 0 {name=l231 sig_type=std_logic lab=V2}
 C {devices/lab_pin.sym} 2280 1050 0 0 {name=l232 sig_type=std_logic lab=VSS}
 T {Twin of Rfv1.} 2360 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=Cfix1 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1200 0 0 {name=Cnf1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1170 0 0 {name=l301 sig_type=std_logic lab=NF1}
+C {devices/lab_pin.sym} 2300 1230 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {NF1's AC ground, 0.5 pF (under 0.13 kohm at f0, against Rfv's 3.2 kohm): V1 sees the same Rfv to AC ground with FC high or low, so FC's release leaves the tank's loss, the amplitude and V1's average alone; NF1 carries about 2% of V1's swing, so the gate does not rectify it. Bottom plate on VSS.} 2360 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1350 0 0 {name=Cnf2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1320 0 0 {name=l303 sig_type=std_logic lab=NF2}
+C {devices/lab_pin.sym} 2300 1380 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {Twin of Cnf1.} 2360 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1500 0 0 {name=Cfix1 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1470 0 0 {name=l93 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 1900 1530 0 0 {name=l94 sig_type=std_logic lab=TN}
-T {Fixed tank MIM, TP to TN: sets the band centre (tt: code 7 or 8 at 2440 MHz).} 1960 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1650 0 0 {name=Cfix2 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
+T {Fixed tank MIM, TP to TN, 14.5 um square: sets the band centre with the drawn core's wiring (extracted, tt: code 9 covers 2400-2480 MHz).} 1960 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1650 0 0 {name=Cfix2 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1620 0 0 {name=l95 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1900 1680 0 0 {name=l96 sig_type=std_logic lab=TP}
 T {Its twin, reversed, so each tank node carries one bottom plate.} 1960 1620 0 0 0.2 0.2 {}
@@ -418,9 +404,9 @@ C {devices/lab_pin.sym} 2700 870 0 0 {name=l114 sig_type=std_logic lab=NL0}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l115 sig_type=std_logic lab=NM0}
 C {devices/lab_pin.sym} 2680 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 2760 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1050 0 0 {name=Mpl0
-L=0.15
-W=0.42
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 1050 0 0 {name=Mpl0
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -429,30 +415,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 1080 0 0 {name=l117 sig_type=std_logic lab=NL0}
 C {devices/lab_pin.sym} 2720 1020 0 0 {name=l118 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 2680 1050 0 0 {name=l119 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2720 1050 0 0 {name=l120 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep.} 2760 1020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 1200 0 0 {name=Cwa0
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 1170 0 0 {name=l121 sig_type=std_logic lab=NA0}
-C {devices/lab_pin.sym} 2700 1230 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 2760 1170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 1350 0 0 {name=Cwb0
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 1320 0 0 {name=l123 sig_type=std_logic lab=NB0}
-C {devices/lab_pin.sym} 2700 1380 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 2760 1320 0 0 0.2 0.2 {}
+T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 2760 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 0 0 0 {name=Ca1 model=cap_mim_m3_1 W=6.2 L=6.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 -30 0 0 {name=l125 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 3500 30 0 0 {name=l126 sig_type=std_logic lab=TP}
@@ -520,9 +490,9 @@ C {devices/lab_pin.sym} 3500 870 0 0 {name=l142 sig_type=std_logic lab=NL1}
 C {devices/lab_pin.sym} 3500 930 0 0 {name=l143 sig_type=std_logic lab=NM1}
 C {devices/lab_pin.sym} 3480 900 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 3560 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 1050 0 0 {name=Mpl1
-L=0.15
-W=0.42
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 1050 0 0 {name=Mpl1
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -531,30 +501,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3520 1080 0 0 {name=l145 sig_type=std_logic lab=NL1}
 C {devices/lab_pin.sym} 3520 1020 0 0 {name=l146 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 3480 1050 0 0 {name=l147 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 3520 1050 0 0 {name=l148 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep.} 3560 1020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 1200 0 0 {name=Cwa1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3500 1170 0 0 {name=l149 sig_type=std_logic lab=NA1}
-C {devices/lab_pin.sym} 3500 1230 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 3560 1170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 1350 0 0 {name=Cwb1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3500 1320 0 0 {name=l151 sig_type=std_logic lab=NB1}
-C {devices/lab_pin.sym} 3500 1380 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 3560 1320 0 0 0.2 0.2 {}
+T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 3560 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 0 0 0 {name=Ca2 model=cap_mim_m3_1 W=6.2 L=6.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 4300 -30 0 0 {name=l153 sig_type=std_logic lab=NA2}
 C {devices/lab_pin.sym} 4300 30 0 0 {name=l154 sig_type=std_logic lab=TP}
@@ -622,9 +576,9 @@ C {devices/lab_pin.sym} 4300 870 0 0 {name=l170 sig_type=std_logic lab=NL2}
 C {devices/lab_pin.sym} 4300 930 0 0 {name=l171 sig_type=std_logic lab=NM2}
 C {devices/lab_pin.sym} 4280 900 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 4360 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 1050 0 0 {name=Mpl2
-L=0.15
-W=0.42
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 1050 0 0 {name=Mpl2
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -633,30 +587,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4320 1080 0 0 {name=l173 sig_type=std_logic lab=NL2}
 C {devices/lab_pin.sym} 4320 1020 0 0 {name=l174 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 4280 1050 0 0 {name=l175 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 4320 1050 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep.} 4360 1020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4300 1200 0 0 {name=Cwa2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4300 1170 0 0 {name=l177 sig_type=std_logic lab=NA2}
-C {devices/lab_pin.sym} 4300 1230 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 4360 1170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4300 1350 0 0 {name=Cwb2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4300 1320 0 0 {name=l179 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 4300 1380 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 4360 1320 0 0 0.2 0.2 {}
+T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 4360 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 0 0 0 {name=Ca3 model=cap_mim_m3_1 W=6.2 L=6.2 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 5100 -30 0 0 {name=l181 sig_type=std_logic lab=NA3}
 C {devices/lab_pin.sym} 5100 30 0 0 {name=l182 sig_type=std_logic lab=TP}
@@ -724,9 +662,9 @@ C {devices/lab_pin.sym} 5100 870 0 0 {name=l198 sig_type=std_logic lab=NL3}
 C {devices/lab_pin.sym} 5100 930 0 0 {name=l199 sig_type=std_logic lab=NM3}
 C {devices/lab_pin.sym} 5080 900 0 0 {name=l200 sig_type=std_logic lab=VSS}
 T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 5160 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 1050 0 0 {name=Mpl3
-L=0.15
-W=0.42
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 1050 0 0 {name=Mpl3
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -735,102 +673,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 5120 1080 0 0 {name=l201 sig_type=std_logic lab=NL3}
 C {devices/lab_pin.sym} 5120 1020 0 0 {name=l202 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 5080 1050 0 0 {name=l203 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 5120 1050 0 0 {name=l204 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep.} 5160 1020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5100 1200 0 0 {name=Cwa3
-m=1
-value=9f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5100 1170 0 0 {name=l205 sig_type=std_logic lab=NA3}
-C {devices/lab_pin.sym} 5100 1230 0 0 {name=l206 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 5160 1170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5100 1350 0 0 {name=Cwb3
-m=1
-value=9f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5100 1320 0 0 {name=l207 sig_type=std_logic lab=NB3}
-C {devices/lab_pin.sym} 5100 1380 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {Wire-load estimate (delete once the core is drawn).} 5160 1320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1200 0 0 {name=Cw1
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l209 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l210 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: TP routing (delete once the core is drawn).} 360 1170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1350 0 0 {name=Cw2
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1320 0 0 {name=l211 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 300 1380 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: TN routing (delete once the core is drawn).} 360 1320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1500 0 0 {name=Cw3
-m=1
-value=80f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1470 0 0 {name=l213 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 300 1530 0 0 {name=l214 sig_type=std_logic lab=VSS}
-T {Estimate of the MIM bottom plates on TP (Cc, Cdc, bank, Cfix), which the kit's cap_mim_m3_1 model lacks (delete once the core is drawn).} 360 1470 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1650 0 0 {name=Cw4
-m=1
-value=80f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1620 0 0 {name=l215 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 300 1680 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {Estimate of the MIM bottom plates on TN (delete once the core is drawn).} 360 1620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1800 0 0 {name=Cw5
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1770 0 0 {name=l217 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 300 1830 0 0 {name=l218 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: CS (delete once the core is drawn).} 360 1770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1950 0 0 {name=Cw6
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1920 0 0 {name=l219 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 300 1980 0 0 {name=l220 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: G1 (delete once the core is drawn).} 360 1920 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2100 0 0 {name=Cw7
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2070 0 0 {name=l221 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 300 2130 0 0 {name=l222 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: G2 (delete once the core is drawn).} 360 2070 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2250 0 0 {name=Cw8
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2220 0 0 {name=l223 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 300 2280 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: V1 (delete once the core is drawn).} 360 2220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2400 0 0 {name=Cw9
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2370 0 0 {name=l225 sig_type=std_logic lab=V2}
-C {devices/lab_pin.sym} 300 2430 0 0 {name=l226 sig_type=std_logic lab=VSS}
-T {Wire-load estimate: V2 (delete once the core is drawn).} 360 2370 0 0 0.2 0.2 {}
+T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 5160 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1500 0 0 {name=Mof0
 L=0.15
 W=1

@@ -1,5 +1,6 @@
 * bias_wake: fratail_bias woken as the sequencer does it, residuals at fast-charge release
-* Sleep (EN low, FC high) from t = 0; EN rises at 50 ns (FC stays high); FC falls at 380 ns;
+* Sleep (EN low, FC high) from t = 0; EN rises at 50 ns (FC stays high); FC falls at 394 ns, the
+* shortest window (344 ns after PD falls: the 12th gated REFCLK edge);
 * run to 60 us. Residual = output just after FC falls (charge injection included) less its
 * settled running value at 60 us (VBN's filter is 250 k with 20 pF + 10 pF: 7.5 us, 8 time constants).
 * Limits (R8): VBN, VDC within 0.5 %, VVB within 2 mV.
@@ -11,8 +12,8 @@ VBS vbs 0 1.8
 IB vbs ibias 50u
 VEN en 0 pwl(0 0 50n 0 50.1n {vdd})
 VENB enb 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
-VFC fc 0 pwl(0 {vdd} 380n {vdd} 380.1n 0)
-VFCB fcb 0 pwl(0 0 380n 0 380.1n {vdd})
+VFC fc 0 pwl(0 {vdd} 394n {vdd} 394.1n 0)
+VFCB fcb 0 pwl(0 0 394n 0 394.1n {vdd})
 xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss fratail_bias
 CBN vbn 0 10p
 CDC1 vdc 0 2p
@@ -24,21 +25,21 @@ CBB vbb 0 1p
 .control
 tran 0.1n 60u 0 1n
 let ivdd = -i(VDD)
-meas tran m_bn_pre find v(vbn) at=379.9n
-meas tran m_bn_rel find v(vbn) at=382n
+meas tran m_bn_pre find v(vbn) at=393.9n
+meas tran m_bn_rel find v(vbn) at=396n
 meas tran m_bn_fin find v(vbn) at=60u
-meas tran m_dc_rel find v(vdc) at=382n
+meas tran m_dc_rel find v(vdc) at=396n
 meas tran m_dc_fin find v(vdc) at=60u
-meas tran m_g1_rel find v(g1) at=382n
+meas tran m_g1_rel find v(g1) at=396n
 meas tran m_g1_fin find v(g1) at=60u
-meas tran m_vb_pre find v(vvb) at=379.9n
-meas tran m_vb_rel find v(vvb) at=382n
+meas tran m_vb_pre find v(vvb) at=393.9n
+meas tran m_vb_rel find v(vvb) at=396n
 meas tran m_vb_fin find v(vvb) at=60u
-meas tran m_v1_rel find v(v1) at=382n
+meas tran m_v1_rel find v(v1) at=396n
 meas tran m_v1_fin find v(v1) at=60u
 meas tran m_bb_fin find v(vbb) at=60u
 meas tran m_ib_fin find v(ibias) at=60u
-meas tran m_ifc avg ivdd from=300n to=379n
+meas tran m_ifc avg ivdd from=300n to=393n
 let bbx = 0.99 * m_bb_fin
 meas tran m_t_bb when v(vbb)=bbx rise=1
 let bnx = 0.995 * m_bn_fin

@@ -53,7 +53,8 @@ let vbn_v = v(vbn)
 print cs_op_v vbn_v
 run
 let vd = v(tp)-v(tn)
-* Each name is set before its measure: a failed meas assigns nothing.
+* Each name is set before its measure: a failed meas assigns nothing. No measure is named as a
+* net (a vector b2 would stand for v(b2) in the stress probes below).
 let t1 = -1
 let t2 = -1
 meas tran t1 when vd=0 rise=1 td=100n
@@ -82,24 +83,25 @@ let ic2 = itail*cos(w2*time)
 let is2 = itail*sin(w2*time)
 let itdc = -1
 let imcdc = -1
-let a2 = 0
-let b2 = 0
+let f2c = 0
+let f2s = 0
 meas tran itdc avg itail from=t1 to=t2
 meas tran imcdc avg imc from=t1 to=t2
-meas tran a2 avg ic2 from=t1 to=t2
-meas tran b2 avg is2 from=t1 to=t2
+meas tran f2c avg ic2 from=t1 to=t2
+meas tran f2s avg is2 from=t1 to=t2
 if itdc <= 0 or imcdc < 0
   echo core_osc: the tail current measure failed
   quit 1
 end
 let itail_ma = itdc*1000
 let imc_ma = imcdc*1000
-let i2f_pct = 2*sqrt(a2^2+b2^2)/itdc*100
+let i2f_pct = 2*sqrt(f2c^2+f2s^2)/itdc*100
 * Stress over the whole run, as the wake bench takes it (scripts/stress_probes.tcl): |vgs|, |vgd|,
-* |vds| of every 1.8 V device in the core and the varactors' gate to well (Mc1, Mc2 are thick
+* |vds| of every 1.8 V device in the core (the charge dummies' source and drain are one node, so
+* their |vgs| alone) and the varactors' gate to well (Mc1, Mc2 are thick
 * oxide, Mcl1, Mcl2 3.3 V devices). Compare stress_v with wake.stress_v (which adds the bias and
 * the buffer and covers waking and going to sleep).
-let sv = vector(59)*0
+let sv = vector(65)*0
 let sv[0] = vecmax(abs(v(tn)-v(xdut.cs)))
 let sv[1] = vecmax(abs(v(tn)-v(tp)))
 let sv[2] = vecmax(abs(v(tp)-v(xdut.cs)))
@@ -159,6 +161,12 @@ let sv[55] = vecmax(abs(v(en)-v(xdut.no2)))
 let sv[56] = vecmax(abs(v(b3)-v(en)))
 let sv[57] = vecmax(abs(v(b3)-v(xdut.no3)))
 let sv[58] = vecmax(abs(v(en)-v(xdut.no3)))
+let sv[59] = vecmax(abs(v(fc)-v(xdut.nf1)))
+let sv[60] = vecmax(abs(v(fcb)-v(xdut.nf1)))
+let sv[61] = vecmax(abs(v(fc)-v(xdut.nf2)))
+let sv[62] = vecmax(abs(v(fcb)-v(xdut.nf2)))
+let sv[63] = vecmax(abs(v(fc)-v(vvb)))
+let sv[64] = vecmax(abs(v(fcb)-v(vvb)))
 let stress_v = vecmax(sv)
 * stress_swing_v leaves out the lift switches Mpl0-3 and Mof0-3, whose gate and source sit on rails (static,
 * exactly VDD in one state by design); every other device here carries tank swing (budget 1.93 V).
@@ -188,7 +196,7 @@ let sw[56] = 0
 let sw[57] = 0
 let sw[58] = 0
 let stress_swing_v = vecmax(sw)
-set snames = ( M1_vgs M1_vgd M1_vds M2_vgs M2_vgd M2_vds Mb_vgs Mb_vgd Mb_vds Mfv1_vgs Mfv1_vgd Mfv1_vds Mfvp1_vgs Mfvp1_vgd Mfvp1_vds Mfv2_vgs Mfv2_vgd Mfv2_vds Mfvp2_vgs Mfvp2_vgd Mfvp2_vds Xv1_vgw Xv2_vgw Msw0_vgs Msw0_vgd Msw0_vds Mpl0_vgs Mpl0_vgd Mpl0_vds Msw1_vgs Msw1_vgd Msw1_vds Mpl1_vgs Mpl1_vgd Mpl1_vds Msw2_vgs Msw2_vgd Msw2_vds Mpl2_vgs Mpl2_vgd Mpl2_vds Msw3_vgs Msw3_vgd Msw3_vds Mpl3_vgs Mpl3_vgd Mpl3_vds Mof0_vgs Mof0_vgd Mof0_vds Mof1_vgs Mof1_vgd Mof1_vds Mof2_vgs Mof2_vgd Mof2_vds Mof3_vgs Mof3_vgd Mof3_vds )
+set snames = ( M1_vgs M1_vgd M1_vds M2_vgs M2_vgd M2_vds Mb_vgs Mb_vgd Mb_vds Mfv1_vgs Mfv1_vgd Mfv1_vds Mfvp1_vgs Mfvp1_vgd Mfvp1_vds Mfv2_vgs Mfv2_vgd Mfv2_vds Mfvp2_vgs Mfvp2_vgd Mfvp2_vds Xv1_vgw Xv2_vgw Msw0_vgs Msw0_vgd Msw0_vds Mpl0_vgs Mpl0_vgd Mpl0_vds Msw1_vgs Msw1_vgd Msw1_vds Mpl1_vgs Mpl1_vgd Mpl1_vds Msw2_vgs Msw2_vgd Msw2_vds Mpl2_vgs Mpl2_vgd Mpl2_vds Msw3_vgs Msw3_vgd Msw3_vds Mpl3_vgs Mpl3_vgd Mpl3_vds Mof0_vgs Mof0_vgd Mof0_vds Mof1_vgs Mof1_vgd Mof1_vds Mof2_vgs Mof2_vgd Mof2_vds Mof3_vgs Mof3_vgd Mof3_vds Mfvdp1_vgs Mfvdn1_vgs Mfvdp2_vgs Mfvdn2_vgs Mvbdp_vgs Mvbdn_vgs )
 set stress_at = none
 set swing_at = none
 let k = 0

@@ -48,9 +48,14 @@ a 4 ps step, averages over its last 15 ns) finds how far the slow capacitor-held
 G2 at that average (they have a DC path) and V1 V2 as far the other way about their DC level
 (charge conservation), so they run at their running averages, and measures frequency over 20
 cycles after 45 ns and the buffer swing (differential peak to peak into 50 fF a side). Maximum
-step 2 ps in pass 2 (the trapezoidal rule reads 0.2 MHz low there, R14). The code search starts
-at code 8 and steps towards the code whose band centre is nearest 2440 MHz while the margin
-min(2400 - f_lo, f_hi - 2480) grows; at most 6 codes.
+step 2 ps in pass 2 (the trapezoidal rule reads 0.2 MHz low there, R14). The code search judges
+the margin min(2400 - f_lo, f_hi - 2480) of each code it runs: code 8, then the code that a step
+of about 20 MHz a code predicts from code 8's band centre, then the code that the two centres'
+slope predicts, then the neighbours of the best code so far until the best has both neighbours
+measured and no better (or lies at the bank's end). At most 8 codes: a search that ends there
+without that proof prints no margin and the run fails. (The first cut stepped one code at a
+time from code 8 and stopped after 6, short of the best code once the drawn core moved the band
+by 7 codes.)
 
 ## wake (`scripts/wake.tcl` running `benches/wake_ref.sp` and `benches/wake_woken.sp`)
 
@@ -58,14 +63,18 @@ Two decks, because Icarus's VVP runs once in an ngspice session. Both use one ma
 the trapezoidal rule's frequency error cancels in df (R14).
 
 - The reference holds fratail_vco awake (EN high, FC low throughout) and starts its slow nodes at
-  their running averages (second review, case 1): pass 1 (400 ns from the awake operating point;
-  averages over 100 whole cycles from 340 ns, once the amplitude has settled) finds where each
-  average goes once the tank swings; pass 2 (400 ns) starts the nodes with a DC path there (G1 G2
-  behind Rdc and the clamps; the bias's filtered outputs VDC, VVB and VBN) and V1 V2, which have
-  none, as far the other way about their DC level. It prints frequency, current and power over 150
-  whole cycles from 300 ns, the slow nodes' averages over the same cycles (avg_*), the amplitude
-  over 380-400 ns, and the drift: ref_drift_mhz compares the frequency over 150 cycles from
-  200 ns with that from 300 ns (project row wake_ref_steady).
+  their running averages (second review, case 1). Pass 1 (400 ns from the awake operating point)
+  averages each slow node over 100 whole cycles from 160, 250 and 340 ns. The nodes with a DC
+  path that settles within the run (G1 G2 behind Rdc and the clamps; the bias's filtered outputs
+  VDC, VVB and VBN; VDC settles with a time constant of about 120 ns once the clamps load it)
+  start pass 2 at the limit of their three averages (Aitken's extrapolation of a decaying
+  exponential; the last average where the steps do not shrink). V1 V2, behind the long Rvb,
+  start as far the other way about their DC level as the swing moved them. VTUNE, behind the
+  loop filter's 10 kohm and 5 pF, is displaced by the tank's common mode through the varactors'
+  wells when the swing starts and settles in about 100 ns. Pass 2 (500 ns) prints frequency,
+  current and power over 150 whole cycles from 400 ns, the slow nodes' averages over the same
+  cycles (avg_*), the amplitude over 480-500 ns, and the drift: ref_drift_mhz compares the
+  frequency over 150 cycles from 300 ns with that from 400 ns (project row wake_ref_steady).
 - The woken run starts asleep (PD high, REFCLK running, the sequencer's sleep state at the
   operating point) and PD falls at 37.2 ns, 1.06 ns before a REFCLK rising edge: the clock gate
   passes that edge, so the fast-charge window is the shortest the sequencer makes (FC falls on
@@ -108,12 +117,110 @@ Each feedback amplifier of the macro (today the bias's VBN fast-charge buffer) w
 broken at a high-impedance node and its real load, in .ac; pm_deg is the least phase margin.
 The deck's header says how the loop is broken.
 
-## pnoise and shaping (`scripts/pnoise.tcl`, `scripts/shaping.tcl`)
+## pnoise and shaping (`scripts/pnoise.tcl`, `scripts/isf.tcl`, `scripts/shaping.tcl`)
 
-Hajimiri's impulse-sensitivity estimate; the method stands in the header of `scripts/pnoise.tcl`,
-step by step (settling start, ISF from charges at 16 phases on TP and CS, densities at frozen
-operating points with the 2% current check, white, 1/f³ and FM terms). The FM term counts every
-slow node of the plan's section 6: G1 G2 V1 V2 VBN VDC VVB and the VTUNE pin, whose loop-filter
-resistor is noiseless in the bench (the loop filter's noise belongs to the synthesiser); the
-bench prints K_n for each, k_vtune_mhz_per_v among them, for the datasheet. The shaping bench
-makes the same estimate on a copy whose Mc gates sit on VDC (a plain tail) at equal tail current.
+Hajimiri's impulse-sensitivity estimate on fratail_vco held awake (EN high, FC low), at VTUNE
+0.75 V. `scripts/isf.tcl` holds the arithmetic (waveform reading, the injection runs, the sums)
+that the tcltest cases check; `scripts/pnoise.tcl` builds and runs the decks. Any failed
+simulation, unread value or failed check ends the bench non-zero with no l1m_dbc.
+
+- Code: 40 ns runs at VTUNE 0.75 V (2 ps maximum step) from the awake operating point and a
+  0.5 pC kick find the bank code whose frequency is nearest 2440 MHz; that code alone is settled.
+  Newton starts at the awake levels (tank at VDD, V1 V2 at 1 V, each bank bit's nets at 0.31 V
+  on, VDD/2 off), as in the tune and wake benches.
+- The running state: a run's state at its last time point (every net's voltage but those an
+  ideal source drives, the inductors' inner nets and the devices' own inner nodes; every
+  inductor's current) is carried into the next run whole, by .ic of every net and, since the
+  inductors are shorts in the transient's operating point, a source across each that carries
+  the difference for that point alone and falls to zero in 0.1 ps. A run so started continues
+  the one it comes from (checked at ff_cold: TN within 2.4 mV of the uninterrupted run over
+  10 ns, VDC within 17 uV). Every run after the first settling pass, the ISF runs and the K_n
+  runs take one fixed step (2 ps, `option trtol=1e6`, so no run's step depends on its charge).
+- Settling (pn::settle): pass 0 (150 ns at 5 ps from the operating point and the kick) holds
+  each filtered output of the bias (VDC, VVB, VBN) and the VTUNE pin at the far end of its
+  filter resistor (10 mS, a behavioural source that is zero at the operating point) while the
+  swing builds and the core's gates settle. Each later pass (80 ns, from the last one's state)
+  averages the slow nets over 20-40, 40-60 and 60-80 ns (whole periods). The amplitude's change
+  over the last two windows, carried over the ISF runs' length (338 periods), ends the search
+  under 0.25%; else the next pass starts from this state with: VDC VVB VBN and VTUNE, after
+  their hold, at their feed's average (with the gates settled no other DC current should enter
+  them), and later at the limit of their own three averages (a decaying exponential's; none if
+  the steps do not shrink: at ss_cold VDC settles 0.35 mV above its feed); G1 G2 moved with VDC
+  by as much (the clamps tie their peaks to VDC within nanoseconds, so VDC moved alone springs
+  back); the bank's nets at the limit of their own averages; V1 V2, which float behind Rvb
+  (microseconds), with NF1 NF2 that a resistor alone ties to them, at VVB's average,
+  where Rvb leaves them. Pairs (G1 G2, V1 V2, NF1 NF2, NAk NBk) are extrapolated on their mean
+  (a slow differential swap of the halves cancels there) and move to one level. At most six
+  passes; the sixth is accepted up to 0.5%, else the bench fails. Each pass prints its
+  amplitudes and the largest moves.
+- ISF: three runs from the settled state (no kick), 16 charges on TP then 16 on CS, each slot 10
+  periods, the first after 18 periods: a reference run with the same sources at zero charge, a
+  run at full charge (0.5% of q_max for a 2 pF node at 0.25 V, checked under 1% of the measured
+  q_max), and a run at half charge on TP (lin_pct; over 10% fails). The full and half runs must
+  take the reference run's time points (the half run up to its last slot), else the bench fails.
+  The amplitude of TP before the first slot and after the last must agree within 0.5%
+  (amp_drift_pct); the slow nets' averages over the 16 periods before the first slot and the
+  last 16 are printed (slow_drift_mv). Gamma = dphi q_max / dq, q_max = C_TP A_TP, C_TP from the
+  first charge's voltage step.
+- Densities: at each of the 16 TP phases an operating point frozen from the reference run's own
+  time point at the slot: TP TN CS, G1 G2 V1 V2 VBN and every net of the bias and the buffer forced
+  by ideal sources; the core's other capacitor-held nets fed through 1 kH (held for the
+  operating point, free for .noise). Each MOSFET's drain, gate and body reach their nets through
+  noiseless offsets set so that its internal Vgs, Vds, Vbs equal the transient's (the kit's
+  diffusion resistance and body network carry charge currents in the transient), corrected up
+  to five times while any current is over 0.2% off. A phase passes
+  only if every MOSFET's conduction current matches the transient's within 2% (floor 10 uA);
+  one miss fails the run (worst_mismatch_pct, project row pnoise_phases). .noise with sqrnoise;
+  any negative or non-number density fails. The output is G_TP I_TP + G_TN I_TN + G_CS I_CS
+  (CCVS), so a device on two ISF nodes keeps its correlation; G_TN(phi) = G_TP(phi + pi).
+- L = white + flicker + FM at 1 MHz: white from the weighted density at f0, (1/2pi) int S dphi /
+  (2 q_max^2 dw^2); flicker from each MOSFET's excess at 1 MHz over f0, [mean sgn(h) sqrt(E)]^2 /
+  (2 q_max^2 dw^2) (R3); FM = S_F(1 MHz) / (2 df^2), S_F the density of F = sum K_n v(n) over G1
+  G2 V1 V2 VBN VDC VVB and the VTUNE pin (S8), at the DC point with TP TN CS forced to their
+  cycle averages. K_n: a 16 ns run from the settled state with the node (and the nets that float
+  with it) 10 mV up and the DC current that holds it there at the DC point, against the settled
+  state itself, frequency over 4-16 ns, per unit of that current times the node's DC resistance.
+  The loop filter's resistor is noiseless (its noise belongs to the synthesiser);
+  k_vtune_mhz_per_v is printed for the datasheet. Each K run prints how far every slow node
+  moved (VDC's run moves G1 G2 through Rdc, VTUNE's moves V1 V2 through the varactors: those
+  shares are also in the followers' own terms, so the sum can overstate).
+
+Time steps (R14): the fixed 2 ps of the ISF runs, the K_n runs and the frozen phases' probes
+was checked against 1 ps (`PNOISE_STEP=1e-12`, the settling passes at 2 ps in both,
+`PNOISE_SETTLE_STEP=2e-12`; one copy of the project and its netlists of 11:37, ff_cold, the
+corner nearest its limit):
+
+| Step | l1m_dbc | worst_mismatch_pct | white | flicker | FM | gamma_rms_tp | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 1 ps | -107.63 | 0.255 | -123.72 | -122.33 | -107.89 | 0.1653 | 353 |
+| 2 ps | -107.65 | 0.195 | -123.62 | -122.90 | -107.89 | 0.1685 | 249 |
+
+l1m_dbc moves by 0.02 dB (0.5% of the noise power; a tenth of the limit read as 10% of the
+power is 0.41 dB) and worst_mismatch_pct by 0.06 (a tenth of its 2% is 0.2). The flicker term
+moves by 0.6 dB: it rests on the small mean of each device's effective ISF. The settling passes
+at 1 ps themselves (tried) settle more slowly than at 2 ps.
+
+The shaping bench makes the same estimate on a copy whose Mc gates sit on VDC (a plain tail) at
+equal tail current.
+
+## Crossings (issue 6, item 10)
+
+Each block's shortest bench, run once outside CI (`signoff sim signoff/blocks.toml BENCH --corner
+C`, schematics of issue 6's final cut) at three corners that the five do not pair: ss at 1.62 V
+and -40 C with resistors and capacitors low (x_ss_cold_rclow), ff at 1.62 V and 85 C with them
+high (x_ff_lowv_hot), and ff at 1.98 V and -40 C with them high (x_ff_cold_rchigh).
+
+| Block, bench | x_ss_cold_rclow | x_ff_lowv_hot | x_ff_cold_rchigh | Budget |
+|---|---|---|---|---|
+| core, core_osc: amplitude, tail 2f0 content | 587 mV, 28.7% | 661 mV, 29.1% | 570 mV, 40.7% | 0.45 V; 2f0 at least 30% |
+| core, core_osc: stress_v (core alone) | 1.62 V | 1.62 V | 1.98 V | 1.98 V |
+| bias, bias_dc: VBN, VDC, VVB running | 0.924, 1.034, 0.758 V | 0.883, 0.828, 1.138 V | 0.886, 0.933, 1.114 V | (working point) |
+| bias, bias_dc: supply current running, asleep | 655 uA, 0.19 nA | 682 uA, 0.40 nA | 706 uA, 0.28 nA | - |
+| buffer, buf_swing: output swing (at 0.2 V of tank amplitude) | 655 (596) mVpp | 821 (724) mVpp | 916 (843) mVpp | 600 mVpp |
+
+Every block works at the three crossings. Misses of a plan budget, none of a row: the tail's 2f0
+content is 28.7% and 29.1% at the first two (budget 30%, R1; the shaping gain is judged by the
+shaping bench at tt), and the buffer's swing at 0.2 V of tank amplitude is 596 mVpp at
+x_ss_cold_rclow (budget 600 mVpp; at the core's running amplitude it is 655 mVpp). VVB, made from
+a resistor ratio, falls to 0.758 V with resistors low at ss: the varactors' working point moves
+with it (tune_cover is judged at the five corners).

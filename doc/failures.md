@@ -299,3 +299,295 @@ limit that is still missed are counted under that limit.
   0.31 V, off ones near VDD/2). On the decks of that failing run: the woken run's operating
   point then completes in dynamic gmin stepping with no error, and the reference's converges in
   plain Newton (V1 0.863 V, VVB 0.863 V).
+- **The wake reference still drifted after the fix above** (0.136 MHz at ss_cold code 0, 0.113
+  at ff_cold code 0, runs of issue 6 on the mid-issue netlists). Cause, from pass 2's slow nodes
+  written out over 50 ns windows: at ss_cold VDC was still falling (a time constant of about
+  120 ns once the clamps load it: pass 1's last average was not its limit) and the amplitude
+  with it; at ff_cold VTUNE, behind the loop filter's 10 kohm and 5 pF, was lifted 6.5 mV by the
+  tank's common mode through the varactors' wells when the swing started, and settled in about
+  100 ns. Fix: pass 1 averages over three windows and starts G1 G2 VDC VVB VBN at Aitken's limit
+  of the three; pass 2 runs 500 ns and compares the frequency from 400 ns with that from 300 ns
+  (0.013 MHz at ss_cold, 0.041 at ff_cold, 6 CPU-s more a run).
+
+## The drawn core (issue 6)
+
+- **The extracted band sat about 150 MHz below the schematic's.** With the core drawn, tt
+  code 8 ran 2273-2427 MHz against 2358-2518 at the schematic's code 10 (run of tune on the
+  extracted core at tt). Cause: the drawn tank carries about 0.22 pF more, differential: TP to
+  VTUNE 130 fF (the varactors' tap lines under the tank plane), TP to VSS 75 fF, TP to TN 65 fF,
+  TP to V1 199 fF beside Cc (the layout's varactor fingers, 84 of 10/0.18 a side, carry about
+  10% less charge in the kit's model than the schematic's 420 of 2/0.18 of the same area, in one
+  transient deck with both, which works the other way). At ss_cold code 0 sat only 20 MHz above the band's foot at
+  mid-tune. Fix: Cfix1 and Cfix2 from 16.1 to 14.5 um square, schematic and layout: tt code 9
+  (margin 43.4 MHz), ss_cold code 6 (25.9), ff_hot code 13 (42.9), extracted (runs of tune after
+  the change).
+- **The tune bench's code search stopped short of the best code on the extracted core.** It
+  stepped one code at a time from code 8 and stopped after 6 codes: at tt it ended at code 3
+  with the margin still growing. Fix: a search that jumps to the predicted code and proves the
+  best code by its two neighbours, failing if it can't within 8 codes (doc/benches.md).
+- **The extracted core simulated about seven times slower than the schematic** (tune at tt
+  did not end in 16 CPU-minutes against 107 s on the schematic). Cause: Magic writes one
+  instance a finger, and each of the 168 varactor fingers is a subcircuit of nonlinear
+  behavioural elements. Fix: layout/merge_parallel.tcl writes each group of parallel fingers of
+  one size as one instance with m (84 varactor instances and one with m = 84 give the same charge and current to six digits in one transient deck), and the
+  sign-off simulates that netlist (extracted in signoff/fratail.toml): tune at tt 169 CPU-s for
+  3 codes.
+- **Magic's full DRC flags licon.16 ("all taps must be contacted") on every varactor finger (168
+  items); KLayout's deck is clean there.** Cause: the kit's Magic rule deck (sky130A.tech of
+  open_pdks 1.0.493, Magic 8.3.629) lists the varactor channel type among the n-taps and flags
+  every such region not joined to a contacted tap. The kit's own cap_var_lvt from its own Magic
+  generator, placed alone, gets the same item once a finger, in memory and after a GDS round
+  trip. No fix in the drawing: make core's Magic step fails on every other item and prints these
+  as unmet; signoff's drc fails on them (signoff/pending, a 'tool:' row).
+- **core_amplitude read 0.29 V at ss_cold (limit 0.45), a fault of the bench.** Cause: the
+  core-alone bench held VDC at a fixed 0.93 V, while the bias makes VDC from a thick-oxide copy
+  of Mc that gives 1.046 V at ss_cold, so the shaping tail was nearly off; and it judged a fixed
+  code 8, which at ss_cold lies below the band where the macro never runs. Fix: VDC and VVB from
+  stand-ins built as the bias builds them, and the code nearest 2440 MHz found by two short runs
+  at codes 0 and 15: 0.573 V at tt (code 2), 0.611 V at ss_cold (code 0), 0.575 V at ff_hot
+  (code 6), extracted, before the Cfix change.
+- **Mpl2 and Mpl3 gate-source 1.9802 and 1.9804 V in the sequences bench at ff_hot (schematic;
+  1.9985 V in an earlier run).** Cause: in sleep at code 0 ENB (their gate) and B (their source)
+  sit on opposite rails, exactly VDD; B, driven through 1 kohm, dips below VSS as EN falls
+  (through Mof's gate) and again as the off switch's channel nodes discharge through Msw's gate
+  overlap, a dip that a capacitor on B cannot stop. Fix: Mpl0-3 thick oxide (pfet_g5v0d10v5
+  1/0.5, as strong as the thin 0.42/0.15 at ss_cold), schematic and layout.
+- **The fast-charge dummies Mfvdp1/2 and Mvbdp read 1.9833 V (ff_hot) and 1.9815 V (ff_cold)
+  gate-source in the sequences bench (open).** They sit at exactly VDD in sleep by their
+  function (gate FC high, channel on NF or VVB at VSS); FC rises 3.3 mV above VDD through its
+  1 kohm drive when VVB starts its fast charge (the channels of the bias's FC-gated switches on
+  VVB), and VVB dips below VSS at PD's edges. A capacitor on FC inside the core would need about
+  2 pF. The cause is in the bias (see the bias's notes below).
+
+
+## fratail_bias and fratail_buf (issue 6: sleep-entry stress, the VBN buffer, stability)
+
+Figures from sequences, wake, bias_wake, bias_offset and stability runs made with signoff sim on
+the schematics during issue 6.
+
+- **Buffer tail MT drain-source 2.015 V at wake (sequences, ff_hot, code 0, 61.5 ns).**
+  Cause: in sleep the pair's common source CSB floats near VDD - Vt (1.72 V; pair gates at VDD
+  through the tank, MT off). When VBB rises at wake (0 to 0.56 V in 4 ns) MT's gate-drain
+  capacitance lifts the floating CSB to 2.015 V before MT conducts.
+  Fix: a tail cascode MTC (nfet_01v8 80/0.15, gate on VDD) between CSB and MT. MT's drain XT
+  stays below VDD - Vt in sleep; VBB's kick lands on XT (max 1.90 V, under the 1.93 budget)
+  and no device holds CSB against VSS.
+  Figures: xbuf.xmt ds 2.0150 V -> under 1.96 V (not listed over 1.96 V in the diag).
+- **Bias devices at exactly VDD overshot by control and coupling edges (sequences, ff_cold/ff_hot).**
+  Cause: in sleep (EN 0, ENB 1, FC 1, FCB 0) and while running, about 40 pairs of 1.8 V devices
+  sat at exactly VDD (a gate at one rail over a channel at the other: sleep pull-downs on ENB,
+  PG pull-up on EN, TG halves on FC with VDC/VVB/VBN at VSS, the PGF gate, the buffer's
+  header, MOB with VOA at VDD over VBO at VSS while running). Any millivolt of overshoot on PG,
+  FC, ENBH or undershoot on VBB, VBN, VVB (coupling through the 1 kohm control drivers and
+  gate capacitances) put them over 1.98 V: worst 2.0062 V (ff_cold, MPBB ds), 2.0032 V (ff_hot,
+  MPBB ds), 1.998 V (MTBNN gd in the PD glitch), 1.991 V (MHO gs), 1.985 V (MPU gs).
+  Fix: (a) every switch on a control line whose channel can sit at the other rail is thick oxide
+  (nfet/pfet_g5v0d10v5, 5 V devices, plan R5): MDIV, MPU, MSBN, MSDC, MSVB, MSBB, MNO, MTGD,
+  MPUA, MPDA, MHO, MTBNN, new MHF, MNF, MPK, MPCS; (b) the mirror outputs MPBB, MPVB, MPDC get
+  PMOS cascodes with the gate on VSS (MPBC, MPVC, MPDCC) and MNR an NMOS cascode with the gate on
+  VDD (MNRC), so PG at VDD is never across one device against a node at VSS; (c) the PGF
+  transmission gate (MTGN, MTGP, MPUF) is gone: MPCB sits on PG with a thick switch (MPCS, FCB)
+  in its drain; (d) the buffer's header is two thick devices in series (MHO on ENBH, MHF on FCB)
+  with two pull-downs (MNO, MNF), so VOA, DA, VBO are low while running as in sleep; MSBO (VBO
+  to VSS) is replaced by MPK, which parks VBF at M0's node (= VBN while running) so the output
+  TG sees about VBN at both ends; (e) the lvt p halves MTGSP, MDVP (their gates at a rail over
+  a channel at the other) are gone.
+  Figures: worst bias device 2.0062 V (ff_cold) / 2.0032 V (ff_hot); the next two notes follow them.
+- **Floating cascode sources coupled below VSS (iteration 1, ff_hot).**
+  Cause: with the cascodes' gates on VSS their sources (YVB, YDC, YBB) float near |Vtp| in
+  sleep; PG falling 1 V at wake coupled them to -0.2 V through the mirror devices' gate-drain
+  capacitance: MPVB ds 2.1786 V, MPDC 2.1336 V, MPBB 2.1088 V at 54.4 ns.
+  Fix: MIM holds on the floating sources: CYVB 1 pF, CYDC 0.25 pF, CYBB 0.25 pF.
+  Figures: MPVB ds 2.1786 V -> 1.9632 V (ff_hot); ff_cold 1.9753 V -> under 1.96 V.
+- **FC kicked over VDD by the bias's own TG halves (iteration 2, ff_hot).**
+  Cause: the thick n halves of the VVB and VDC bypass TGs (gate FC) are on while VVB and VDC
+  rise at 0.1 V/ns at wake; their gate-channel capacitance lifted the shared FC net (1 kohm
+  driver) to 1.9833 V at 62 ns, and the core's FC-gated dummies (xcore.xmfvdp1/2, channel at
+  VSS) read 1.9833 V.
+  Fix: the VVB and VDC bypasses are their lvt p halves alone (MTVBN, MTDCN and the dummy MDVN
+  removed); MTBNN cut to 8/0.5; the thick FC gates left in the bias (MTBNN, MPUA) hang on FCI,
+  FC through 10 k (RFCI). MSVB moved from VVB to NVB, so ENB's falling edge no longer pulls VVB
+  (and the core's xmvbdp, channel on VVB) below VSS.
+  Figures: FC over VDD at 62 ns 3.3 mV -> 0; worst stress 1.98332 -> 1.98153 V (core devices,
+  at the wake edge, see open items).
+- **Stability bench voided by a varactor-model error.**
+  Cause: gmin stepping on the way to the operating point drove the core varactor model's
+  argument out of range ("-806.683 out of range for cosh" in xxv2); the operating point then
+  converged, but the error voids the run.
+  Fix: `.option gminsteps=0` in benches/stability.sp (source stepping; same operating point).
+  Figures: no value -> pm_deg 82.77 deg at tt on the old bias.
+- **Buffer offset from the header's drop and unequal mirror Vsd (S10).**
+  Cause: after the header change above the two thick-oxide header devices (80/0.5 each) dropped 0.22 V at 400 uA at
+  ss_cold; with MOA (lvt 160/4) needing 1.06 V of Vsg, DA fell to 0.34 V, below the NMOS
+  cascodes' drain limit: offset -13.9 mV (ss_cold), -8.5 mV (ss_hot). The mirror sides' Vsd
+  differed by -574 to +192 mV across corners (S10).
+  Fix: header devices 240/0.5 each (MHF on top, on FCB; MHO below, on ENBH, so VOA's rise at wake
+  no longer couples into the shared FCB net: FCB had been lifted 52 mV); MOA/MOB 320/2 (Vsg 0.87 V
+  at ss_cold); PMOS cascodes MQA/MQB (lvt 320/0.5) on one gate VCP from a diode MQD (5/0.5) fed by
+  MQS (copy of M0 on GA), so MOA and MOB sit at equal Vsd; pair MBA/MBB 480/1 (the pair's Vt
+  mismatch was nearly all of the spread).
+  Figures (bias_offset): systematic -13.9..+0.36 mV -> -0.67..+0.72 mV; mirror Vsd difference
+  -574..+540 mV -> -9..+26 mV; sigma at tt 0.46 mV (3-sigma 1.38) -> 0.277 mV (0.83), ss_cold
+  0.294 (0.88), ff_hot 0.273 (0.82), 30 samples each.
+- **Input TG n half alone at threshold at ss_cold (GA 0.17 V over IBIAS).**
+  Cause: The header change above removed the lvt p half MTGSP; at ss_cold the lvt n half (gate 1.62 V, IBIAS
+  0.93 V) sits at its threshold, and TL rising at wake lifted GA through the pair's 2.7 pF of
+  Cgs; GA stayed at 1.10 V against IBIAS 0.93 V, VBN 88 mV high at release (bias_wake ss_cold).
+  Fix: MTGSP back (lvt 4/0.35). Its gate sits at VDD over GA at VSS only while running, a state
+  with no edges (worst seen 1.978 V).
+  Figures: bias_wake ss_cold VBN residual 88.8 mV (9.6%) -> -0.15 mV.
+- **Parking switches and the amplifier's turn-off loaded M0's node at FC release.**
+  Cause: MPK parked VBF, and MPV the cascode gate VCP, on IBIAS (M0's node) while the amplifier
+  was still turning off, and MTGD (on FCB) pulled GA down while MTGSN (on FCI, 100 ns later)
+  still tied GA to IBIAS: IBIAS fell 80 to 116 mV at release, PG and every branch with it (NVB
+  0.93 -> 0.47 V) for about 50 ns, and VVB after release drifted through RFVB. While running, the
+  path IBIAS - MPK - VBO - MQB - MOB - VOA took current from M0 (tt: running VBN 13 mV below the
+  window's).
+  Fix: MPK and MPV park on VBB (the buffer tail diode, near VBN); MPV puts MQB's gate at VBB so
+  that path is off; the amplifier's turn-off (MTGD, MPK, MPV, MPCS, MHF, MNF, MTGSP) moves to FCBD,
+  FCB through 100 k and 1 pF, so it starts after the output TG (FCB) and the input n half (FCI)
+  have opened.
+  Figures (bias_wake): IBIAS dip at release 80 mV -> 0.5 mV; VVB window vs running 68 mV (tt)
+  -> 0.05 mV (ff_hot); ss_hot VVB residual 4.3 -> 2.6 mV.
+- **VVB charge injection of the lone PMOS bypass (R8: VVB <= 2 mV).**
+  Cause: with the n halves and both dummies gone, MTVBP (lvt 20/0.35) alone leaves its
+  channel and overlap charge on VVB as FCB rises: bias_wake injection 3.2 to 3.4 mV (ss_hot,
+  ff_hot); in the macro's wake bench res_vvb_after 4.9 mV (ss_hot) and 7.2 mV (ff_hot), df 1.9 and
+  1.35 MHz. A slow FCB edge on MTVBP alone (200 k) helped at ss_hot (2.6 mV) and hurt at ff_hot
+  (4.9 mV); 3.6 pF on VVB gave 2.5/2.7 mV and left ss_cold 2.7 mV short of settling.
+  Fix: CCVB, a 4.2 fF MIM from FC to VVB: FC falling by VDD takes back the bypass's charge; a
+  capacitor, so no device holds FC at VDD over VVB at VSS in sleep (the core's own FC-gated dummy
+  xmvbdp does). Injection then tracks VDD as the channel charge does.
+  Figures (bias_wake, VVB residual): ss_hot 3.4 -> 1.8 mV, ff_hot 3.2 -> 2.0 mV, tt 3.0 -> 0.95 mV,
+  ss_cold -1.46 mV (CCVB 3.6 fF; 4.2 fF in the final cut).
+- **Input TG p half at VDD over GA at VSS while running (wake ff_hot: 1.9803 V).**
+  Cause: restoring MTGSP with its gate on FCBD put VDD (plus the FCB net's 0.3 mV) over GA
+  at VSS while running: xbias.xmtgsp gd 1.9803 V in wake at ff_hot. Without it the lone n
+  half, even 40/0.15, left GA 100 mV over IBIAS for 150 ns at ss_cold (VBN 0.61%, VVB 17.8 mV).
+  Fix: MTGSP's gate on GSP: VSS while FC is high (MGP, thick, on FCI), a thick diode (MGD) below
+  FCBD while running (about 1.3 V at ff, 0.8 V at ss: still off, since IBIAS is 0.9 V).
+  Figures: bias_wake ss_cold VBN -0.023%, VVB -1.46 mV; stress: see the sequences and wake runs of the sign-off.
+- **A charge-cancel capacitor from FC to VVB kicked FC at wake (tried, removed).**
+  Cause: CCVB (FC to VVB, 4.2 then 15 fF) cancelled the bypass's injection in the bias alone,
+  but in the macro VVB rising at 0.1 V/ns at wake drove it into the shared FC net again:
+  the core's xmfvdp2 read 1.9803 V at ff_hot; and the macro's VVB injection (bias and core
+  bypasses, 4.5 mV at ff_hot with MTVBP 40/0.35) did not scale with it.
+  Fix: CCVB removed. MTVBP widened to 40/0.35 for settling (VVB before release at ss_hot -3.6 ->
+  -2.4 mV, V1/V2 -7.3 -> -5.3 mV). VVB after release stays over 2 mV at the hot corners: open.
+- **Wake frequency (df) over 1 MHz: the varactor nodes end the window low (open).**
+  Cause: at FC release the core's varactor nodes V1/V2, charged from VVB through the core's own
+  bypass (p half only, XMfvp1/2, and Rfv), are still 9 to 14 mV below their running average at
+  ss_cold; they load VVB through the bias's bypass and branch (1.7 k), and the running VVB itself
+  sits a little higher (the varactor nodes' rectified current through Rvb and RFVB). The bias's
+  share is VVB's sag in the window.
+  Attempts at ss_cold code 0: the bias before this cut on the same core, df 2.59 MHz (VVB before
+  release -4.62 mV, V1 -9.15 mV); MTVBP 20/0.35 with the thick n half, df 4.29 MHz (VVB -7.57 mV,
+  V1 -14.19 mV); MTVBP 40/0.35 without the n half, df 3.30 MHz (VVB -4.87, V1 -9.93 mV).
+  Fix tried: MTVBP 40/0.35 with the thick n half: df 2.99 MHz at ss_cold, 1.41 at ff_hot.
+  The rest is the core's charging path (its bypass has no n half and no overdrive below 0.6 V at
+  ss_cold) and stays open.
+
+
+## Phase-noise machinery (issue 6: every corner)
+
+Figures from pnoise runs made with signoff sim during issue 6, most on a frozen copy of the
+netlists of 11:37 UTC; the final figures are the sign-off run's (README).
+
+- **"ISF: oscillation not settled" at ff_cold and ss_cold.**
+  Seen: ff_cold +1.383% (0.34956 -> 0.3544 V over the slots), ss_cold +0.753%, limit 0.5%;
+  3.7 CPU-min to the failure.
+  Cause: the settling passes ran at 5 ps (LTE-controlled), the ISF runs at 1 ps. The step moves
+  the amplitude (0.6865 V at 5 ps against 0.689+ V at 1 ps at ff_cold), so the clamps pump VDC
+  to another level: VDC crept 0.9303 -> 0.9359 V over the ISF window (tau ~140 ns). Each ISF run
+  also restarted from .ic of the slow nodes with a kick, so its own start-up transient moved them
+  (VDC +27 mV in the first 20 ns).
+  Fix: every run after the first settling pass continues the previous one's state (all nets and
+  the inductor currents, `pn::state_*`), at one fixed step (2 ps, `option trtol=1e6`) for the
+  settling passes, the ISF runs and the K_n runs; the ISF runs start at the settled state itself
+  (no kick), first slot after 18 periods.
+- **ISF: "the half run did not take the reference run's time points".**
+  Seen at ff_cold, from the new time-point check.
+  Cause: the half-charge run has no CS sources, so after its last TP slot the reference run has
+  breakpoints (72.41 ns) that it lacks. Its measurement ends before them.
+  Fix: the check compares the half run up to its last slot's window only.
+- **Settling diverged (amplitude 0.55 -> 0.83 -> 0.56 V over passes).**
+  Seen at ff_cold and ss_cold.
+  Cause: the first corrections moved G1 G2 with VDC ("followers", a fixed G-VDC offset); the
+  offset is set by the swing (0.22 V at 1.07 V amplitude, 0.12 V at 0.66 V), so G was put 100 mV
+  off and the coupled G/VDC mode rang.
+  Fix: the first pass holds each filtered output (VDC, VVB, VBN, the VTUNE pin)
+  at its feed's level while the swing builds and the core's gates settle, so that only the
+  fast modes act; later passes move VDC VBN VVB VTUNE to their feed's average (no other DC path
+  into them once the gates have settled), G1 G2 and the bank's nets along their own geometric
+  trend, V1 V2 (and NF1 NF2) to VVB's average.
+- **"Error: 1127.06 out of range for cosh" in the first settling pass at ss_cold.**
+  Seen with the holds as 0 V sources (and as 1 to 100 ohm resistors); run ss_cold_3.
+  Cause: the extra branch changed the operating point's Newton path, and an iterate sent the
+  kit's varactor (cap_var_lvt, a charge expression with cosh) out of range; the point converged,
+  but the bench rightly fails on any ngspice error line.
+  Fix: the hold is a behavioural current v(n, feed) x 10 mS x min(time/1 ps, 1): zero at the
+  operating point, which stays as it was.
+- **The settling passes moved VBN by +1.7 mV each time.**
+  Seen at ff_cold: passes 3 to 6 stuck at 2.1-2.2% amplitude drift, VBN +1.9 mV
+  and VDC +4 mV off their feeds.
+  Cause: `isf::average` integrated between the first and last samples inside the window but
+  divided by the whole window: short windows read low by up to 2 steps' share (over two periods
+  at 2 ps, -0.49%: 4 mV on 0.89 V). The level at a pass's end (2 periods) and the window means
+  (20 ns) were then biased differently.
+  Fix: `isf::average` integrates the linear record clipped at the window's ends (exact for a
+  linear record); tests/faults/isf_charge_x2.patch moved to the new line (311).
+- **ff_cold misses -110 dBc/Hz: the FM term (open, not fixed).**
+  Seen: ff_cold -109.71  and -109.63 dBc/Hz : white -123.56, flicker -125.14, FM -109.94 dBc/Hz. The per-node FM terms (G1 G2
+  -121.0, V1 -122.2, V2 -120.8, VDC -122.9) sum in power to about -114.6; the rest is their
+  correlation (the bias mirror's noise reaches VDC and VVB, hence G1 G2 and V1 V2, together).
+  Cause found: each K_n comes from one run with its node moved, and the other slow nodes follow
+  within the run (printed per run since ff_cold_7): in the G1 run VDC rises 7.7 mV (the current
+  into G1 leaves through the clamp into VDC), in the VDC run G1 G2 follow by 1.7 mV, in the VBN
+  run VDC moves 11 mV and G1 G2 -5.8 mV, in the VTUNE run V1 V2 follow by 1.7 mV. Solving the
+  eight runs for each node's own sensitivity (others held) gives V1 = V2 = -172 MHz/V (the runs
+  gave -151 and -176), VTUNE +342 (= -(V1 + V2), as the varactor's C(V_gate - V_well) says; the
+  run gave +193), G1 G2 +92, VDC -156, VBN +137 MHz/V. VDC's noise, which G1 G2 follow at 1 MHz,
+  then acts with -156 + 2 x 92 = +28 MHz/V, where the bench's sum gives it -42 - 2 x 51 = -144
+  MHz/V: the bench very likely overstates the bias path. It was not changed: pairing the
+  own-sensitivities with the densities of the DC point (clamps off) overstates G1 G2's own
+  noise instead (under the swing the clamps hold G1 3 times nearer VDC), and a consistent form
+  (sensitivities to noise currents with the running circuit's impedance matrix) was not built.
+  Tried: K_n from the linear solve ; reverted.
+  Since the core of 11:37 (Cfix 14.5 um, the drawn core's wire loads gone from the schematic)
+  the schematic view runs 124 MHz high at ff_cold (code 15 gives 2564 MHz) and reads -107.62
+  dBc/Hz (FM -107.87; run F_ff_cold); on the extracted core it reads -110.45 dBc/Hz.
+  Also seen: the floating nodes' K runs hold no 10 mV (V1 moved 11.16 mV, V2 9.36 mV at
+  ff_cold, run F_ff_cold), yet K is taken per the nominal 10 mV: part of K_V1 != K_V2.
+- **At 1 ps the settling stalled (0.77-0.79% each pass, five passes).**
+  Seen in the step check at ff_cold : each pass moved VDC -1.8 mV to
+  its feed's average, and within 2 ns VDC was back +1.2 mV, then rose on (+0.7 mV over 60 ns)
+  with G1 G2 and the amplitude.
+  Cause: VDC was moved alone; the clamps hold G1 G2's peaks to VDC, so they pumped VDC back at
+  once. (At 2 ps the first correction happened to be small.)
+  Fix: G1 G2 move with VDC by as much (see the ss_cold note below for the offset's extrapolation, dropped).
+- **ff_cold: "phase 5: xcore.xmsw2 conduction current 4.031e-06 A frozen against 4.29e-06 A (2.58% > 2%)".**
+  Seen with the core of 11:31 (smaller Cfix, amplitude 0.76 V; run ff_cold_9, 206 CPU-s).
+  Cause: the on bank switch of bit 2 carries 4.3 uA at -24 uV drain-source; the internal-bias
+  offsets closed its gap by about half each pass (2.88, 3.68, 4.03 uA) and the loop stopped after
+  two corrections (the 10 uA floor makes 0.26 uA read 2.6%).
+  Fix: up to five corrections while any current is over 0.2% off; the 2% check is unchanged.
+- **ss_cold: settling stalled at 0.42-0.68% for six passes (bench failed).**
+  Seen on the netlists of 11:37.
+  Causes: (a) G1 G2 were sent to VDC's level plus the limit of their offset from it; the offset
+  drifts with the amplitude, which the last move itself had disturbed, so every pass moved G
+  0.7-1.1 mV down and VDC dipped with it; (b) with that gone, every pass moved VDC 0.33 mV down
+  to its feed's average, and VDC rose 0.3 mV again within the pass: at ss_cold VDC runs 0.35 mV
+  above NDC (some 3 nA into it under the swing), so the feed rule is not exact there.
+  Fix: G1 G2 move by VDC's move and keep their offset; the feed rule is used once, after the
+  held pass 0, and later passes take every DC-path node's own geometric limit (none when its
+  steps do not shrink). ss_cold then settled in 2 passes (0.238%), ff_cold in 4 (0.213%) (runs
+  F_ss_cold, F_ff_cold).
+- **The extracted core: 494 CPU-s at ff_cold, over the 360 s budget (open).**
+  Seen without --schematic at ff_cold: -110.45 dBc/Hz, phases 0.24%,
+  code 14, 2447.9 MHz, but 502 CPU-s: the settling passes wrote and read every parasitic net of
+  the extraction (720 capacitors), and took 5 passes.
+  Fix (part): only nets on capacitor devices (MIM, varactor) are slow nets for the settling
+  passes; plain capacitors (wire loads, parasitics) still hold nets for the freeze. Same figures,
+  454 CPU-s; the schematic runs are unchanged (tt -115.55, run F_tt2).
+  Still open: the geometric extrapolation of VDC overshoots on the extracted core (amplitude
+  0.657, 0.675, 0.665, 0.671, 0.668 V over passes 1-5), so it takes 5 passes of 80 ns.
