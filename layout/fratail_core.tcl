@@ -23,7 +23,7 @@ array set dev {
   mfv    {nfet_01v8_lvt    4.0  0.15  1   0}
   mfvdn  {nfet_01v8_lvt    2.0  0.15  1   0}
   cnf    {cap_mim_m3_1    16.0 16.0   1   1}
-  cq     {cap_mim_m3_1     2.4  2.4   1   2}
+  cvq    {cap_mim_m3_1     2.6  2.6   1   1}
   sw     {nfet_01v8        7.5  0.15  2   1}
   mpl    {pfet_g5v0d10v5   1.0  0.5   1   1}
   mof    {pfet_01v8        1.0  0.15  1   1}
@@ -43,8 +43,8 @@ set ytop 137.3
 # rfv, mfvp, mfv, mfvdn: the varactor nodes' fast-charge path: Rfv 1 x 10, the low-threshold
 #        gate on the VVB side (Mfvp 16/0.35 as 4 x 4 um); an nfet half (Mfv, Mfvdn) is drawn when
 #        its units are 1.
-# cq:    the charge-return MIMs from FC (bottom plate) to NF (Cfq) and to VVB (Cvq), one of each a
-#        side, beside Cnf (no pfet on FC: one sat at VDD gate to channel in sleep).
+# cvq:   VVB's charge return, a MIM from FC (bottom plate) to VVB beside Cnf on the A side (no pfet
+#        on FC: one sat at VDD gate to channel in sleep).
 # cnf:   NF's AC ground (MIM, bottom plate on VSS).
 # sw:    bank switches Msw0-3, 15/30/60/120 um at 0.15 as 1/2/4/8 units of 2 x 7.5 um.
 # mpl, mof: the bank's lift pfets: Mpl 1/0.5 thick oxide from ENB (ENB and B on opposite rails in
@@ -267,7 +267,7 @@ set Cmfv [gen [lindex $dev(mfv) 0] w [lindex $dev(mfv) 1] l [lindex $dev(mfv) 2]
 set Cmfp [gen [lindex $dev(mfvp) 0] w [lindex $dev(mfvp) 1] l [lindex $dev(mfvp) 2] nf [lindex $dev(mfvp) 3] guard 1 viagl 100]
 set Cmfvd [gen [lindex $dev(mfvdn) 0] w [lindex $dev(mfvdn) 1] l [lindex $dev(mfvdn) 2] nf [lindex $dev(mfvdn) 3] guard 1]
 set Cnfc [gen cap_mim_m3_1 w [lindex $dev(cnf) 1] l [lindex $dev(cnf) 2]]
-set Ccq  [gen cap_mim_m3_1 w [lindex $dev(cq) 1] l [lindex $dev(cq) 2]]
+set Ccvq [gen cap_mim_m3_1 w [lindex $dev(cvq) 1] l [lindex $dev(cvq) 2]]
 
 # a resistor's segments in series: met1 bars join segment ends, alternately at top and bottom;
 # returns the free end pads {first last}, first at the top of segment 0.
@@ -285,9 +285,9 @@ proc chain {inst {rev 0}} {
   return [list [lindex $top 0] [lindex [expr {($n-1) % 2 ? $top : $bot}] end]]
 }
 
-foreach {s T G V Rd Mc Cd Cc Xv Rv Rf Mn Mp Mnd Cfq Cvq Cn} {
-    -1 TP G1 V1 Rdc1 Mcl1 Cdc1 Cc1 Xv1 Rvb1 Rfv1 Mfv1 Mfvp1 Mfvdn1 Cfq1 Cvq1 Cnf1
-     1 TN G2 V2 Rdc2 Mcl2 Cdc2 Cc2 Xv2 Rvb2 Rfv2 Mfv2 Mfvp2 Mfvdn2 Cfq2 Cvq2 Cnf2} {
+foreach {s T G V Rd Mc Cd Cc Xv Rv Rf Mn Mp Mnd Cn} {
+    -1 TP G1 V1 Rdc1 Mcl1 Cdc1 Cc1 Xv1 Rvb1 Rfv1 Mfv1 Mfvp1 Mfvdn1 Cnf1
+     1 TN G2 V2 Rdc2 Mcl2 Cdc2 Cc2 Xv2 Rvb2 Rfv2 Mfv2 Mfvp2 Mfvdn2 Cnf2} {
   set f [expr {$s > 0}]
   # tank plane (met3): bottom plate of every MIM on this side, fed by the pair's strap
   r metal3 -74 50 -6.5 [expr {$ytop}]
@@ -376,7 +376,7 @@ foreach {s T G V Rd Mc Cd Cc Xv Rv Rf Mn Mp Mnd Cfq Cvq Cn} {
   r metal2 -41.6 24.4 -39.5 25.2
   r metal2 -41.6 -2.3 -40.8 25.2
   # fast-charge path (NF node): from the bottom up Mfvp (FCB), Mfv (FC) and its dummy Mfvdn
-  # (FCB), then Rfv to V; Cnf (NF to VSS) over Rvb, Cfq and Cvq (FC to NF, VVB) beside it, above
+  # (FCB), then Rfv to V; Cnf (NF to VSS) over Rvb, on the A side Cvq (FC to VVB) beside it, above
   # Csh. Verticals: VVB (met2) and FC (met1) outside the column, NF and FCB (met2) inside it.
   # the devices present in the table (units > 0): instance, cell, gate net, strips all on NF
   set fcl {}
@@ -424,12 +424,15 @@ foreach {s T G V Rd Mc Cd Cc Xv Rv Rf Mn Mp Mnd Cfq Cvq Cn} {
       }
     }
   }
-  r metal2 -48.8 -6.2 -48.3 [expr {max([tcl::mathfunc::max {*}$yv]+0.36,26.2)}]
+  r metal2 -48.8 -6.2 -48.3 [expr {max([tcl::mathfunc::max {*}$yv]+0.36,$s < 0 ? 26.2 : 0)}]
   r metal2 -43.5 [expr {[lindex $::inst($Mp) 2]+0.4}] -43.1 [expr {max([cy $rb]+0.4,32.5)}]
   r metal2 -42.8 -3.6 -42.4 $yfcb
-  # FC: a met1 vertical from the FC line past the column's FC gates up to Cfq and Cvq
-  r metal1 -47.95 -4.8 -47.7 [expr {max($yfc,25.8)}]
-  vr v1 -47.96 -4.8 -47.69 -4.2
+  # FC: a met1 vertical from the FC line past the column's FC gates (on the A side up to Cvq)
+  set yft [expr {$s < 0 ? max($yfc,25.8) : $yfc}]
+  if {$yft > 0} {
+    r metal1 -47.95 -4.8 -47.7 $yft
+    vr v1 -47.96 -4.8 -47.69 -4.2
+  }
   # Mfvp's n-ring straight down to VDD
   set bar [lindex [lsort -real -index 0 [pins $Mp nsubdiffcont]] [expr {$f ? "end" : 0}]]
   rect metal1 [expr {[cx $bar]-0.12}] -7.5 [expr {[cx $bar]+0.12}] [expr {[lindex $bar 1]+0.5}]
@@ -443,25 +446,21 @@ foreach {s T G V Rd Mc Cd Cc Xv Rv Rf Mn Mp Mnd Cfq Cvq Cn} {
   rect metal4 [expr {[cx $p]}] [expr {$ys3-0.4}] [mx -43.0] [expr {$ys3+0.4}]
   r metal3 -43.55 [expr {$ys3-0.35}] -43.05 [expr {$ys3+0.35}]
   r metal3 -50.0 40.0 -30.0 41.0
-  # Cvq (FC to VVB) and Cfq (FC to NF) beside Cnf, above Csh: bottom plates (FC) joined on met3
-  # and fed from the FC vertical; Cfq's top plate on Cnf's NF strap, Cvq's to a stack on the VVB
-  # vertical
-  place $Cvq $Ccq [mx -39.6] 27.0 $f
-  place $Cfq $Ccq [mx -39.6] $ys3 $f
-  # (met3 of another net keeps 1.34 um from a MIM: the FC feed and the VVB stack sit between Csh
-  # and Cnf)
-  vr v1 -47.96 25.2 -47.69 25.8
-  r metal2 -48.02 25.14 -46.86 25.86
-  vr v2 -47.2 25.45 -46.92 25.75
-  r metal3 -47.3 25.4 -41.1 26.4
-  r metal3 -41.6 27.0 -37.6 $ys3
-  set p [lindex [pins $Cfq mimcapcontact] 0]
-  rect metal4 [cx $p] [expr {$ys3-0.4}] [mx -43.0] [expr {$ys3+0.4}]
-  set p [lindex [pins $Cvq mimcapcontact] 0]
-  rect metal4 [cx $p] 25.55 [mx -48.64] 26.35
-  vr v2 -48.59 25.65 -48.31 26.05
-  vr v3 -48.61 25.65 -48.29 26.05
-  r metal3 -48.70 25.5 -48.20 26.2
+  # A side: Cvq (FC to VVB) beside Cnf, above Csh, its bottom plate (FC) fed from the FC vertical,
+  # its top plate to a stack on the VVB vertical (met3 of another net keeps 1.34 um from a MIM: the
+  # FC feed and the VVB stack sit between Csh and Cnf)
+  if {$s < 0} {
+    place Cvq $Ccvq [mx -39.6] 27.0 $f
+    vr v1 -47.96 25.2 -47.69 25.8
+    r metal2 -48.02 25.14 -46.86 25.86
+    vr v2 -47.2 25.45 -46.92 25.75
+    r metal3 -47.3 25.4 -41.1 26.4
+    set p [lindex [pins Cvq mimcapcontact] 0]
+    rect metal4 [cx $p] 25.55 [mx -48.64] 26.35
+    vr v2 -48.59 25.65 -48.31 26.05
+    vr v3 -48.61 25.65 -48.29 26.05
+    r metal3 -48.70 25.5 -48.20 26.2
+  }
 }
 # bottom lines across the core, top to bottom VDC FCB FC VVB VDD (each line spans no further than
 # its own verticals, so no vertical crosses a line it does not meet); VTUNE above the pair row

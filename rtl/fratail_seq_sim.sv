@@ -11,7 +11,11 @@
 // in sleep) and spice/fratail_seq_cosim.spice inverts them back with XSPICE inverters, whose
 // outputs are 1 at the operating point. One input vector {pd, clk} and one output vector
 // {en, enb_n, fc_n, fcb}, as the d_cosim instance there.
-`timescale 1ns/1ps
+// Precision 100 ps: the Icarus shim stops with "time reversal" when ngspice, after rejecting a
+// step, goes back further than one tick behind the digital side (a step rejected at PD's rise
+// went back 9 ps under a 1 ps tick); a tick longer than the benches' largest step (20 ps) lets
+// the digital side wait there instead. Event times move by under 100 ps.
+`timescale 1ns/100ps
 module fratail_seq_sim (
     input  wire pd,
     input  wire clk,

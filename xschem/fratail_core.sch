@@ -6,7 +6,7 @@ S {}
 E {}
 T {fratail_core: NMOS cross-coupled pair with a shaping tail, MIM-coupled varactors and a 4-bit binary MIM bank. tt: 3.0 mA tail, 2f0 content >= 30% (R1).} 0 -400 0 0 0.2 0.2 {}
 T {Bias contract: VBN = diode nfet_01v8 W=4 L=1 at 50 uA; VDC = 0.93 V at tt (best made by a diode-connected nfet_g5v0d10v5 replica of Mc, so that it tracks Mc's Vt); VVB = 1.00 V.} 0 -370 0 0 0.2 0.2 {}
-T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB: the fast-charge switches (FCB low while FC is high) with Rfv bypass Rvb; MIMs from FC to NF1, NF2 and VVB take back their charge at FC's release. The Mc gates need no fast charge (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
+T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB: the fast-charge switches (FCB low while FC is high) with Rfv bypass Rvb; a MIM from FC to VVB takes back their charge on VVB at FC's release. The Mc gates need no fast charge (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=TN}
 C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=VTUNE}
@@ -285,22 +285,11 @@ C {devices/lab_pin.sym} 1920 1320 0 0 {name=l90 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1880 1350 0 0 {name=l91 sig_type=std_logic lab=FCB}
 C {devices/lab_pin.sym} 1920 1350 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {Fast-charge switch to Rfv2, twin of Mfvp1.} 1960 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=Cfq1 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 870 0 0 {name=l311 sig_type=std_logic lab=NF1}
-C {devices/lab_pin.sym} 1500 930 0 0 {name=l312 sig_type=std_logic lab=FC}
-T {Charge return on NF1, 13 fF: FC falls by VDD as FCB rises, taking back the charge Mfvp1 leaves on NF1 (half its channel and one overlap, about 23 fC at tt). A MIM, not a pfet dummy on FC: a dummy sat at VDD gate to channel in sleep and failed stress (1.9807 V, sequences ff_hot). Bottom plate on FC.} 1560 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=Cfq2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1170 0 0 {name=l319 sig_type=std_logic lab=NF2}
-C {devices/lab_pin.sym} 1500 1230 0 0 {name=l320 sig_type=std_logic lab=FC}
-T {Twin of Cfq1.} 1560 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=Cvq1 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=Cvq model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1470 0 0 {name=l327 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 1500 1530 0 0 {name=l328 sig_type=std_logic lab=FC}
-T {Charge return on VVB, half of it (Cvq2 the other half, one on each side of the layout): Mfvp1 and Mfvp2 each leave about 23 fC on VVB, so 2 x 13 fF.} 1560 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1650 0 0 {name=Cvq2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1620 0 0 {name=l329 sig_type=std_logic lab=VVB}
-C {devices/lab_pin.sym} 1500 1680 0 0 {name=l330 sig_type=std_logic lab=FC}
-T {Twin of Cvq1.} 1560 1620 0 0 0.2 0.2 {}
+T {Charge return on VVB, 15 fF from FC (bottom plate), which falls by VDD at FC's release: with the drawn core's 9 fF of wiring from FC to VVB it takes back what Mfvp1/2 leave on VVB (wake tt code 0, extracted: VVB +0.2 mV after release; 12 fF: +2.8 mV). A MIM, not a pfet dummy on FC: that sat at VDD gate to channel in sleep (1.9807 V, sequences ff_hot).} 1560 1470 0 0 0.2 0.2 {}
+T {No charge return on NF1/NF2: Mfvp's charge lifts V1 by about 1.5 mV at FC's release, against V1's offset of -2 mV before it. Extracted, wake tt code 0: V1 -0.4 mV after release without one, -2.1 mV with the former 8 um pfet dummy, -5.1 mV with a 13 fF MIM; the kit's smallest MIM (9 fF) is already too much.} 1560 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 900 0 0 {name=Rfv1
 W=1
 L=10

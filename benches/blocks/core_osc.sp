@@ -97,11 +97,11 @@ let itail_ma = itdc*1000
 let imc_ma = imcdc*1000
 let i2f_pct = 2*sqrt(f2c^2+f2s^2)/itdc*100
 * Stress over the whole run, as the wake bench takes it (scripts/stress_probes.tcl): |vgs|, |vgd|,
-* |vds| of every 1.8 V device in the core (the charge dummies' source and drain are one node, so
-* their |vgs| alone) and the varactors' gate to well (Mc1, Mc2 are thick
-* oxide, Mcl1, Mcl2 3.3 V devices). Compare stress_v with wake.stress_v (which adds the bias and
+* |vds| of every 1.8 V device in the core and the varactors' gate to well (Mc1, Mc2 are thick
+* oxide, Mcl1, Mcl2 3.3 V devices; the slots of Mfv1, Mfv2, which issue 6 removed, and of Mpl0-3,
+* thick oxide since issue 6, read 0). Compare stress_v with wake.stress_v (which adds the bias and
 * the buffer and covers waking and going to sleep).
-let sv = vector(65)*0
+let sv = vector(59)*0
 let sv[0] = vecmax(abs(v(tn)-v(xdut.cs)))
 let sv[1] = vecmax(abs(v(tn)-v(tp)))
 let sv[2] = vecmax(abs(v(tp)-v(xdut.cs)))
@@ -111,15 +111,15 @@ let sv[5] = vecmax(abs(v(tn)-v(xdut.cs)))
 let sv[6] = vecmax(abs(v(vbn)))
 let sv[7] = vecmax(abs(v(vbn)-v(xdut.cs)))
 let sv[8] = vecmax(abs(v(xdut.cs)))
-let sv[9] = vecmax(abs(v(fc)-v(xdut.nf1)))
-let sv[10] = vecmax(abs(v(fc)-v(vvb)))
-let sv[11] = vecmax(abs(v(vvb)-v(xdut.nf1)))
+let sv[9] = 0
+let sv[10] = 0
+let sv[11] = 0
 let sv[12] = vecmax(abs(v(fcb)-v(vvb)))
 let sv[13] = vecmax(abs(v(fcb)-v(xdut.nf1)))
 let sv[14] = vecmax(abs(v(xdut.nf1)-v(vvb)))
-let sv[15] = vecmax(abs(v(fc)-v(xdut.nf2)))
-let sv[16] = vecmax(abs(v(fc)-v(vvb)))
-let sv[17] = vecmax(abs(v(vvb)-v(xdut.nf2)))
+let sv[15] = 0
+let sv[16] = 0
+let sv[17] = 0
 let sv[18] = vecmax(abs(v(fcb)-v(vvb)))
 let sv[19] = vecmax(abs(v(fcb)-v(xdut.nf2)))
 let sv[20] = vecmax(abs(v(xdut.nf2)-v(vvb)))
@@ -128,27 +128,27 @@ let sv[22] = vecmax(abs(v(xdut.v2)-v(vtune)))
 let sv[23] = vecmax(abs(v(b0)-v(xdut.nb0)))
 let sv[24] = vecmax(abs(v(b0)-v(xdut.na0)))
 let sv[25] = vecmax(abs(v(xdut.na0)-v(xdut.nb0)))
-let sv[26] = vecmax(abs(v(enb)-v(b0)))
-let sv[27] = vecmax(abs(v(enb)-v(xdut.nl0)))
-let sv[28] = vecmax(abs(v(xdut.nl0)-v(b0)))
+let sv[26] = 0
+let sv[27] = 0
+let sv[28] = 0
 let sv[29] = vecmax(abs(v(b1)-v(xdut.nb1)))
 let sv[30] = vecmax(abs(v(b1)-v(xdut.na1)))
 let sv[31] = vecmax(abs(v(xdut.na1)-v(xdut.nb1)))
-let sv[32] = vecmax(abs(v(enb)-v(b1)))
-let sv[33] = vecmax(abs(v(enb)-v(xdut.nl1)))
-let sv[34] = vecmax(abs(v(xdut.nl1)-v(b1)))
+let sv[32] = 0
+let sv[33] = 0
+let sv[34] = 0
 let sv[35] = vecmax(abs(v(b2)-v(xdut.nb2)))
 let sv[36] = vecmax(abs(v(b2)-v(xdut.na2)))
 let sv[37] = vecmax(abs(v(xdut.na2)-v(xdut.nb2)))
-let sv[38] = vecmax(abs(v(enb)-v(b2)))
-let sv[39] = vecmax(abs(v(enb)-v(xdut.nl2)))
-let sv[40] = vecmax(abs(v(xdut.nl2)-v(b2)))
+let sv[38] = 0
+let sv[39] = 0
+let sv[40] = 0
 let sv[41] = vecmax(abs(v(b3)-v(xdut.nb3)))
 let sv[42] = vecmax(abs(v(b3)-v(xdut.na3)))
 let sv[43] = vecmax(abs(v(xdut.na3)-v(xdut.nb3)))
-let sv[44] = vecmax(abs(v(enb)-v(b3)))
-let sv[45] = vecmax(abs(v(enb)-v(xdut.nl3)))
-let sv[46] = vecmax(abs(v(xdut.nl3)-v(b3)))
+let sv[44] = 0
+let sv[45] = 0
+let sv[46] = 0
 let sv[47] = vecmax(abs(v(b0)-v(en)))
 let sv[48] = vecmax(abs(v(b0)-v(xdut.no0)))
 let sv[49] = vecmax(abs(v(en)-v(xdut.no0)))
@@ -161,12 +161,6 @@ let sv[55] = vecmax(abs(v(en)-v(xdut.no2)))
 let sv[56] = vecmax(abs(v(b3)-v(en)))
 let sv[57] = vecmax(abs(v(b3)-v(xdut.no3)))
 let sv[58] = vecmax(abs(v(en)-v(xdut.no3)))
-let sv[59] = vecmax(abs(v(fc)-v(xdut.nf1)))
-let sv[60] = vecmax(abs(v(fcb)-v(xdut.nf1)))
-let sv[61] = vecmax(abs(v(fc)-v(xdut.nf2)))
-let sv[62] = vecmax(abs(v(fcb)-v(xdut.nf2)))
-let sv[63] = vecmax(abs(v(fc)-v(vvb)))
-let sv[64] = vecmax(abs(v(fcb)-v(vvb)))
 let stress_v = vecmax(sv)
 * stress_swing_v leaves out the lift switches Mpl0-3 and Mof0-3, whose gate and source sit on rails (static,
 * exactly VDD in one state by design); every other device here carries tank swing (budget 1.93 V).
@@ -196,7 +190,7 @@ let sw[56] = 0
 let sw[57] = 0
 let sw[58] = 0
 let stress_swing_v = vecmax(sw)
-set snames = ( M1_vgs M1_vgd M1_vds M2_vgs M2_vgd M2_vds Mb_vgs Mb_vgd Mb_vds Mfv1_vgs Mfv1_vgd Mfv1_vds Mfvp1_vgs Mfvp1_vgd Mfvp1_vds Mfv2_vgs Mfv2_vgd Mfv2_vds Mfvp2_vgs Mfvp2_vgd Mfvp2_vds Xv1_vgw Xv2_vgw Msw0_vgs Msw0_vgd Msw0_vds Mpl0_vgs Mpl0_vgd Mpl0_vds Msw1_vgs Msw1_vgd Msw1_vds Mpl1_vgs Mpl1_vgd Mpl1_vds Msw2_vgs Msw2_vgd Msw2_vds Mpl2_vgs Mpl2_vgd Mpl2_vds Msw3_vgs Msw3_vgd Msw3_vds Mpl3_vgs Mpl3_vgd Mpl3_vds Mof0_vgs Mof0_vgd Mof0_vds Mof1_vgs Mof1_vgd Mof1_vds Mof2_vgs Mof2_vgd Mof2_vds Mof3_vgs Mof3_vgd Mof3_vds Mfvdp1_vgs Mfvdn1_vgs Mfvdp2_vgs Mfvdn2_vgs Mvbdp_vgs Mvbdn_vgs )
+set snames = ( M1_vgs M1_vgd M1_vds M2_vgs M2_vgd M2_vds Mb_vgs Mb_vgd Mb_vds Mfv1_vgs Mfv1_vgd Mfv1_vds Mfvp1_vgs Mfvp1_vgd Mfvp1_vds Mfv2_vgs Mfv2_vgd Mfv2_vds Mfvp2_vgs Mfvp2_vgd Mfvp2_vds Xv1_vgw Xv2_vgw Msw0_vgs Msw0_vgd Msw0_vds Mpl0_vgs Mpl0_vgd Mpl0_vds Msw1_vgs Msw1_vgd Msw1_vds Mpl1_vgs Mpl1_vgd Mpl1_vds Msw2_vgs Msw2_vgd Msw2_vds Mpl2_vgs Mpl2_vgd Mpl2_vds Msw3_vgs Msw3_vgd Msw3_vds Mpl3_vgs Mpl3_vgd Mpl3_vds Mof0_vgs Mof0_vgd Mof0_vds Mof1_vgs Mof1_vgd Mof1_vds Mof2_vgs Mof2_vgd Mof2_vds Mof3_vgs Mof3_vgd Mof3_vds )
 set stress_at = none
 set swing_at = none
 let k = 0

@@ -352,13 +352,23 @@ limit that is still missed are counted under that limit.
   (through Mof's gate) and again as the off switch's channel nodes discharge through Msw's gate
   overlap, a dip that a capacitor on B cannot stop. Fix: Mpl0-3 thick oxide (pfet_g5v0d10v5
   1/0.5, as strong as the thin 0.42/0.15 at ss_cold), schematic and layout.
-- **The fast-charge dummies Mfvdp1/2 and Mvbdp read 1.9833 V (ff_hot) and 1.9815 V (ff_cold)
-  gate-source in the sequences bench (open).** They sit at exactly VDD in sleep by their
-  function (gate FC high, channel on NF or VVB at VSS); FC rises 3.3 mV above VDD through its
-  1 kohm drive when VVB starts its fast charge (the channels of the bias's FC-gated switches on
-  VVB), and VVB dips below VSS at PD's edges. A capacitor on FC inside the core would need about
-  2 pF. The cause is in the bias (see the bias's notes below).
-
+- **The fast-charge dummies Mfvdp1/2 and Mvbdp read up to 1.9833 V gate to channel (sequences at
+  ff_hot and ff_cold, schematic; 1.9807 V in wake at ff_hot, extracted).** Cause: a pfet on FC
+  sits at exactly VDD in sleep (FC high, NF and VVB at VSS), and FC, driven through 1 kohm, rises
+  0.6 to 3.3 mV above VDD when VVB starts its charge or EN and ENB switch; thick oxide would not
+  cancel the charge (its channel would not form at NF's 1 V). The dummies also took back much less
+  than their size suggests (about 4.4 fF worth on each NF, 9 to 10 fF on VVB): their channel forms
+  only once FC falls below NF - |Vt|. Tried: four MIMs of 13 fF from FC to NF1, NF2 and VVB (tt
+  extracted: V1 -5.1 mV, VVB -11.8 mV, df 2.38 MHz); four of 9.3 fF, the kit's least (schematic:
+  V1 -4.9 mV). Fix: no transistor on FC; one MIM, Cvq 2.6 x 2.6 um (15 fF), from FC to VVB, sized
+  on the extracted core; NF gets no charge back (V1 sits about 2 mV low before release and Mfvp's
+  charge lifts it). Extracted, code 0: sequences stress 1.9587 V (ff_hot) and 1.9523 V (ff_cold),
+  set by the bias; wake tt V1 -0.40 mV, VVB +0.24 mV, df 0.88 MHz (with the dummies -2.06, +3.29,
+  1.36); ff_hot df 0.20 MHz (1.04). Left open: the MIM's charge follows VDD and the switches' does
+  not, so VVB after release reads -11.8 mV at ss_cold (-3.9 mV with the dummies).
+- **capm.11: a MIM needs 1.34 um to metal3 of another net.** The first FC feed and VVB stack of
+  Cvq sat 0.6 um from Csh's and Cnf's MIMs. Fix: the feed above y = 25.4 um and the stack below
+  Cnf's plate.
 
 ## fratail_bias and fratail_buf (issue 6: sleep-entry stress, the VBN buffer, stability)
 
