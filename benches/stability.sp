@@ -36,12 +36,20 @@ xdut tp tn vdd 0 b3 b2 b1 b0 vtune ibias outp outn en enb fc fcb fratail_vco
 COP outp 0 50f
 CON outn 0 50f
 CX xdut.vbn 0 1e-18
-* a starting point for the core's operating point: from all-zero the varactor model's first
-* iterations went out of range ("out of range for cosh"), which voids a run
-.nodeset v(tp)=1.7 v(tn)=1.7 v(xdut.xcore.v1)=1.0 v(xdut.xcore.v2)=1.0 v(xdut.xcore.nf1)=1.0 v(xdut.xcore.nf2)=1.0
+* a starting point for the core's operating point at its own levels (tank at VDD, varactor and
+* fast-charge nodes near VVB, code 8's on bank channels near 0.31 V, the off ones near VDD/2), as
+* the tune and wake benches start: from all-zero the varactor model's first iterations went out
+* of range ("out of range for cosh"), which voids a run
+.nodeset v(tp)={vdd} v(tn)={vdd} v(xdut.xcore.v1)=1.0 v(xdut.xcore.v2)=1.0 v(xdut.xcore.nf1)=1.0 v(xdut.xcore.nf2)=1.0
+.nodeset v(xdut.xcore.na3)=0.31 v(xdut.xcore.nb3)=0.31 v(xdut.xcore.nm3)=0.31
+.nodeset v(xdut.xcore.na2)={vdd/2} v(xdut.xcore.nb2)={vdd/2} v(xdut.xcore.nm2)={vdd/2}
+.nodeset v(xdut.xcore.na1)={vdd/2} v(xdut.xcore.nb1)={vdd/2} v(xdut.xcore.nm1)={vdd/2}
+.nodeset v(xdut.xcore.na0)={vdd/2} v(xdut.xcore.nb0)={vdd/2} v(xdut.xcore.nm0)={vdd/2}
 * and source stepping instead of gmin stepping: a gmin step drove the varactor model's argument
-* out of range ("-806 out of range for cosh" in xxv2), an error that voids the run although the
-* operating point then converged; source stepping reaches the same point with no error
+* out of range ("out of range for cosh" in xxv2, at tt on the extracted core too), an error that
+* voids the run although the operating point then converged. On the extracted core at ff_cold
+* plain Newton and source stepping fail and the transient stand-in runs past the bench's time
+* (signoff/pending), while gmin stepping converges there with no error.
 .option gminsteps=0
 * and the buffer's nodes near their levels (from ff_hot): the amplifier, its cascodes and the
 * mirror at work in xdut's bias (FC high), at rest in xbl (FC low); from ngspice's own start source

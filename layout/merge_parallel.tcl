@@ -3,8 +3,9 @@
 # the pair's and tail's units), and each cap_var_lvt is a subcircuit of nonlinear behavioural
 # elements, so the flat netlist simulated about seven times slower than the schematic. Devices
 # of one model and size on the same nets (a MOSFET's drain and source in either order) become
-# one instance with m = their count; a MOSFET's junction areas and perimeters become their
-# mean, so that m times each is the drawn sum. Nothing else changes: wiring capacitance, series
+# one instance with m = their count, written with a terminal on the body's net as the source,
+# else with the first finger's drain and source; a MOSFET's junction areas and perimeters
+# become their mean, so that m times each is the drawn sum. Nothing else changes: wiring capacitance, series
 # resistor segments and every net stay as extracted. Run by make (layout/core.mk).
 lassign $argv in out
 if {$in eq "" || $out eq ""} { puts stderr "usage: tclsh merge_parallel.tcl IN OUT"; exit 2 }
@@ -42,16 +43,30 @@ foreach line $lines {
         puts stderr "merge_parallel: a multiplier is already set on: $line"; exit 1
     }
     set fet [string match {*fet*} $model]
+    set gnets $nets
     if {$fet} {
         if {[llength $nets] != 4} { puts stderr "merge_parallel: a MOSFET without 4 nets: $line"; exit 1 }
         lassign $nets d g s b
-        if {[string compare $d $s] > 0} {
+        # grouped by the unordered pair; written in the order of the group's first finger
+        set gnets [list [lindex [lsort [list $d $s]] 0] $g [lindex [lsort [list $d $s]] 1] $b]
+        if {[info exists first($gnets)] && $first($gnets) ne $nets} {
             set nets [list $s $g $d $b]
             foreach {x y} {ad as pd ps} {
                 if {[dict exists $p $x] && [dict exists $p $y]} {
                     set t [dict get $p $x]; dict set p $x [dict get $p $y]; dict set p $y $t
                 }
             }
+        } elseif {![info exists first($gnets)]} {
+            # a terminal on the body's net is the source, as the schematic draws it
+            if {$d eq $b && $s ne $b} {
+                set nets [list $s $g $d $b]
+                foreach {x y} {ad as pd ps} {
+                    if {[dict exists $p $x] && [dict exists $p $y]} {
+                        set t [dict get $p $x]; dict set p $x [dict get $p $y]; dict set p $y $t
+                    }
+                }
+            }
+            set first($gnets) $nets
         }
     }
     set size {}
@@ -59,7 +74,7 @@ foreach line $lines {
         if {$fet && $k in {ad as pd ps}} continue
         lappend size $k=[dict get $p $k]
     }
-    set key [list $nets $model $size]
+    set key [list $gnets $model $size]
     if {![info exists group($key)]} {
         lappend order $key
         set group($key) [list 0 [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]]
@@ -80,8 +95,9 @@ puts $o "* Written by layout/merge_parallel.tcl from $in: parallel fingers merge
 foreach line $head { puts $o $line }
 set i 0
 foreach key $order {
-    lassign $key nets model size
+    lassign $key gnets model size
     lassign $group($key) n sums
+    set nets [expr {[info exists first($gnets)] ? $first($gnets) : $gnets}]
     set extra {}
     if {[string match {*fet*} $model]} {
         foreach k {ad as pd ps} {
