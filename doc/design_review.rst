@@ -5,7 +5,7 @@ fratail design review table
 Each finding of "fratail — design review of the plan" (R1 to R14), each case of the second
 review of the plan (cases 1 to 4) and each finding of its second review (S1 to S10): the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-status. Figures come from the final sign-off run of issue 6 (FINALRUN) unless a row names
+status. Figures come from the final sign-off run of issue 6 (`.ci/run` on a clean clone of the design commit, named in the README) unless a row names
 another run; "extracted" means the drawn core's capacitance extraction, "schematic" the xschem
 netlists. Severity: *serious* (a binding row fails without the fix), *bench* (a figure is wrong
 without it), *budget* (a plan budget or CI time).
@@ -23,7 +23,90 @@ First review (R1 to R14)
      - Fix, or reason for none
      - Test or run
      - Status
-%R%
+   * - R1
+     - shaping_gain at tt about 0 dB: Csh carries most of Mc's 2f0 current past the pair, and Mc conducts all cycle
+     - serious
+     - Mc thick oxide near threshold at VDC about 1 V; Csh sized so the 2f0 current reaches the pair
+     - ``shaping`` bench (row shaping_gain, stretch); pnoise prints i2f_pct (budget 30%); block bench core_osc at the crossings
+     - partly: tail 2f0 content (pnoise i2f_pct) 29.2% at tt, 40.6% ss_cold, 18.6% ss_hot, 45.0% ff_cold, 23.8% ff_hot against the 30% budget; shaping_gain (stretch) 4.64 dB at tt
+   * - R2
+     - pnoise and shaping with only TP, TN forced: the Mc gates and CS fall back to DC in .op
+     - bench
+     - pnoise forces TP TN CS G1 G2 V1 V2 and the bias and buffer nets at each of 16 phases, with per-device offsets, and fails unless every MOSFET's conduction current is within 2% of the transient
+     - ``pnoise`` (project row pnoise_phases)
+     - answered: every phase within 2% at all five corners (worst 0.31% at ff_cold, row pnoise_phases met)
+   * - R3
+     - pnoise_1m when flicker or Rdc's noise matters: Gamma_rms weighting overstates by 10 dB
+     - bench
+     - white term per phase above the flicker corner with Gamma_eff, the 1/f excess with the DC part of the ISF
+     - tcltest case isf-e; pnoise prints white and flicker terms
+     - answered: tcltest case isf-e passes (21 passed, 0 failed)
+   * - R4
+     - FM of the slow nodes (Rvb on V1 V2) unseen by charge on TP
+     - serious
+     - K_n for every slow node of the plan's section 6 from +-10 mV runs, FM terms summed
+     - ``pnoise`` fm_NODE_dbc terms; wake_frequency at every corner
+     - answered for the bench, partly for the budget: FM of V1 V2 G1 G2 VBN VDC VVB VTUNE printed per node; worst single node -120.0 dBc/Hz (V2, ff_hot) against the -122 budget; pnoise_1m met at every corner (worst -110.51 at ff_cold)
+   * - R5
+     - device_stress at ff: a device gated from a rail sits at exactly 1.98 V
+     - serious
+     - stress printed with device, terminal pair and time; rail-gated devices kept off tank ripple; thick oxide where a pin can dip below a rail (Mpl)
+     - ``wake`` (device_stress, device_stress_mc), ``sequences`` (sleep_entry_stress)
+     - answered: device_stress met at every point (worst 1.9800 V at ff_cold code 15), device_stress_mc 1.80 V, sleep_entry_stress 1.9587 V; the FC-gated charge dummies replaced by a MIM; Mpl and the bias's rail switches thick oxide
+   * - R6
+     - under d_cosim the awake run is not awake and the sequencer may never reset
+     - bench
+     - the wake reference has no sequencer; a power-on wrapper sets the flops; the sleep state is the operating point (ENB and FC restored by XSPICE inverters); fc_mid_ns checks FC's edge
+     - ``wake`` (fc_mid_ns, ref_op_converged), ``sequences`` (seq_op_converged)
+     - answered: fc_mid_ns under 1 ns and both operating points converged at every wake point; every bench starts in the sleep state
+   * - R7
+     - pd_current at ff_hot: the Mc gates and the MIMs discharge through Rdc for microseconds
+     - serious
+     - the bias pulls VDC to VSS in sleep; Rdc 20 kohm with no bypass (the plan's second revision accepts it)
+     - ``pd`` (idd_100ns_ua, idd_prev_ua, pd_current)
+     - answered with a residue: pd_current 0.78 uA at ff_hot (limit 2), idd_100ns_ua 21.7 uA (the Mc gates and MIMs still discharging 100 ns after PD rises; budget 1 uA); Rdc without bypass accepted by the plan's second revision
+   * - R8
+     - wake rows at ss: fast-charge residuals not derived from the rows
+     - serious
+     - residual budgets from the rows (VBN VDC G1/G2 0.5%, VVB V1/V2 2 mV, shortest window 344 ns); printed at FC release
+     - ``wake`` res_NODE_before/after at every corner; block bench bias_wake
+     - partly: VBN within 0.21% at every wake point; VDC up to 0.74% at ff_cold (budget 0.5%); VVB -11.8 mV at ss_cold and +6.9 mV at ss_hot, V1 -6.8 mV at ss_cold (budget 2 mV); see S1
+   * - R9
+     - NMOS bypasses pass no VDC or VVB at ss_cold
+     - serious
+     - transmission gates and low-Vt PMOS switches (the core's Mfvp at VVB)
+     - wake_amplitude and wake_frequency at ss_cold; block bench core_fc
+     - answered by design; wake_amplitude met at ss_cold (0.18%), wake_frequency missed there (2.34 MHz)
+   * - R10
+     - IBIAS has nowhere to go in sleep: the operating point fails silently
+     - serious
+     - IBIAS diverted to VSS in sleep; the benches print whether .op converged
+     - ``wake``, ``pd`` (ibias_sleep_v, ref_op_converged, woken_op_converged)
+     - answered: ibias_sleep_v 0.05 V in the pd bench; every operating point converged
+   * - R11
+     - pd_current counted static leakage only; the RTL view draws no current
+     - serious
+     - REFCLK stopped by a plain gate at the pin
+     - the gate-level sequencer in the pd bench (not built)
+     - open: signoff/pending seq-sleep-current
+   * - R12
+     - tune_cover at ss: no slack
+     - serious
+     - LSB about 20 MHz, span about 300 MHz
+     - ``tune`` (tune_cover at every corner, band_typical at tt)
+     - answered: tune_cover met at every corner on the extracted core, least margin 25.56 MHz at ss_cold (band_typical 43.64 MHz at tt)
+   * - R13
+     - the simulation-time budget about five times too small
+     - budget
+     - short wake runs, 10 ps steps checked at 5 ps, short sequences bench, extraction merged to one instance a device group
+     - CI's log; README's per-bench CPU
+     - answered with an excess: CI's wall time and the CPU per bench in the README; CI 2543 s on 8 cores (target 30 min); wake 273-300 CPU-s a point (budget 270), pnoise 374-532 (360), tune 181-289 (180), shaping 911 (600)
+   * - R14
+     - the trapezoidal rule reads frequency low
+     - bench
+     - tune at 2 ps; both wake runs at one step so the error cancels in df
+     - tune at 2 ps against 1 ps (first cut); wake at 10 ps against 5 ps and sequences likewise (issue 6, doc/benches.md)
+     - answered: tune at 2 ps against 1 ps reads 0.2 MHz low (first cut); wake at 10 ps agrees with 5 ps within 0.02 MHz, sequences stress within 0.5 mV, pnoise at 2 ps within 0.02 dB of 1 ps (doc/benches.md)
 
 Second review of the plan (cases 1 to 4)
 ========================================
@@ -38,7 +121,30 @@ Second review of the plan (cases 1 to 4)
      - Fix, or reason for none
      - Test or run
      - Status
-%C%
+   * - 1
+     - the wake reference repeats the fast-charge error
+     - bench
+     - the reference holds FC low and starts its slow nodes at their running averages (Aitken's limit of three pass-1 averages)
+     - project row wake_ref_steady
+     - fixed: wake_ref_steady met at every point (worst 0.040 MHz at ff_cold)
+   * - 2
+     - the phase-noise estimate may drop phases
+     - bench
+     - a phase that misses the 2% check fails the run
+     - project row pnoise_phases
+     - fixed: met at every corner (worst 0.31%)
+   * - 3
+     - no bench checks stress when a running oscillator goes to sleep
+     - serious
+     - the ``sequences`` bench: PD glitch asleep, sleep entry from running, entries 20 and 300 ns into the window
+     - project row sleep_entry_stress at ff_cold and ff_hot
+     - fixed: sleep_entry_stress met at ff_cold and ff_hot (1.9523 and 1.9587 V)
+   * - 4
+     - the pd bench raised PD inside the FC window
+     - bench
+     - PD rises at 500 ns, after FC falls; the run checks FC's order
+     - project row pd_fc_order
+     - fixed: pd_fc_order met at ff_hot, codes 0 and 15
 
 Second review (S1 to S10)
 =========================
@@ -53,4 +159,63 @@ Second review (S1 to S10)
      - Fix, or reason for none
      - Test or run
      - Status
-%S%
+   * - S1
+     - varactor nodes' fast charge at ss_cold: 22.7 MHz high
+     - serious
+     - low-Vt PMOS switch Mfvp 16/0.35 on VVB's side, Rfv, Cnf AC ground and charge dummies; the bias's VVB branch
+     - ``wake`` at every corner (res_v1, df); block bench core_fc
+     - open: wake_frequency 2.34 MHz at ss_cold code 0 (22.7 in the first cut), 1.50 at ss_hot, 0.88 at tt; V1 -6.8 mV and VVB -11.8 mV at release at ss_cold; met at the ff corners; signoff/pending
+   * - S2
+     - sleep entry inside the window overstresses the bias
+     - serious
+     - the ``sequences`` bench and its row; every bench starts in the sequencer's sleep state; the bias's entries mended
+     - project row sleep_entry_stress; device_stress
+     - fixed: sleep_entry_stress and device_stress met (1.9587 V and 1.9800 V at worst)
+   * - S3
+     - the VBN buffer has no stability check
+     - serious
+     - the ``stability`` bench: loop broken at the amplifier's output, FC high and low, real load
+     - row loop_stability at every corner
+     - answered: loop_stability 91.6 to 130.7 deg at four corners on the extracted core and all five on the schematic; not measured at ff_cold extracted (operating point, signoff/pending)
+   * - S4
+     - READY missing
+     - serious
+     - next issue (READY with the sequencer bench)
+     - sequencer bench (not built)
+     - open: signoff/pending ready
+   * - S5
+     - the sign-off does not fit a 2-core CI
+     - budget
+     - shorter wake runs, 10 ps where a half-step run agrees, sequences bench, merged extraction, tune search that jumps
+     - CI's log; README's per-bench CPU
+     - partly: CI took 2543 s on 8 cores against 30 minutes; per-bench CPU in the README, several over their budget (signoff/pending, bench-cpu)
+   * - S6
+     - ideal sources on the pins
+     - bench
+     - every bench drives the pins as the plan's section 2 says (1 kohm CMOS, VTUNE 10 kohm and 5 pF)
+     - every bench
+     - fixed: every bench but the stability bench's ideal control and bank levels (an AC bench at a fixed operating point)
+   * - S7
+     - the window is shorter than budgeted; a runt clock edge
+     - serious
+     - latch clock gate, N_FC = 10; wake at its shortest window (PD 1.06 ns before a REFCLK edge)
+     - ``wake`` fc_window_ns
+     - fixed: fc_window_ns 345.0 ns at every wake point
+   * - S8
+     - FM from slow nodes outside the bias unseen; pnoise stops at three corners
+     - serious
+     - K_n for G1 G2 V1 V2 VBN VDC VVB VTUNE; the code search and settling rebuilt
+     - ``pnoise`` at all five corners
+     - fixed: pnoise measured at all five corners, -110.51 to -116.0 dBc/Hz
+   * - S9
+     - a linear tuning law cannot meet 0.5%
+     - serious
+     - next issue (the model's S-shaped law)
+     - model_agreement (not built)
+     - open: signoff/pending model_agreement
+   * - S10
+     - the VBN buffer's offset eats the release budget
+     - serious
+     - mirror sides at equal Vsd
+     - block bench bias_offset; wake res_vbn at every corner; mismatch rows
+     - fixed: 3-sigma offset 0.82 to 0.88 mV (bias_offset block bench, 30 samples at each corner, runs of issue 6 on the schematic), mirror Vsd within 25 mV; VBN residual under 0.21% at every wake point of the final run

@@ -601,3 +601,24 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   454 CPU-s; the schematic runs are unchanged (tt -115.55, run F_tt2).
   Still open: the geometric extrapolation of VDC overshoots on the extracted core (amplitude
   0.657, 0.675, 0.665, 0.671, 0.668 V over passes 1-5), so it takes 5 passes of 80 ns.
+
+## Sign-off runs (issue 6)
+
+- **pd at ff_hot code 15 stopped with "time reversal ... in Icarus Shim VPI!"** (the sequencer's
+  co-simulation). Cause: at PD's rise ngspice rejected a step after the digital side had
+  advanced and went back 9 ps, more than one tick of the sequencer's 1 ps precision, which the
+  Icarus shim refuses. Fix: the simulation wrapper's precision is 100 ps, longer than any
+  bench's largest step (20 ps), so the digital side waits for the analog time instead; event
+  times move by under 100 ps (pd ff_hot code 15 then 0.782 uA, fc_window_ns 345.0 ns at every
+  wake point).
+- **The stability bench timed out at ff_cold on the extracted core (open).** Its operating
+  point fails plain Newton and source stepping there, and ngspice's transient stand-in runs past
+  the bench's 5 minutes; with the tank's nodes at VDD and the bank's channels at their own levels
+  as starting points, gmin stepping converges at ff_cold (99.97 deg) but at tt its steps drive the
+  varactor model out of range ("out of range for cosh"), an error that voids a run. The bench
+  keeps source stepping: loop_stability is met at the other four corners extracted and at all
+  five on the schematic, and stays on signoff/pending at ff_cold.
+- **The shaping bench found no shaping MOSFETs on the extracted core** ("found 0 shaping
+  MOSFETs (drain CS, gate G1/G2, source VSS)"). Cause: layout/merge_parallel.tcl wrote each
+  group with its drain and source in sorted order, VSS first. Fix: a terminal on the body's net
+  is written as the source (shaping gain 4.64 dB at tt, extracted).
