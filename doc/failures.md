@@ -622,3 +622,19 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   MOSFETs (drain CS, gate G1/G2, source VSS)"). Cause: layout/merge_parallel.tcl wrote each
   group with its drain and source in sorted order, VSS first. Fix: a terminal on the body's net
   is written as the source (shaping gain 4.64 dB at tt, extracted).
+
+## Attempts on the limits still missed (issue 6)
+
+- **wake_frequency (limit 1 MHz), six recorded attempts on the extracted or schematic macro:**
+  (1) the core's fast-charge path of S1 (low-Vt PMOS switch, Rfv, Cnf, charge dummies): ss_cold
+  code 0 from 22.7 to 2.59 MHz; (2) the bias's VVB bypass MTVBP 20/0.35 with a thick n half: 4.29
+  MHz; (3) MTVBP 40/0.35 without the n half: 3.30 MHz; (4) a charge-cancel capacitor from FC to
+  VVB in the bias: removed (it kicked FC into the core's dummies); (5) MTVBP 40/0.35 with the
+  thick n half: 2.99 MHz; (6) the core's FC MIM Cvq in place of the dummies: 2.34 MHz at ss_cold,
+  0.88 at tt (from 1.36), 0.20 at ff_hot (from 1.04). Best: 2.34 MHz (CI run of issue 6).
+- **loop_stability at ff_cold on the extracted core, four recorded attempts** (each a copy of the
+  run's deck): (1) the tank at VDD and the bank's channels at their own levels as starting
+  points, source stepping: fails; (2) the same with gmin stepping: converges at ff_cold (99.97
+  deg) but errors at tt ("out of range for cosh"); (3) source stepping with 100 steps and 500
+  iterations: fails; (4) every node started at the schematic's ff_cold operating point: fails.
+  Best: not measured there; 98.9 deg on the schematic.
