@@ -82,8 +82,10 @@ test: netlist
 check: $(VIEWS)
 	set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/tests.log || true
 	tclsh scripts/known_misses.tcl build/tests.log tests/known-misses
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	set -o pipefail; signoff run signoff/fratail_core.toml 2>&1 | tee build/signoff_core.log
+	@# the drawn core's configuration (a few short runs) beside the macro's, whose last run is long
+	set -o pipefail; signoff run signoff/fratail_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; main=$$?; \
+	  wait $$core; corerc=$$?; cat build/signoff_core.log; test $$main -eq 0 -a $$corerc -eq 0
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---- the drawn core: make core (layout/core.mk) -------------------------------------------------

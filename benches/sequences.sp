@@ -39,7 +39,10 @@ vclk refclks 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
 rclk refclks refclk 1k
 cop outp 0 50f
 con outn 0 50f
-inoise xdut.tp xdut.tn dc 0 trrandom(2 100p 0 0.58u 0)
+* start-up noise: the tank's 4kT/R (250 ohm differential) as a seeded staircase of 1 ns steps,
+* 1.42 uA rms, the same density as 4kT/R at 2.45 GHz (doc/benches.md); 1 ns, not 100 ps, since
+* ngspice cuts its time step at every step of the source
+inoise xdut.tp xdut.tn dc 0 trrandom(2 1n 0 1.42u 0)
 bvd vd 0 v=v(xdut.tp)-v(xdut.tn)
 * The operating point is the sleep state; Newton is started at its levels (tank at VDD, varactor
 * and bank nodes at VSS): from ngspice's own start it fails at ff_cold with a bank bit on, and a
@@ -47,6 +50,9 @@ bvd vd 0 v=v(xdut.tp)-v(xdut.tn)
 .nodeset v(xdut.tp)={vdd} v(xdut.tn)={vdd} v(xdut.xvco.xcore.v1)=0 v(xdut.xvco.xcore.v2)=0
 .nodeset v(xdut.xvco.xcore.na0)=0 v(xdut.xvco.xcore.nb0)=0 v(xdut.xvco.xcore.nm0)=0 v(xdut.xvco.xcore.na1)=0 v(xdut.xvco.xcore.nb1)=0 v(xdut.xvco.xcore.nm1)=0 v(xdut.xvco.xcore.na2)=0 v(xdut.xvco.xcore.nb2)=0 v(xdut.xvco.xcore.nm2)=0 v(xdut.xvco.xcore.na3)=0 v(xdut.xvco.xcore.nb3)=0 v(xdut.xvco.xcore.nm3)=0
 
+* KLU, the faster of ngspice's two sparse solvers: the same figures for a transient (it is not
+* used where a deck runs .noise, which it breaks)
+.option klu
 .control
 tran 10p 1040n 0 10p
 let vddv = mean(v(vdd))

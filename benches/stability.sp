@@ -45,13 +45,7 @@ CX xdut.vbn 0 1e-18
 .nodeset v(xdut.xcore.na2)={vdd/2} v(xdut.xcore.nb2)={vdd/2} v(xdut.xcore.nm2)={vdd/2}
 .nodeset v(xdut.xcore.na1)={vdd/2} v(xdut.xcore.nb1)={vdd/2} v(xdut.xcore.nm1)={vdd/2}
 .nodeset v(xdut.xcore.na0)={vdd/2} v(xdut.xcore.nb0)={vdd/2} v(xdut.xcore.nm0)={vdd/2}
-* and source stepping instead of gmin stepping: a gmin step drove the varactor model's argument
-* out of range ("out of range for cosh" in xxv2, at tt on the extracted core too), an error that
-* voids the run although the operating point then converged. On the extracted core at ff_cold
-* plain Newton and source stepping fail and the transient stand-in runs past the bench's time
-* (signoff/pending), while gmin stepping converges there with no error.
-.option gminsteps=0
-* and the buffer's nodes near their levels (from ff_hot): the amplifier, its cascodes and the
+* And the buffer's nodes near their levels (from ff_hot): the amplifier, its cascodes and the
 * mirror at work in xdut's bias (FC high), at rest in xbl (FC low); from ngspice's own start source
 * stepping failed at ff_cold and the transient stand-in ran past the bench's time
 .nodeset v(ibias)=0.88 v(xdut.vbn)=0.88 v(xdut.vvb)=0.93 v(xdut.vdc)=0.83 v(xdut.vbb)=0.93
@@ -62,6 +56,9 @@ CX xdut.vbn 0 1e-18
 .nodeset v(ibl)=0.88 v(vbnl)=0.88 v(vvbl)=0.93 v(vdcl)=0.83 v(vbbl)=0.93 v(xbl.pg)=0.96
 .nodeset v(xbl.ga)=0 v(xbl.tl)=0 v(xbl.vcg)=0 v(xbl.vcp)=0.93 v(xbl.voa)=0 v(xbl.voh)=0.48
 .nodeset v(xbl.sa)=0.05 v(xbl.sb)=0.28 v(xbl.da)=0 v(xbl.vbo)=0.93 v(xbl.gsp)=1.62
+* With these starting levels ngspice's own gmin stepping converges at all five corners on the
+* extracted core (plain Newton does not; source stepping fails at ff_cold, and its transient
+* stand-in ran past the bench's time there).
 VINJ xdut.xbias.vbf xdut.xbias.vbo dc 0 ac 1
 IINJ 0 xdut.xbias.vbo dc 0 ac 0
 * the FC-low check: a second bias on its own, in the running state

@@ -47,6 +47,9 @@ bvo vo 0 v=v(outp)-v(outn)
 * with bank bits on (issue 6, item 6).
 .nodeset v(tp)={vdd} v(tn)={vdd} v(xdut.xcore.v1)=1 v(xdut.xcore.v2)=1
 .nodeset v(xdut.xcore.na0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.nb0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.nm0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.na1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.nb1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.nm1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.na2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.nb2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.nm2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.na3)={0.31*b3v/vdd+0.5*(vdd-b3v)} v(xdut.xcore.nb3)={0.31*b3v/vdd+0.5*(vdd-b3v)} v(xdut.xcore.nm3)={0.31*b3v/vdd+0.5*(vdd-b3v)}
+* KLU, the faster of ngspice's two sparse solvers: the same figures for a transient (it is not
+* used where a deck runs .noise, which it breaks)
+.option klu
 .control
 * The search: code 8, then the code that a step of about 20 MHz a code predicts (at least its
 * neighbour towards 2440 MHz), then the code that the two centres' slope predicts, then neighbours of the best code so far until both of its neighbours are

@@ -37,7 +37,10 @@ rtun vtunes vtune 10k
 ctun vtune 0 5p
 cop outp 0 50f
 con outn 0 50f
-inoise tp tn dc 0 trrandom(2 100p 0 0.58u 0)
+* start-up noise: the tank's 4kT/R (250 ohm differential) as a seeded staircase of 1 ns steps,
+* 1.42 uA rms, the same density as 4kT/R at 2.45 GHz (doc/benches.md); 1 ns, not 100 ps, since
+* ngspice cuts its time step at every step of the source
+inoise tp tn dc 0 trrandom(2 1n 0 1.42u 0)
 bvd vd 0 v=v(tp)-v(tn)
 .ic v(xdut.xcore.g1)={g1ic} v(xdut.xcore.g2)={g2ic} v(xdut.xcore.v1)={v1ic} v(xdut.xcore.v2)={v2ic}
 .ic v(xdut.vdc)={vdcic} v(xdut.vvb)={vvbic} v(xdut.vbn)={vbnic}
@@ -47,6 +50,9 @@ bvd vd 0 v=v(tp)-v(tn)
 * with bank bits on (issue 6, item 6).
 .nodeset v(tp)={vdd} v(tn)={vdd} v(xdut.xcore.v1)=1 v(xdut.xcore.v2)=1
 .nodeset v(xdut.xcore.na0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.nb0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.nm0)={0.31*b0v/vdd+0.5*(vdd-b0v)} v(xdut.xcore.na1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.nb1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.nm1)={0.31*b1v/vdd+0.5*(vdd-b1v)} v(xdut.xcore.na2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.nb2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.nm2)={0.31*b2v/vdd+0.5*(vdd-b2v)} v(xdut.xcore.na3)={0.31*b3v/vdd+0.5*(vdd-b3v)} v(xdut.xcore.nb3)={0.31*b3v/vdd+0.5*(vdd-b3v)} v(xdut.xcore.nm3)={0.31*b3v/vdd+0.5*(vdd-b3v)}
+* KLU, the faster of ngspice's two sparse solvers: the same figures for a transient (it is not
+* used where a deck runs .noise, which it breaks)
+.option klu
 .control
 * Values carried from one run to the next are kept in variables (set), not vectors, since
 * each transient makes a new plot.

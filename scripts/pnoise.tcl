@@ -318,7 +318,7 @@ proc pn::frozen_cells {ctx offsets file} {
 
 # circuit CTX CODE ?KICK?: the bench around the macro (running: EN=VDD ENB=0 FC=0 FCB=VDD;
 # IBIAS 50 uA from its own 1.8 V supply; 50 fF on OUTP, OUTN), with the corner's header.
-proc pn::circuit {ctx code {kick 1}} {
+proc pn::circuit {ctx code {kick 1} {tran 0}} {
     variable vtune
     set vdd [dict get $ctx vdd]
     set c "* fratail pnoise bench\n.include [dict get $ctx header]\n.include [dict get $ctx netlist]\n"
@@ -357,6 +357,9 @@ proc pn::circuit {ctx code {kick 1}} {
         append c "Ikick tn tp PWL(0 0 10p 5m 100p 5m 110p 0)\n"
     }
     foreach l [dict get $ctx extra_lines] { append c "$l\n" }
+    # a transient deck (TRAN 1) solves with KLU, the faster of ngspice's two sparse solvers; the
+    # .noise decks keep the default one, since KLU breaks .noise
+    if {$tran} { append c ".option klu\n" }
     return $c
 }
 
@@ -374,7 +377,7 @@ proc pn::run {ctx deck name} {
 # are more lines. SETTLED 0 drops the check that the amplitude has settled (the code search wants
 # only the nearest code, and at the slow corners another code's amplitude still grows).
 proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
-    set deck [circuit $ctx $code]
+    set deck [circuit $ctx $code 1 1]
     append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
     append deck "tran 2p [format %.4e [expr {2 * $tw}]] 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata $name.txt v(tp) v(tn)\n.endc\n.end\n"
@@ -400,7 +403,7 @@ proc pn::kfreq {ctx code extra name lines nodes} {
     variable step
     set vecs [list v(tp) v(tn)]
     foreach n $nodes { if {"v($n)" ni $vecs} { lappend vecs "v($n)" } }
-    set deck "[circuit $ctx $code 0][join $extra \n]\n$lines.control\nset num_threads=1\noption trtol=1e6\nsave [join $vecs { }]\n"
+    set deck "[circuit $ctx $code 0 1][join $extra \n]\n$lines.control\nset num_threads=1\noption trtol=1e6\nsave [join $vecs { }]\n"
     append deck "tran [format %.3e $step] 16e-9 0 [format %.3e $step]\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata $name.txt [join $vecs { }]\n.endc\n.end\n"
     run $ctx $deck $name
@@ -544,7 +547,7 @@ proc pn::state_read {ctx log} {
 proc pn::state_start {ctx code state name {extra {}}} {
     set ic ".ic"
     dict for {n v} [dict get $state v] { append ic " v($n)=[format %.12e $v]" }
-    set deck "[circuit $ctx $code 0][join $extra \n]\n$ic\n.control\nset num_threads=1\ntran 1e-15 2e-15 0 1e-15\nset numdgt=12\n"
+    set deck "[circuit $ctx $code 0 1][join $extra \n]\n$ic\n.control\nset num_threads=1\ntran 1e-15 2e-15 0 1e-15\nset numdgt=12\n"
     set k 0
     foreach d [dict get $ctx st_inds] { append deck "let so_$k = [dict get $d vec]\[0\]\nprint so_$k\n"; incr k }
     append deck ".endc\n.end\n"
@@ -631,10 +634,10 @@ proc pn::settle {ctx code {extra {}} {name settle} {from {}}} {
             set hold {}
             set k 0
             dict for {n f} $feeds { lappend hold "Bhold_$k $n $f I = v($n,$f) * 0.01 * min(time * 1e12, 1)"; incr k }
-            set deck "[circuit $ctx $code][join $extra \n]\n[join $hold \n]\n.control\nset num_threads=1\n"
+            set deck "[circuit $ctx $code 1 1][join $extra \n]\n[join $hold \n]\n.control\nset num_threads=1\n"
         } else {
             set len 80e-9; set h $settle_step; set win {20e-9 40e-9 60e-9 80e-9}
-            set deck "[circuit $ctx $code 0][join $extra \n]\n$lines.control\nset num_threads=1\noption trtol=1e6\n"
+            set deck "[circuit $ctx $code 0 1][join $extra \n]\n$lines.control\nset num_threads=1\noption trtol=1e6\n"
         }
         append deck "save [join $save { }]\ntran [format %.3e $h] [format %.4e $len] 0 [format %.3e $h]\n"
         append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=10\nwrdata ${name}_$pass.txt [join $vecs { }]\n"
@@ -856,7 +859,7 @@ proc pn::estimate {ctx} {
     # hold no slot; the fixed step gives every run the reference's time points (checked)
     set tstart [expr {$isf_start_periods * $T}]
     if {[catch {
-        isf::run_isf "[circuit $ctx $code 0][dict get $st ic]\n" tp tn [list tp $cs] $T $dq -dir $dir -tstart $tstart \
+        isf::run_isf "[circuit $ctx $code 0 1][dict get $st ic]\n" tp tn [list tp $cs] $T $dq -dir $dir -tstart $tstart \
             -nper 10 -save $save -probe $probe -ngspice [list pn::run $ctx] -tag "isf[dict get $ctx tag]" \
             -amp_tol [expr {$amp_tol_pct / 100.0}] -maxstep $step -opts "option trtol=1e6" -same_steps 1
     } r]} { fail "ISF: $r" }

@@ -17,9 +17,15 @@ decks and scripts themselves carry only a banner and the figures they print; the
   (`spice/fratail_seq_cosim.spice`): every bench with the sequencer starts in its own sleep state,
   EN 0, ENB 1, FC 1, FCB 0 (S2), never with all four controls low.
 - Start-up: the tank's own thermal noise, 4kT/R with R = 250 ohm differential, as a seeded
-  gaussian current across TP-TN (trrandom, 100 ps samples, 0.58 uA rms); never a larger kick,
-  except in the phase-noise benches, which judge no wake time (plan section 6).
-- PD edges sit 50 ps off the 100 ps grid of the noise source (a PD edge on that grid stopped a
+  gaussian current across TP-TN; never a larger kick, except in the phase-noise benches, which
+  judge no wake time (plan section 6). trrandom holds each sample for its whole interval (a
+  staircase, density 2 sigma^2 T sinc^2(pi f T)), and ngspice cuts its time step at every
+  sample. The tune bench, at a 2 ps step, samples every 100 ps with 0.58 uA rms (4kT/R up to
+  5 GHz). The benches at a 10 or 20 ps step (wake, pd, sequences) sample every 1 ns with
+  1.42 uA rms, which gives 4kT/R at 2.45 GHz (sinc^2 0.0165 there; 0.0115 to 0.0165 over 2.3 to
+  2.65 GHz) and lets the step stay at its maximum: 100 ps samples made about a quarter more
+  steps (the wake reference's first pass at tt: 52 005 time points against 41 205).
+- PD edges sit 50 ps off the noise source's sample grid (a PD edge on a 100 ps grid stopped a
   run with "timestep too small").
 
 ## Time steps (R14)
@@ -39,6 +45,17 @@ named):
 Both wake runs take the same 10 ps step, so the frequency error cancels in df. The tune bench
 keeps 2 ps in its measuring pass (it reads absolute frequency), checked against 1 ps in the
 first cut (f_lo 2382.8 against 2383.0 MHz).
+
+## Solver
+
+Every transient deck sets `.option klu`: KLU, the faster of ngspice's two sparse solvers, for
+the same solution (the kit notes: it breaks .noise, so pnoise's and shaping's .noise decks and
+the stability bench's AC keep the default). Compared at tt with one deck in two copies
+differing only in that line: the wake bench's woken run, code 0, f_woken 2648.35 MHz either
+way, 163.9 against 183.5 CPU-s; the pd bench, code 0, idd 0.891291 against 0.891298 uA; and
+through `signoff sim` at tt the wake bench (code 0: all 53 printed figures the same),
+tune (margin 43.64 MHz, code 9) and shaping (gain 4.6424 dB, 767 CPU-s) as in the run that
+the README names.
 
 ## tune (`benches/tune.sp`, deck)
 

@@ -632,9 +632,16 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   VVB in the bias: removed (it kicked FC into the core's dummies); (5) MTVBP 40/0.35 with the
   thick n half: 2.99 MHz; (6) the core's FC MIM Cvq in place of the dummies: 2.34 MHz at ss_cold,
   0.88 at tt (from 1.36), 0.20 at ff_hot (from 1.04). Best: 2.34 MHz (CI run of issue 6).
-- **loop_stability at ff_cold on the extracted core, four recorded attempts** (each a copy of the
+- **loop_stability at ff_cold on the extracted core, five recorded attempts, met at the fifth** (each a copy of the
   run's deck): (1) the tank at VDD and the bank's channels at their own levels as starting
   points, source stepping: fails; (2) the same with gmin stepping: converges at ff_cold (99.97
   deg) but errors at tt ("out of range for cosh"); (3) source stepping with 100 steps and 500
   iterations: fails; (4) every node started at the schematic's ff_cold operating point: fails.
-  Best: not measured there; 98.9 deg on the schematic.
+  (5) ngspice's own dynamic gmin stepping, with the bias's and buffer's nodes also started near
+  their levels (what differs from attempt 2): converges at all five corners with no model error.
+  Under signoff's start-up file (`ngbehavior=hsa`) plain Newton fails at every corner from these
+  levels and source stepping fails at ff_cold, the two homotopies that `gminsteps=0` left. Fix:
+  the bench drops
+  `.option gminsteps=0`. Figures (signoff sim signoff/fratail.toml stability, extracted core,
+  all five corners): tt 99.06 deg, ss_cold 130.68, ss_hot 99.87, ff_cold 98.99, ff_hot 91.56;
+  a few CPU-seconds a run, against the 300 s time-out at ff_cold before.
