@@ -48,7 +48,9 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 1n 0 1.42u 0)
 * used where a deck runs .noise, which it breaks)
 .option klu
 .control
-tran 20p 1300n 0 20p
+* at most 50 ps a step: the error control sets shorter ones while the tank swings, and asleep the
+* current is the same as at 20 ps (doc/benches.md, time steps)
+tran 20p 1300n 0 50p
 let fc_before = 0
 let fc_after = 0
 let amp_run = 0

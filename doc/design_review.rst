@@ -176,7 +176,7 @@ Second review (S1 to S10)
      - serious
      - the ``stability`` bench: loop broken at the amplifier's output, FC high and low, real load
      - row loop_stability at every corner
-     - answered: loop_stability 91.6 to 130.7 deg at four corners on the extracted core and all five on the schematic; not measured at ff_cold extracted (operating point, signoff/pending)
+     - fixed: loop_stability met at all five corners on the extracted core, least 91.56 deg at ff_hot, 98.99 at ff_cold (signoff sim stability, issue 6; the CI run's figures in the README)
    * - S4
      - READY missing
      - serious

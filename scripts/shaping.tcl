@@ -104,7 +104,12 @@ proc sh::main {} {
     set i0 0.0
     dict set p extra_lines [list "Iraise 0 $vbn DC 0"]
     lassign [tail $p $code tail_p0] t0 st
-    set i1 [expr {0.05 / $rv}]
+    # the first raise from the gain that the settled plain tail showed at tt (issue 6: 2.860 mA
+    # with no raise, 2.998 mA at 0.0478 uA, 3.398 mA at 0.199 uA: 2.88 mA per uA near the shaped
+    # 2.989 mA), so that its settle can land within 0.5%; the secant corrects it where it does
+    # not. A 50 mV step on VBN instead if that gain asks for more than 0.5 uA
+    set i1 [expr {($target - $t0) / 2.88e3}]
+    if {$i1 == 0.0 || abs($i1) > 0.5e-6} { set i1 [expr {0.05 / $rv}] }
     set ok 0
     for {set it 1} {$it <= 8} {incr it} {
         dict set p extra_lines [list "Iraise 0 $vbn DC [format %.6e $i1]"]

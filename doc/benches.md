@@ -41,6 +41,7 @@ named):
 | wake | tt, code 0 | 5 ps: df 0.64 MHz, amp_err 0.828%, stress 1.8238 V, 426 CPU-s | 10 ps: df 0.64 MHz, amp_err 0.846%, stress 1.8238 V, 264 CPU-s | df and stress unchanged; amp_err within 0.02% (limit 10%) |
 | sequences | ff_hot, code 0 | 5 ps: stress 2.0197 V, 157 CPU-s | 10 ps: stress 2.0192 V, 97 CPU-s | within 0.5 mV (limit 1.98 V) |
 | pd | ff_hot, code 0 | 10 ps: idd 0.39712 uA | 20 ps: idd 0.39716 uA | within 0.01% |
+| pd | ff_hot, code 0 (issue 6's CI netlists, KLU, 1 ns noise samples) | 20 ps: idd 0.782931 uA, swing 728.16 mV, 49.8 CPU-s | 50 ps: idd 0.782979 uA, swing 728.31 mV, 38.2 CPU-s | within 0.01%; 100 ps gave no shorter run (40.0 CPU-s) |
 
 Both wake runs take the same 10 ps step, so the frequency error cancels in df. The tune bench
 keeps 2 ps in its measuring pass (it reads absolute frequency), checked against 1 ps in the
@@ -218,7 +219,11 @@ moves by 0.6 dB: it rests on the small mean of each device's effective ISF. The 
 at 1 ps themselves (tried) settle more slowly than at 2 ps.
 
 The shaping bench makes the same estimate on a copy whose Mc gates sit on VDC (a plain tail) at
-equal tail current.
+equal tail current. within 0.5%: a DC current into VBN raises the plain tail, each raise judged after a
+full settle. The first raise assumes the gain that the settled plain tail showed at tt (2.88 mA
+per uA into VBN), and a secant corrects it if it misses: at tt the first raise (0.0448 uA) gave
+2.978 mA against the shaped 2.989 mA, two settles where a 50 mV first step took three (gain
+4.5928 dB against 4.6424, 714 against 767 CPU-s; `signoff sim` at tt, issue 6).
 
 ## Crossings (issue 6, item 10)
 

@@ -623,6 +623,18 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   group with its drain and source in sorted order, VSS first. Fix: a terminal on the body's net
   is written as the source (shaping gain 4.64 dB at tt, extracted).
 
+- **The sign-off ran over 30 minutes on 8 cores (2543 s).** Causes: the stability bench's
+  300 s time-out at ff_cold (above), ngspice's default sparse solver, and the start-up noise's
+  100 ps samples, at each of which ngspice cuts its time step (about a quarter more steps at a
+  10 ps maximum); shaping, one run of about 11 minutes, is dispatched last, so every CPU-second
+  before it counts an eighth and its own count whole. Fixes: KLU in every transient deck (same
+  figures), 1 ns noise samples at the same density at f0 in wake, pd and sequences, pd's maximum
+  step 50 ps (doc/benches.md), the core's configuration beside the macro's in make check, and
+  the shaping bench's first VBN raise from the gain seen at tt. Figures: CI 1797 s with the
+  first three (wake 172-194 CPU-s a run from 273-300, pnoise 315-410 from 374-532, shaping 656
+  from 911); the final figure in the README. The noise samples moved wake_frequency at ss_cold
+  code 0 from 2.34 to 2.42 MHz and at tt from 0.88 to 0.85 (both runs' steps changed alike).
+
 ## Attempts on the limits still missed (issue 6)
 
 - **wake_frequency (limit 1 MHz), six recorded attempts on the extracted or schematic macro:**
