@@ -92,8 +92,22 @@ check: $(VIEWS)
 include layout/core.mk
 
 # ---- not built yet (listed in signoff/pending) -------------------------------------------------
-model seq datasheet:
+# ---- the sequencer: make seq -------------------------------------------------------------------
+# Its self-checking bench and reset test in Icarus (doc/sequencer.md); the OpenROAD flow joins
+# this target when it is built.
+seq:
+	tclsh scripts/seq.tcl
+
+model:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+# ---- the datasheet: make datasheet RUN=folder NAME="run name" -----------------------------------
+# RUN: one run's macro sign-off folder (its drawn core's sign-off beside it); NAME: that run's name.
+# Plots with gnuplot (Debian's gnuplot-nox).
+RUN ?= build/signoff/fratail
+datasheet:
+	@test -n "$(NAME)" || { echo "make datasheet: give NAME=\"the run's name\" (RUN=$(RUN))" >&2; exit 1; }
+	tclsh scripts/datasheet.tcl $(RUN) "$(NAME)"
 
 clean:
 	rm -rf build

@@ -37,7 +37,9 @@ rfc fcs fc 1k
 rfcb fcbs fcb 1k
 cop outp 0 50f
 con outn 0 50f
-inoise tp tn dc 0 trrandom(2 100p 0 0.58u 0)
+* start-up noise: the tank's 4kT/R (250 ohm differential) as a seeded staircase of 1 ns steps,
+* 1.42 uA rms, the same density as 4kT/R at 2.45 GHz (doc/benches.md)
+inoise tp tn dc 0 trrandom(2 1n 0 1.42u 0)
 bvd vd 0 v=v(tp)-v(tn)
 bvo vo 0 v=v(outp)-v(outn)
 .ic v(xdut.xcore.g1)={g1ic} v(xdut.xcore.g2)={g2ic} v(xdut.xcore.v1)={v1ic} v(xdut.xcore.v2)={v2ic}
@@ -89,7 +91,9 @@ while tried lt 8
     alterparam v1ic = $op_v1
     alterparam v2ic = $op_v2
     reset
-    tran 4p 50n 0 4p
+    * pass 1 finds averages only: 10 ps (its frequency is not read; 4 ps gave the same points
+    * within 0.03 MHz, doc/benches.md)
+    tran 10p 50n 0 10p
     let a_g1 = 0
     let a_g2 = 0
     let a_v1 = 0

@@ -373,13 +373,16 @@ proc pn::run {ctx deck name} {
 }
 
 # frequency CTX CODE EXTRA NAME ?IC? ?TW? ?SETTLED?: f0 (Hz) and amplitude from a run of 2 TW
-# (2 ps maximum step) from the awake operating point and the kick, measured over TW..2 TW; EXTRA
-# are more lines. SETTLED 0 drops the check that the amplitude has settled (the code search wants
-# only the nearest code, and at the slow corners another code's amplitude still grows).
+# from the awake operating point and the kick, measured over TW..2 TW; EXTRA are more lines.
+# SETTLED 0 drops the check that the amplitude has settled (the code search wants only the
+# nearest code, and at the slow corners another code's amplitude still grows). At most 5 ps a
+# step, the frequency corrected for the trapezoidal rule's (wh)^2/12 (1.2 MHz there): the search
+# compares codes about 20 MHz apart, and the estimate measures f0 itself at 2 ps.
 proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
+    set h 5e-12
     set deck [circuit $ctx $code 1 1]
     append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
-    append deck "tran 2p [format %.4e [expr {2 * $tw}]] 0 2p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck "tran [format %.3e $h] [format %.4e [expr {2 * $tw}]] 0 [format %.3e $h]\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata $name.txt v(tp) v(tn)\n.endc\n.end\n"
     run $ctx $deck $name
     if {[catch {
@@ -393,7 +396,8 @@ proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
     } err]} { fail "$name: $err" }
     if {$a1 < 0.05} { fail "$name: no oscillation (amplitude $a1 V)" }
     if {$settled && abs($a1 - $a0) > 0.03 * $a1} { fail "$name: amplitude not settled by [format %.0f [expr {$tw * 1e9}]] ns ($a0, $a1 V)" }
-    return [list [expr {1.0 / $T}] $a1]
+    set wh [expr {2.0 * acos(-1.0) * $h / $T}]
+    return [list [expr {(1.0 + $wh * $wh / 12.0) / $T}] $a1]
 }
 
 # kfreq CTX CODE EXTRA NAME LINES NODES: f0 (Hz), amplitude and NODES' averages (dict) of a run

@@ -20,11 +20,10 @@ decks and scripts themselves carry only a banner and the figures they print; the
   gaussian current across TP-TN; never a larger kick, except in the phase-noise benches, which
   judge no wake time (plan section 6). trrandom holds each sample for its whole interval (a
   staircase, density 2 sigma^2 T sinc^2(pi f T)), and ngspice cuts its time step at every
-  sample. The tune bench, at a 2 ps step, samples every 100 ps with 0.58 uA rms (4kT/R up to
-  5 GHz). The benches at a 10 or 20 ps step (wake, pd, sequences) sample every 1 ns with
-  1.42 uA rms, which gives 4kT/R at 2.45 GHz (sinc^2 0.0165 there; 0.0115 to 0.0165 over 2.3 to
-  2.65 GHz) and lets the step stay at its maximum: 100 ps samples made about a quarter more
-  steps (the wake reference's first pass at tt: 52 005 time points against 41 205).
+  sample. Every bench samples every 1 ns with 1.42 uA rms, which gives 4kT/R at 2.45 GHz (sinc^2
+  0.0165 there; 0.0115 to 0.0165 over 2.3 to 2.65 GHz) and lets the step stay at its maximum:
+  100 ps samples with 0.58 uA rms (4kT/R up to 5 GHz) made about a quarter more steps (the wake
+  reference's first pass at tt: 52 005 time points against 41 205).
 - PD edges sit 50 ps off the noise source's sample grid (a PD edge on a 100 ps grid stopped a
   run with "timestep too small").
 
@@ -42,6 +41,7 @@ named):
 | sequences | ff_hot, code 0 | 5 ps: stress 2.0197 V, 157 CPU-s | 10 ps: stress 2.0192 V, 97 CPU-s | within 0.5 mV (limit 1.98 V) |
 | pd | ff_hot, code 0 | 10 ps: idd 0.39712 uA | 20 ps: idd 0.39716 uA | within 0.01% |
 | pd | ff_hot, code 0 (issue 6's CI netlists, KLU, 1 ns noise samples) | 20 ps: idd 0.782931 uA, swing 728.16 mV, 49.8 CPU-s | 50 ps: idd 0.782979 uA, swing 728.31 mV, 38.2 CPU-s | within 0.01%; 100 ps gave no shorter run (40.0 CPU-s) |
+| tune | tt, pass 1 and the noise samples (issue 6, KLU, one deck in two copies) | pass 1 at 4 ps, 100 ps noise samples: code 9, 2356.36 and 2527.11 MHz, margin 43.64 MHz, 148.3 CPU-s | pass 1 at 10 ps, 1 ns samples: code 9, 2356.34 and 2527.09 MHz, margin 43.66 MHz, 110.2 CPU-s | every point within 0.03 MHz and 0.8 mVpp |
 
 Both wake runs take the same 10 ps step, so the frequency error cancels in df. The tune bench
 keeps 2 ps in its measuring pass (it reads absolute frequency), checked against 1 ps in the
@@ -61,7 +61,7 @@ the README names.
 ## tune (`benches/tune.sp`, deck)
 
 fratail_vco held awake at one code and one VTUNE end, run twice for each point: pass 1 (50 ns at
-a 4 ps step, averages over its last 15 ns) finds how far the slow capacitor-held nodes' averages
+a 10 ps step, averages over its last 15 ns) finds how far the slow capacitor-held nodes' averages
 (Mc gates G1 G2, varactor nodes V1 V2) move once the tank swings; pass 2 (60 ns at 2 ps) starts G1
 G2 at that average (they have a DC path) and V1 V2 as far the other way about their DC level
 (charge conservation), so they run at their running averages, and measures frequency over 20

@@ -635,6 +635,11 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   from 911); the final figure in the README. The noise samples moved wake_frequency at ss_cold
   code 0 from 2.34 to 2.42 MHz and at tt from 0.88 to 0.85 (both runs' steps changed alike).
 
+- **Settling passes at 5 ps (a CPU attempt, rejected).** The pnoise bench at ff_cold with
+  `PNOISE_SETTLE_STEP=5e-12` (`signoff sim`, issue 6) stopped: "ISF: oscillation not settled:
+  amplitude 0.33544 V before the slots, 0.33917 V after (+1.115%, more than 0.5%)". Cause: a state
+  settled at 5 ps is not the steady state at the ISF runs' 2 ps. The settling passes keep 2 ps.
+
 ## Attempts on the limits still missed (issue 6)
 
 - **wake_frequency (limit 1 MHz), six recorded attempts on the extracted or schematic macro:**
