@@ -57,7 +57,7 @@ First review (R1 to R14)
      - under d_cosim the awake run is not awake and the sequencer may never reset
      - bench
      - the wake reference has no sequencer; a power-on wrapper sets the flops; the sleep state is the operating point (ENB and FC restored by XSPICE inverters); fc_mid_ns checks FC's edge
-     - ``wake`` (fc_mid_ns, ref_op_converged), ``sequences`` (seq_op_converged)
+     - ``wake`` (fc_mid_ns, ref_op_converged), ``sequences`` (seq_op_converged), ``seq`` reset test (row seq_reset, case cosim_wrapper: PD high from t = 0 with no edge)
      - answered: fc_mid_ns under 1 ns and both operating points converged at every wake point; every bench starts in the sleep state
    * - R7
      - pd_current at ff_hot: the Mc gates and the MIMs discharge through Rdc for microseconds
@@ -164,7 +164,7 @@ Second review (S1 to S10)
      - serious
      - low-Vt PMOS switch Mfvp 16/0.35 on VVB's side, Rfv, Cnf AC ground and charge dummies; the bias's VVB branch
      - ``wake`` at every corner (res_v1, df); block bench core_fc
-     - open: wake_frequency 2.34 MHz at ss_cold code 0 (22.7 in the first cut), 1.50 at ss_hot, 0.88 at tt; V1 -6.8 mV and VVB -11.8 mV at release at ss_cold; met at the ff corners; signoff/pending
+     - open: wake_frequency 2.42 MHz at ss_cold code 0 (22.7 in the first cut; 2.34 with 100 ps noise samples), 1.50 at ss_hot, 0.85 at tt; V1 -6.9 mV and VVB -11.8 mV at release at ss_cold; met at the ff corners; signoff/pending
    * - S2
      - sleep entry inside the window overstresses the bias
      - serious
@@ -180,15 +180,15 @@ Second review (S1 to S10)
    * - S4
      - READY missing
      - serious
-     - next issue (READY with the sequencer bench)
-     - sequencer bench (not built)
-     - open: signoff/pending ready
+     - fratail_seq's ready: high on the 31st gated REFCLK edge after PD falls, cleared at once by PD (doc/sequencer.md)
+     - ``seq`` bench (row seq_bench: READY's timing, REFCLK absent or late, glitches), fault seq_ready_with_fc
+     - partly: the logic and its bench are built (failures = 0); the macro's READY pin and the wake bench's ready_ns are not (signoff/pending ready)
    * - S5
      - the sign-off does not fit a 2-core CI
      - budget
-     - shorter wake runs, 10 ps where a half-step run agrees, sequences bench, merged extraction, tune search that jumps
+     - shorter wake runs, 10 ps where a half-step run agrees, sequences bench, merged extraction, tune search that jumps; KLU in every transient, 1 ns noise samples, pd at 50 ps, tune's pass 1 at 10 ps
      - CI's log; README's per-bench CPU
-     - partly: CI took 2543 s on 8 cores against 30 minutes; per-bench CPU in the README, several over their budget (signoff/pending, bench-cpu)
+     - partly: CI took 1822 s on 8 cores against 30 minutes (1797 s and 1902 s in the runs before; 2543 s before KLU, 1 ns noise samples and the other cuts); per-bench CPU in the README, shaping, pnoise and tune over their budget (signoff/pending, bench-cpu)
    * - S6
      - ideal sources on the pins
      - bench

@@ -885,14 +885,12 @@ foreach n $notmeas {
     if {![dict exists $pending $key]} { fail "row $n is not measured but $key is not in the run's signoff/pending" }
     out "- $n: [dict get $pending $key]."
 }
-foreach k {ready logic-fault sequences-awake-glitch} {
-    if {![dict exists $pending $k]} { fail "the run's signoff/pending has no $k" }
-    out "- $k: [dict get $pending $k]."
+# the project's own rows (keys with no colon) that name a part not built
+set nb 0
+dict for {k r} $pending {
+    if {[string first : $k] < 0 && [string match "not built*" $r]} { out "- $k: $r."; incr nb }
 }
-out "- Frequency against VTUNE for every bank code: drawn from the Verilog-A model once it is built;"
-out "  figure 1 shows the transistor-level points that the tune bench measured."
-out "- The wake envelope (amplitude, FC and READY against time): no bench saves the waveform, and"
-out "  READY is not built."
+if {!$nb} { fail "the run's signoff/pending names no part not built, yet the model is not built" }
 
 # ---------------------------------------------------------------------------- write
 

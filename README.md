@@ -41,57 +41,61 @@ datasheet's curves are not built yet (`signoff/pending`).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this issue's design
-commit, with an empty HOME, on 8 cores: `make check` ran the tcltest cases (21 passed, 0
-failed), `signoff run signoff/fratail.toml` (SIGNOFF OPEN) and `signoff run
-signoff/fratail_core.toml` (SIGNOFF OPEN), in 2543 s of wall time. Every bench simulated the
-drawn core's capacitance extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with
-the bias, the buffer and the sequencer's RTL as schematics: "extracted" below. A local run of
-the same sign-off before the last two fixes (the stability bench's starting levels, the merge's
-source side) gave the same worst figure in every row that it measured. Met means at every
-corner and point of the row.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f98ad5d, with an
+empty HOME, on 8 cores: `make check` ran the tcltest cases (21 passed, 0 failed), `signoff run
+signoff/fratail.toml` (SIGNOFF OPEN) and beside it `signoff run signoff/fratail_core.toml`
+(SIGNOFF OPEN), in 1822 s of wall time. Every bench simulated the drawn core's capacitance
+extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the buffer and
+the sequencer's RTL as schematics: "extracted" below (the sign-off's own table says "on the
+schematic" for the bias and the buffer). Met means at every corner and point of the row.
 
 | Row (specification) | Limit | Worst figure, where (extracted) | Status |
 |---|---|---|---|
-| tune_cover: one code covers 2400-2480 MHz over VTUNE 0.3-1.2 V | ≥ 0 MHz | 25.56 MHz at ss_cold; tt 43.64, ss_hot 28.79, ff_cold 47.59, ff_hot 43.11 | met |
-| band_typical (tt) | ≥ 0 MHz | 43.64 MHz (code 9) | met |
-| pnoise_1m at 1 MHz | ≤ -110 dBc/Hz | -110.51 at ff_cold; tt -115.61, ss_cold -113.06, ss_hot -116.00, ff_hot -112.28 | met |
-| wake_amplitude, 1 us after PD falls | ≤ 10 % | 0.47 % at ff_hot code 0 | met |
+| tune_cover: one code covers 2400-2480 MHz over VTUNE 0.3-1.2 V | ≥ 0 MHz | 25.55 MHz at ss_cold; tt 43.66, ss_hot 28.83, ff_cold 47.58, ff_hot 43.12 | met |
+| band_typical (tt) | ≥ 0 MHz | 43.66 MHz (code 9) | met |
+| pnoise_1m at 1 MHz | ≤ -110 dBc/Hz | -110.51 at ff_cold; tt -115.61, ss_cold -113.15, ss_hot -116.00, ff_hot -112.28 | met |
+| wake_amplitude, 1 us after PD falls | ≤ 10 % | 0.48 % at ff_hot code 15 | met |
 | device_stress | ≤ 1.98 V | 1.9800 V at ff_cold and ff_hot code 15 (rail-gated devices at exactly VDD); 1.9586 V at ff_hot code 0 | met |
-| wake_frequency, 2 us after PD falls | ≤ 1 MHz | 2.34 MHz at ss_cold code 0, 1.76 code 15; ss_hot 1.50 and 1.13; tt 0.88, 0.60; ff 0.07-0.20 | missed |
-| buffer_swing | ≥ 400 mVpp | 689.6 mVpp at ff_hot | met |
-| supply_power at tt | ≤ 17 mW | 10.55 mW (code 0), 10.17 (code 15) | met |
+| wake_frequency, 2 us after PD falls | ≤ 1 MHz | 2.42 MHz at ss_cold code 0, 1.76 code 15; ss_hot 1.50 and 1.09; tt 0.85, 0.61; ff 0.12-0.20 | missed |
+| buffer_swing | ≥ 400 mVpp | 689.1 mVpp at ff_hot | met |
+| supply_power at tt | ≤ 17 mW | 10.54 mW (code 0), 10.17 (code 15) | met |
 | pd_current at ff_hot | ≤ 2 uA | 0.783 uA (the sequencer's share not included, R11) | met |
-| loop_stability | ≥ 45 deg | 91.6 deg at ff_hot; ff_cold not measured (operating point, signoff/pending); 98.9 deg there on the schematic | open |
-| wake_amplitude_mc (10 samples) | mean + 3 sigma ≤ 10 % | 0.34 % | met |
+| loop_stability | ≥ 45 deg | 91.56 deg at ff_hot; tt 99.06, ss_cold 130.68, ss_hot 99.87, ff_cold 98.99 | met |
+| wake_amplitude_mc (10 samples) | mean + 3 sigma ≤ 10 % | 0.33 % | met |
 | device_stress_mc (10 samples) | ≤ 1.98 V | 1.80 V | met |
-| wake_frequency_mc (10 samples) | mean + 3 sigma ≤ 1 MHz | 1.158 MHz | missed |
+| wake_frequency_mc (10 samples) | mean + 3 sigma ≤ 1 MHz | 1.134 MHz | missed |
 | pd_current_mc (15 samples at each of codes 0 and 15) | ≤ 2 uA | 0.793 uA | met |
-| model_agreement, seq_bench, seq_reset, seq_route, seq_setup_slack, seq_hold_slack | | not built (next issue) | open |
+| seq_bench (the sequencer's Icarus bench) | 0 failures | 0 | met |
+| seq_reset (power-on and PD-fall unknowns) | 0 | 0 | met |
+| model_agreement, seq_route, seq_setup_slack, seq_hold_slack | | not built | open |
 | pnoise_typical (stretch) | ≤ -117 dBc/Hz | -115.61 at tt | missed |
-| shaping_gain (stretch) | ≥ 3 dB | 4.64 dB at tt | met |
+| shaping_gain (stretch) | ≥ 3 dB | 4.59 dB at tt | met |
 | core_amplitude (fratail_core.toml: the extracted core alone) | ≥ 0.45 V | 0.540 V at tt, 0.564 ss_cold, 0.551 ff_hot | met |
 
-The project's rows: wake_ref_steady met (worst 0.040 MHz at ff_cold code 0, limit 0.1);
+The project's rows: wake_ref_steady met (worst 0.043 MHz at ff_hot code 0, limit 0.1);
 pnoise_phases met (worst 0.31% at ff_cold, limit 2%); sleep_entry_stress met (1.9587 V at ff_hot,
-1.9523 V at ff_cold); pd_fc_order met. The three planted faults of `signoff/fratail.toml`
+1.9523 V at ff_cold); pd_fc_order met. The four planted faults of `signoff/fratail.toml`
 (varactors a quarter of their size, caught by band_typical; the IBIAS diversion switch on EN,
-caught by pd_current; the ISF charge doubled, caught by `make test`) and the layout fault of
-`signoff/fratail_core.toml` (the TP strap's via, caught by lvs) were all caught. The drawn core:
-149.9 x 148.05 um (22193 um2), KLayout DRC clean, LVS matched, Magic DRC clean but for licon.16
-on the 168 varactor fingers, a fault of the kit's Magic deck (signoff/pending, a 'tool:' row).
+caught by pd_current; the ISF charge doubled, caught by `make test`; READY released with FC,
+caught by seq_bench) and the layout fault of `signoff/fratail_core.toml` (the TP strap's via,
+caught by lvs) were all caught. The drawn core: 149.9 x 148.05 um (22193 um2), KLayout DRC
+clean, LVS matched, Magic DRC clean but for licon.16 on the 168 varactor fingers, a fault of the
+kit's Magic deck (signoff/pending, a 'tool:' row).
 
-At tt (same run, VTUNE 0.75 V): code 0 runs 2647.5 MHz with 678 mV peak differential and
-5.86 mA from VDD, code 15 2327.3 MHz, 466 mV, 5.65 mA. Wake residuals at FC release (code 0): VBN within 0.21%, VDC within 0.74% (ff_cold; budget 0.5%), VVB -11.8 mV at
-ss_cold and +6.9 mV at ss_hot (budget 2 mV), V1 -6.8 mV at ss_cold (budget 2 mV): the cause of
-the wake_frequency misses (doc/failures.md).
+At tt (same run, VTUNE 0.75 V): code 0 runs 2646.8 MHz with 678 mV peak differential and
+5.86 mA from VDD, code 15 2326.9 MHz, 466 mV, 5.65 mA. Wake residuals at FC release (code 0):
+VBN within 0.20%, VDC within 0.75% (ff_cold; budget 0.5%), VVB -11.8 mV at ss_cold and +6.9 mV
+at ss_hot (budget 2 mV), V1 -6.9 mV at ss_cold (budget 2 mV): the cause of the wake_frequency
+misses (doc/failures.md).
 
-CPU time a run in that run (one ngspice thread each, 8 at once, as the benches print it or from
-the run folders' times): wake 273-300 s a point (budget 270), tune 181-289 s (budget 180), pd
-about 40 s (budget 30), pnoise 374-532 s (budget 360), shaping 911 s (budget 600), stability 2-19
-s and 300 s at ff_cold (its time-out; budget 60), sequences 103-108 s (budget 120); the planted
-faults 170 s of wall time. The sign-off took 2543 s on 8 cores against the 30-minute target:
-shaping, a single 15-minute run, starts late and finishes last (signoff/pending, bench-cpu).
+Time in that run, one ngspice thread a run, 8 at once (the plan's budget a run in brackets): wake
+168-199 CPU-s a point (270), pnoise 318-424 CPU-s (360), shaping 655 CPU-s (600), sequences 53-54
+CPU-s (120), as the benches print it; from the run folders' times, wall time a run with 8 at
+once: tune 213-350 s (180 CPU-s), pd 24-34 s (30), stability 2-4 s (60). The macro's spec check
+took 1694 s and its faults 119 s; the core's configuration ran beside it (its spec check 340 s).
+CI took 1822 s against the 30-minute target (1797 s and 1902 s in the two runs before, on
+commits 3ee7597 and 62737bd): shaping, one run of about 11 minutes, is dispatched last, about
+1040 s in (signoff/pending, bench-cpu).
 
 ## Use
 

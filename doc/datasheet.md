@@ -1,7 +1,7 @@
 # fratail: 2.4 GHz LC VCO hard macro on SKY130, datasheet (first cut)
 
-Generated, not written by hand: `tclsh scripts/datasheet.tcl /work/ci2/build/signoff/fratail "issue 6 final CI run, commit 62737bd, clean clone, 8 cores"` (`make datasheet`) wrote this page and its plots from
-the sign-off run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores" (its `spec/values.csv`, `spec/table.md`, `report.json` and the
+Generated, not written by hand: `tclsh scripts/datasheet.tcl /work/ci2/build/signoff/fratail "issue 6 CI run, commit f98ad5d, clean clone, 8 cores"` (`make datasheet`) wrote this page and its plots from
+the sign-off run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores" (its `spec/values.csv`, `spec/table.md`, `report.json` and the
 benches' run folders). Change the generator, not this page.
 
 Every number and plot below but the layout picture is from that run, which simulated the drawn core's capacitance extraction with fratail_bias and fratail_buf as schematics and the sequencer's RTL: "extracted core" below. The
@@ -56,20 +56,22 @@ these sources and loads.
 ## 3. Main figures against the specification
 
 The table gives each row's worst value at each corner (over the bank codes and VTUNE points the
-row names), from run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores", extracted core; the status is the run's own, over every corner and point.
+row names), from run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core; the status is the run's own, over every corner and point.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| tune_cover | ≥ 0 MHz | 43.64 | 25.56 | 28.79 | 47.59 | 43.11 | met |
+| tune_cover | ≥ 0 MHz | 43.66 | 25.55 | 28.83 | 47.58 | 43.12 | met |
 | pnoise_1m | ≤ -110 dBc/Hz | -115.61 | -113.15 | -116 | -110.51 | -112.28 | met |
 | wake_amplitude | ≤ 10 % | 0.2076 (code 0) | 0.2829 (code 15) | 0.2474 (code 15) | 0.2851 (code 15) | 0.4789 (code 15) | met |
 | device_stress | ≤ 1.98 V | 1.8 (code 15) | 1.62 (code 15) | 1.62 (code 15) | 1.98 (code 15) | 1.98 (code 15) | met |
 | wake_frequency | ≤ 1 MHz | 0.85 (code 0) | 2.42 (code 0), missed | 1.5 (code 0), missed | 0.15 (code 15) | 0.2 (code 0) | missed |
-| buffer_swing | ≥ 400 mV | 778.98 | 881.55 | 736.12 | 733.79 | 689.61 | met |
+| buffer_swing | ≥ 400 mV | 778.48 | 881.37 | 734.62 | 733.68 | 689.06 | met |
 | supply_power | ≤ 17 mW | 10.543 (code 0) |  |  |  |  | met |
 | pd_current | ≤ 2 uA |  |  |  |  | 0.78298 (code 0) | met |
-| band_typical | ≥ 0 MHz | 43.64 |  |  |  |  | met |
+| band_typical | ≥ 0 MHz | 43.66 |  |  |  |  | met |
 | loop_stability | ≥ 45 deg | 99.059 | 130.68 | 99.866 | 98.987 | 91.564 | met |
+| seq_bench | ≤ 0 | 0 |  |  |  |  | met |
+| seq_reset | ≤ 0 | 0 |  |  |  |  | met |
 | pnoise_typical | ≤ -117 dBc/Hz | -115.61, missed |  |  |  |  | missed (stretch) |
 | shaping_gain | ≥ 3 dB | 4.5928 |  |  |  |  | met (stretch) |
 
@@ -99,41 +101,41 @@ Rows missed, with the reason that the pending list of the run's checkout gives:
 - pnoise_typical: a stretch row, which gates nothing and has no pending reason.
 - wake_frequency_mc: mean + 3 sigma 1.134 MHz over 10 samples at tt code 8 (limit 1; samples 0.41 to 1.13 MHz; issue 6's last CI run, 1.158 with 100 ps noise samples): the same residuals as wake_frequency, plus the bias's offsets
 
-Rows not measured in this run (section 9): model_agreement, seq_bench, seq_reset, seq_route, seq_setup_slack, seq_hold_slack.
+Rows not measured in this run (section 9): model_agreement, seq_route, seq_setup_slack, seq_hold_slack.
 
 ## 4. Tuning
 
 At each corner the tune bench searches the bank for the code whose band, VTUNE 0.3 to 1.2 V,
 covers 2400 to 2480 MHz with the most margin; it measures each code it tries at the two ends of
-VTUNE alone. The table lists every code tried (run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores", extracted core; * the chosen code):
+VTUNE alone. The table lists every code tried (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core; * the chosen code):
 
 | Corner | Code | f at 0.3 V (MHz) | f at 1.2 V (MHz) | Margin (MHz) | Buffer at 0.3 / 1.2 V (mVpp) |
 |---|---|---|---|---|---|
-| tt | 8 | 2376.2 | 2550.9 | 23.85 | 787.27 / 891.29 |
-| tt | 9* | 2356.4 | 2527.1 | 43.64 | 778.98 / 884.16 |
-| tt | 10 | 2336.7 | 2503.6 | 23.55 | 770.33 / 876.94 |
-| ss_cold | 4 | 2398.3 | 2557 | 1.69 | 892.05 / 960.46 |
-| ss_cold | 5 | 2375.2 | 2529.3 | 24.82 | 886.68 / 950.49 |
-| ss_cold | 6* | 2355.3 | 2505.6 | 25.56 | 881.55 / 943.36 |
-| ss_cold | 7 | 2334.4 | 2480.7 | 0.7 | 875.72 / 936.21 |
-| ss_cold | 8 | 2315.2 | 2457.9 | -22.12 | 869.62 / 930.01 |
-| ss_hot | 4 | 2394.4 | 2554.6 | 5.61 | 754.15 / 955.19 |
-| ss_hot | 5* | 2371.2 | 2527.4 | 28.79 | 736.12 / 941.5 |
-| ss_hot | 6 | 2351.3 | 2503.9 | 23.91 | 720.5 / 930.33 |
-| ss_hot | 8 | 2311 | 2456.7 | -23.34 | 686.7 / 904.6 |
-| ff_cold | 8 | 2447.6 | 2648.5 | -47.57 | 742.31 / 795.37 |
-| ff_cold | 12 | 2379.7 | 2565.7 | 20.29 | 736.32 / 781.26 |
-| ff_cold | 13 | 2362.6 | 2544.9 | 37.36 | 734.88 / 777.69 |
-| ff_cold | 14* | 2348.5 | 2527.6 | 47.59 | 733.79 / 774.92 |
-| ff_cold | 15 | 2333.1 | 2508.8 | 28.76 | 732.43 / 771.83 |
-| ff_hot | 8 | 2442 | 2640.3 | -42.04 | 719.35 / 814.22 |
-| ff_hot | 12 | 2374 | 2558.9 | 25.99 | 696.67 / 795.53 |
-| ff_hot | 13* | 2356.9 | 2538.3 | 43.11 | 689.61 / 790.9 |
-| ff_hot | 14 | 2342.7 | 2521.3 | 41.27 | 683.97 / 786.65 |
+| tt | 8 | 2376.1 | 2550.9 | 23.88 | 786.45 / 891.58 |
+| tt | 9* | 2356.3 | 2527.1 | 43.66 | 778.48 / 884.49 |
+| tt | 10 | 2336.7 | 2503.5 | 23.54 | 769.66 / 877.24 |
+| ss_cold | 4 | 2398.3 | 2557 | 1.69 | 891.88 / 960.81 |
+| ss_cold | 5 | 2375.2 | 2529.2 | 24.83 | 886.36 / 950.75 |
+| ss_cold | 6* | 2355.3 | 2505.6 | 25.55 | 881.37 / 943.81 |
+| ss_cold | 7 | 2334.4 | 2480.7 | 0.7 | 875.24 / 936.55 |
+| ss_cold | 8 | 2315.2 | 2457.9 | -22.12 | 869.41 / 930.14 |
+| ss_hot | 4 | 2394.4 | 2554.6 | 5.64 | 752.74 / 955.41 |
+| ss_hot | 5* | 2371.2 | 2527.3 | 28.83 | 734.62 / 941.46 |
+| ss_hot | 6 | 2351.2 | 2503.9 | 23.91 | 719.54 / 930.27 |
+| ss_hot | 8 | 2311 | 2456.7 | -23.35 | 686.33 / 903.93 |
+| ff_cold | 8 | 2447.6 | 2648.3 | -47.56 | 742.31 / 796.08 |
+| ff_cold | 12 | 2379.7 | 2565.7 | 20.3 | 736.38 / 781.49 |
+| ff_cold | 13 | 2362.7 | 2544.8 | 37.35 | 734.8 / 778.17 |
+| ff_cold | 14* | 2348.5 | 2527.6 | 47.58 | 733.68 / 774.85 |
+| ff_cold | 15 | 2333.1 | 2508.7 | 28.71 | 732.32 / 772 |
+| ff_hot | 8 | 2442 | 2640.2 | -42.02 | 719.17 / 814.29 |
+| ff_hot | 12 | 2374 | 2558.9 | 26.02 | 695.67 / 795.77 |
+| ff_hot | 13* | 2356.9 | 2538.3 | 43.12 | 689.06 / 791.01 |
+| ff_hot | 14 | 2342.7 | 2521.2 | 41.25 | 683.42 / 786.89 |
 
 ![Frequency against VTUNE](img/tune_points.png)
 
-Figure 1: frequency against VTUNE, extracted core, run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores": the tune bench's two points (0.3 and 1.2 V) for
+Figure 1: frequency against VTUNE, extracted core, run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores": the tune bench's two points (0.3 and 1.2 V) for
 each code it tried at each corner (* the chosen code; grey, the band and the VTUNE range). The
 straight lines join the two points and are not the tuning law between them, nor are the codes
 that the search did not try drawn: the curve for every code waits for the Verilog-A model
@@ -142,7 +144,7 @@ that the search did not try drawn: the curve for every code waits for the Verilo
 ## 5. Wake
 
 PD falls with the macro asleep at its sleep state; the wake bench compares the woken macro with a
-run held awake at the same corner, code and VTUNE 0.75 V (run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores", extracted core):
+run held awake at the same corner, code and VTUNE 0.75 V (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
 
 | Corner | Code | f awake (MHz) | Amplitude awake (mV peak diff.) | Amplitude error at 1 us (%) | Frequency error at 2 us (MHz) | Stress (V) | FC window (ns) | VVB after FC falls (mV) | V1 before FC falls (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -167,7 +169,7 @@ is not drawn: no bench saves that waveform, and READY is not built (section 9).
 Phase noise at 1 MHz offset is Hajimiri's impulse-sensitivity estimate: the ISF from charge
 injected at 16 phases on TP and on CS, the noise densities from .noise at operating points frozen
 along the cycle, and the FM of every slow node through its measured frequency sensitivity. At each
-corner, at VTUNE 0.75 V and the code nearest 2440 MHz (run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores", extracted core):
+corner, at VTUNE 0.75 V and the code nearest 2440 MHz (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
 
 | Corner | Code | f0 (MHz) | L(1 MHz) (dBc/Hz) | White | Flicker | FM | Largest FM term | Gamma rms, TP | Gamma rms, CS |
 |---|---|---|---|---|---|---|---|---|---|
@@ -178,7 +180,7 @@ corner, at VTUNE 0.75 V and the code nearest 2440 MHz (run "issue 6 final CI run
 | ff_hot | 13 | 2430 | -112.28 | -119.23 | -125.78 | -113.5 | V2, -120 | 0.14142 | 0.058915 |
 
 The three terms are in dBc/Hz and add as powers to L(1 MHz). The shaping bench runs the same
-estimate on a plain tail at equal current (run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores", extracted core):
+estimate on a plain tail at equal current (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
 
 | Corner | Shaped tail (dBc/Hz) | Plain tail (dBc/Hz) | Gain (dB) | Tail current, shaped / plain (mA) |
 |---|---|---|---|---|
@@ -186,13 +188,13 @@ estimate on a plain tail at equal current (run "issue 6 final CI run, commit 627
 
 ![Phase-noise breakdown](img/pnoise_breakdown.png)
 
-Figure 2: the phase-noise breakdown at 1 MHz, extracted core, run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores": white, flicker and FM terms at each
+Figure 2: the phase-noise breakdown at 1 MHz, extracted core, run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores": white, flicker and FM terms at each
 corner (pnoise bench) and for the plain tail (shaping bench), with the total (black diamond) and the
 specification's limit.
 
 ![ISF](img/isf.png)
 
-Figure 3: the impulse-sensitivity function, extracted core, run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores": Gamma (phase advance times q_max per
+Figure 3: the impulse-sensitivity function, extracted core, run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores": Gamma (phase advance times q_max per
 unit charge) at the 16 injected phases on TP and on CS at each corner, read again from the pnoise
 bench's reference and full-charge runs with the project's ISF arithmetic; their rms values match
 the bench's within 0.5%.
@@ -201,7 +203,7 @@ the bench's within 0.5%.
 
 Running, the supply current and power come from the wake bench's awake run at VTUNE 0.75 V (IBIAS
 from its own supply, not counted); power-down current is the pd bench's, after PD rises from a
-running oscillator (run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores", extracted core):
+running oscillator (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
 
 | Corner | Code | Supply current (mA) | Power (mW) |
 |---|---|---|---|
@@ -256,7 +258,7 @@ Open on the core: fratail_core:drc:*licon.16, tool: Magic's full rules flag lico
 
 Figure 4: the drawn core (layout, not a simulation), as `make core-plot` drew it at commit
 0320f50; the core's script is unchanged since commit 0320f50, so this is the layout
-that run "issue 6 final CI run, commit 62737bd, clean clone, 8 cores" extracted.
+that run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores" extracted.
 
 ## 9. Not built yet
 
@@ -264,15 +266,9 @@ These parts of the specification are open, each with the reason that the pending
 run's checkout gives:
 
 - model_agreement: not built: the Verilog-A model of the macro and its check against transistors at five VTUNE points (make model).
-- seq_bench: not built: the sequencer's self-checking bench around the macro's model (make seq); the RTL runs only inside the analog benches through d_cosim.
-- seq_reset: not built: the sequencer's reset (power-on) test in Icarus, including the power-on case of review R6.
 - seq_route: not built: the sequencer's OpenROAD flow and its gate-level netlist.
 - seq_setup_slack: not built: the sequencer's OpenROAD flow (as seq_route).
 - seq_hold_slack: not built: the sequencer's OpenROAD flow (as seq_route).
-- ready: not built: the READY pin (plan, sections 2 and 3; review S4): the sequencer has no READY output yet.
-- logic-fault: not built: the plan's planted fault in the logic (section 8), with the sequencer bench that must catch it.
-- sequences-awake-glitch: not built: the sequences bench makes a PD glitch asleep only; the glitch while awake (plan, section 5) waits for the sequencer bench.
-- Frequency against VTUNE for every bank code: drawn from the Verilog-A model once it is built;
-  figure 1 shows the transistor-level points that the tune bench measured.
-- The wake envelope (amplitude, FC and READY against time): no bench saves the waveform, and
-  READY is not built.
+- ready: not built: the macro's READY pin (plan, sections 2 and 3; review S4): fratail_seq has its ready output (checked by the seq bench), but the analog benches' co-simulated sequencer does not carry it yet, so no bench loads READY with 10 fF and the wake bench prints no ready_ns or amplitude error at READY.
+- datasheet-curves: not built: two of the datasheet's curves (issue 7, part 4): frequency against VTUNE for every bank code (it needs the Verilog-A model; the datasheet plots the tune bench's two points a code tried) and the wake envelope with FC and READY (no bench saves that waveform, and the macro has no READY pin yet).
+- sequences-awake-glitch: not built: the sequences bench makes a PD glitch asleep only; the glitch while awake (plan, section 5) is checked in the logic (seq bench, case glitch_awake) but not on the transistors.

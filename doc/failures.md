@@ -602,6 +602,14 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   Still open: the geometric extrapolation of VDC overshoots on the extracted core (amplitude
   0.657, 0.675, 0.665, 0.671, 0.668 V over passes 1-5), so it takes 5 passes of 80 ns.
 
+## fratail_seq's bench and reset test (issue 7, first cut)
+
+- **The reset test counted every sample as unknown.** Every sample was reported unknown while
+  the printed outputs were all 0 or 1 and `$countbits` gave 0. Cause: Icarus 13's `$isunknown`
+  returns 1 on a concatenation of nets whose bits are all known (shown on two nets `a = p`,
+  `b = ~p`); on a single net or a variable it is right. Fix: the reset test counts unknown bits
+  one at a time in a function (`n_unknown`, `!== 0 && !== 1`); the benches use no `$isunknown`.
+
 ## Sign-off runs (issue 6)
 
 - **pd at ff_hot code 15 stopped with "time reversal ... in Icarus Shim VPI!"** (the sequencer's
