@@ -188,7 +188,7 @@ Second review (S1 to S10)
      - budget
      - shorter wake runs, 10 ps where a half-step run agrees, sequences bench, merged extraction, tune search that jumps; KLU in every transient, 1 ns noise samples, pd at 50 ps, tune's pass 1 at 10 ps
      - CI's log; README's per-bench CPU
-     - partly: CI took 1822 s on 8 cores against 30 minutes (1797 s and 1902 s in the runs before; 2543 s before KLU, 1 ns noise samples and the other cuts); per-bench CPU in the README, shaping, pnoise and tune over their budget (signoff/pending, bench-cpu)
+     - partly: CI took 1634 s on 8 cores on be07ad6 (1797, 1902 and 1822 s in the three runs before; 2543 s before KLU, 1 ns noise samples and the other cuts); per-bench CPU in the README, shaping, pnoise and tune over their budget (signoff/pending, bench-cpu)
    * - S6
      - ideal sources on the pins
      - bench

@@ -41,10 +41,11 @@ datasheet's curves are not built yet (`signoff/pending`).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f98ad5d, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit be07ad6, with an
 empty HOME, on 8 cores: `make check` ran the tcltest cases (21 passed, 0 failed), `signoff run
 signoff/fratail.toml` (SIGNOFF OPEN) and beside it `signoff run signoff/fratail_core.toml`
-(SIGNOFF OPEN), in 1822 s of wall time. Every bench simulated the drawn core's capacitance
+(SIGNOFF OPEN), in 1634 s of wall time. The run of its design commit f98ad5d, in 1822 s, gave
+the same figures: the datasheet written from each run differs only in the run's name. Every bench simulated the drawn core's capacitance
 extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the buffer and
 the sequencer's RTL as schematics: "extracted" below (the sign-off's own table says "on the
 schematic" for the bias and the buffer). Met means at every corner and point of the row.
@@ -89,13 +90,14 @@ at ss_hot (budget 2 mV), V1 -6.9 mV at ss_cold (budget 2 mV): the cause of the w
 misses (doc/failures.md).
 
 Time in that run, one ngspice thread a run, 8 at once (the plan's budget a run in brackets): wake
-168-199 CPU-s a point (270), pnoise 318-424 CPU-s (360), shaping 655 CPU-s (600), sequences 53-54
+154-179 CPU-s a point (270), pnoise 290-388 CPU-s (360), shaping 630 CPU-s (600), sequences 61-62
 CPU-s (120), as the benches print it; from the run folders' times, wall time a run with 8 at
-once: tune 213-350 s (180 CPU-s), pd 24-34 s (30), stability 2-4 s (60). The macro's spec check
-took 1694 s and its faults 119 s; the core's configuration ran beside it (its spec check 340 s).
-CI took 1822 s against the 30-minute target (1797 s and 1902 s in the two runs before, on
-commits 3ee7597 and 62737bd): shaping, one run of about 11 minutes, is dispatched last, about
-1040 s in (signoff/pending, bench-cpu).
+once: tune 167-262 s (180 CPU-s), pd 22-30 s (30), stability 2-5 s (60). The macro's spec check
+took 1522 s and its faults 103 s; the core's configuration ran beside it (its spec check 218 s).
+CI took 1634 s against the 30-minute target. The same sign-off has run from 1634 to 1902 s on
+this machine: 1797 s on 3ee7597, 1902 s on 62737bd, 1822 s on f98ad5d (the same design as
+be07ad6). Shaping, one run of about 11 minutes, is dispatched last (about 890 s in here, 1040 s
+in the slowest runs), so the margin rests on it (signoff/pending, bench-cpu).
 
 ## Use
 

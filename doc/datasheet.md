@@ -1,7 +1,7 @@
 # fratail: 2.4 GHz LC VCO hard macro on SKY130, datasheet (first cut)
 
-Generated, not written by hand: `tclsh scripts/datasheet.tcl /work/ci2/build/signoff/fratail "issue 6 CI run, commit f98ad5d, clean clone, 8 cores"` (`make datasheet`) wrote this page and its plots from
-the sign-off run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores" (its `spec/values.csv`, `spec/table.md`, `report.json` and the
+Generated, not written by hand: `tclsh scripts/datasheet.tcl /work/ci2/build/signoff/fratail "issue 6 CI run, commit be07ad6, clean clone, 8 cores"` (`make datasheet`) wrote this page and its plots from
+the sign-off run "issue 6 CI run, commit be07ad6, clean clone, 8 cores" (its `spec/values.csv`, `spec/table.md`, `report.json` and the
 benches' run folders). Change the generator, not this page.
 
 Every number and plot below but the layout picture is from that run, which simulated the drawn core's capacitance extraction with fratail_bias and fratail_buf as schematics and the sequencer's RTL: "extracted core" below. The
@@ -56,7 +56,7 @@ these sources and loads.
 ## 3. Main figures against the specification
 
 The table gives each row's worst value at each corner (over the bank codes and VTUNE points the
-row names), from run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core; the status is the run's own, over every corner and point.
+row names), from run "issue 6 CI run, commit be07ad6, clean clone, 8 cores", extracted core; the status is the run's own, over every corner and point.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Rows not measured in this run (section 9): model_agreement, seq_route, seq_setup
 
 At each corner the tune bench searches the bank for the code whose band, VTUNE 0.3 to 1.2 V,
 covers 2400 to 2480 MHz with the most margin; it measures each code it tries at the two ends of
-VTUNE alone. The table lists every code tried (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core; * the chosen code):
+VTUNE alone. The table lists every code tried (run "issue 6 CI run, commit be07ad6, clean clone, 8 cores", extracted core; * the chosen code):
 
 | Corner | Code | f at 0.3 V (MHz) | f at 1.2 V (MHz) | Margin (MHz) | Buffer at 0.3 / 1.2 V (mVpp) |
 |---|---|---|---|---|---|
@@ -135,7 +135,7 @@ VTUNE alone. The table lists every code tried (run "issue 6 CI run, commit f98ad
 
 ![Frequency against VTUNE](img/tune_points.png)
 
-Figure 1: frequency against VTUNE, extracted core, run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores": the tune bench's two points (0.3 and 1.2 V) for
+Figure 1: frequency against VTUNE, extracted core, run "issue 6 CI run, commit be07ad6, clean clone, 8 cores": the tune bench's two points (0.3 and 1.2 V) for
 each code it tried at each corner (* the chosen code; grey, the band and the VTUNE range). The
 straight lines join the two points and are not the tuning law between them, nor are the codes
 that the search did not try drawn: the curve for every code waits for the Verilog-A model
@@ -144,7 +144,7 @@ that the search did not try drawn: the curve for every code waits for the Verilo
 ## 5. Wake
 
 PD falls with the macro asleep at its sleep state; the wake bench compares the woken macro with a
-run held awake at the same corner, code and VTUNE 0.75 V (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
+run held awake at the same corner, code and VTUNE 0.75 V (run "issue 6 CI run, commit be07ad6, clean clone, 8 cores", extracted core):
 
 | Corner | Code | f awake (MHz) | Amplitude awake (mV peak diff.) | Amplitude error at 1 us (%) | Frequency error at 2 us (MHz) | Stress (V) | FC window (ns) | VVB after FC falls (mV) | V1 before FC falls (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -169,7 +169,7 @@ is not drawn: no bench saves that waveform, and READY is not built (section 9).
 Phase noise at 1 MHz offset is Hajimiri's impulse-sensitivity estimate: the ISF from charge
 injected at 16 phases on TP and on CS, the noise densities from .noise at operating points frozen
 along the cycle, and the FM of every slow node through its measured frequency sensitivity. At each
-corner, at VTUNE 0.75 V and the code nearest 2440 MHz (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
+corner, at VTUNE 0.75 V and the code nearest 2440 MHz (run "issue 6 CI run, commit be07ad6, clean clone, 8 cores", extracted core):
 
 | Corner | Code | f0 (MHz) | L(1 MHz) (dBc/Hz) | White | Flicker | FM | Largest FM term | Gamma rms, TP | Gamma rms, CS |
 |---|---|---|---|---|---|---|---|---|---|
@@ -180,7 +180,7 @@ corner, at VTUNE 0.75 V and the code nearest 2440 MHz (run "issue 6 CI run, comm
 | ff_hot | 13 | 2430 | -112.28 | -119.23 | -125.78 | -113.5 | V2, -120 | 0.14142 | 0.058915 |
 
 The three terms are in dBc/Hz and add as powers to L(1 MHz). The shaping bench runs the same
-estimate on a plain tail at equal current (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
+estimate on a plain tail at equal current (run "issue 6 CI run, commit be07ad6, clean clone, 8 cores", extracted core):
 
 | Corner | Shaped tail (dBc/Hz) | Plain tail (dBc/Hz) | Gain (dB) | Tail current, shaped / plain (mA) |
 |---|---|---|---|---|
@@ -188,13 +188,13 @@ estimate on a plain tail at equal current (run "issue 6 CI run, commit f98ad5d, 
 
 ![Phase-noise breakdown](img/pnoise_breakdown.png)
 
-Figure 2: the phase-noise breakdown at 1 MHz, extracted core, run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores": white, flicker and FM terms at each
+Figure 2: the phase-noise breakdown at 1 MHz, extracted core, run "issue 6 CI run, commit be07ad6, clean clone, 8 cores": white, flicker and FM terms at each
 corner (pnoise bench) and for the plain tail (shaping bench), with the total (black diamond) and the
 specification's limit.
 
 ![ISF](img/isf.png)
 
-Figure 3: the impulse-sensitivity function, extracted core, run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores": Gamma (phase advance times q_max per
+Figure 3: the impulse-sensitivity function, extracted core, run "issue 6 CI run, commit be07ad6, clean clone, 8 cores": Gamma (phase advance times q_max per
 unit charge) at the 16 injected phases on TP and on CS at each corner, read again from the pnoise
 bench's reference and full-charge runs with the project's ISF arithmetic; their rms values match
 the bench's within 0.5%.
@@ -203,7 +203,7 @@ the bench's within 0.5%.
 
 Running, the supply current and power come from the wake bench's awake run at VTUNE 0.75 V (IBIAS
 from its own supply, not counted); power-down current is the pd bench's, after PD rises from a
-running oscillator (run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores", extracted core):
+running oscillator (run "issue 6 CI run, commit be07ad6, clean clone, 8 cores", extracted core):
 
 | Corner | Code | Supply current (mA) | Power (mW) |
 |---|---|---|---|
@@ -258,7 +258,7 @@ Open on the core: fratail_core:drc:*licon.16, tool: Magic's full rules flag lico
 
 Figure 4: the drawn core (layout, not a simulation), as `make core-plot` drew it at commit
 0320f50; the core's script is unchanged since commit 0320f50, so this is the layout
-that run "issue 6 CI run, commit f98ad5d, clean clone, 8 cores" extracted.
+that run "issue 6 CI run, commit be07ad6, clean clone, 8 cores" extracted.
 
 ## 9. Not built yet
 
