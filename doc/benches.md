@@ -23,7 +23,10 @@ decks and scripts themselves carry only a banner and the figures they print; the
   sample. Every bench samples every 1 ns with 1.42 uA rms, which gives 4kT/R at 2.45 GHz (sinc^2
   0.0165 there; 0.0115 to 0.0165 over 2.3 to 2.65 GHz) and lets the step stay at its maximum:
   100 ps samples with 0.58 uA rms (4kT/R up to 5 GHz) made about a quarter more steps (the wake
-  reference's first pass at tt: 52 005 time points against 41 205).
+  reference's first pass at tt: 52 005 time points against 41 205). Below about 1 GHz the 1 ns
+  staircase is denser than 4kT/R, but a differential current there flows through the
+  inductor's near short (12.6 ohm at 1 GHz): the tank's swing grows from the density near f0,
+  which is 4kT/R's.
 - PD edges sit 50 ps off the noise source's sample grid (a PD edge on a 100 ps grid stopped a
   run with "timestep too small").
 
@@ -55,8 +58,8 @@ the stability bench's AC keep the default). Compared at tt with one deck in two 
 differing only in that line: the wake bench's woken run, code 0, f_woken 2648.35 MHz either
 way, 163.9 against 183.5 CPU-s; the pd bench, code 0, idd 0.891291 against 0.891298 uA; and
 through `signoff sim` at tt the wake bench (code 0: all 53 printed figures the same),
-tune (margin 43.64 MHz, code 9) and shaping (gain 4.6424 dB, 767 CPU-s) as in the run that
-the README names.
+tune (margin 43.64 MHz, code 9) and shaping (gain 4.6424 dB, 767 CPU-s) as in the CI run
+before KLU (2543 s, the run that the README named at commit d1a831d).
 
 ## tune (`benches/tune.sp`, deck)
 

@@ -424,7 +424,8 @@ the schematics during issue 6.
   Cause: gmin stepping on the way to the operating point drove the core varactor model's
   argument out of range ("-806.683 out of range for cosh" in xxv2); the operating point then
   converged, but the error voids the run.
-  Fix: `.option gminsteps=0` in benches/stability.sp (source stepping; same operating point).
+  Fix: `.option gminsteps=0` in benches/stability.sp (source stepping; same operating point);
+  superseded in issue 6 by the starting levels and ngspice's own gmin stepping (below).
   Figures: no value -> pm_deg 82.77 deg at tt on the old bias.
 - **Buffer offset from the header's drop and unequal mirror Vsd (S10).**
   Cause: after the header change above the two thick-oxide header devices (80/0.5 each) dropped 0.22 V at 400 uA at
@@ -643,6 +644,11 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   from 911); the final figure in the README. The noise samples moved wake_frequency at ss_cold
   code 0 from 2.34 to 2.42 MHz and at tt from 0.88 to 0.85 (both runs' steps changed alike).
 
+- **The shaping bench's first raise from the operating point (a CPU attempt, rejected).** The
+  tail's DC gain to a raise, from two operating points 10 nA apart, came out negative (-7.3 A/A
+  at tt: 1.1222 to 1.1221 mA while VBN rose 2.5 mV), since without a swing the plain tail
+  does not follow VBN; the settled tail does (2.88 mA per uA, 2880 A/A). The bench takes its first raise
+  from that settled gain instead, with the secant after it.
 - **Settling passes at 5 ps (a CPU attempt, rejected).** The pnoise bench at ff_cold with
   `PNOISE_SETTLE_STEP=5e-12` (`signoff sim`, issue 6) stopped: "ISF: oscillation not settled:
   amplitude 0.33544 V before the slots, 0.33917 V after (+1.115%, more than 0.5%)". Cause: a state
