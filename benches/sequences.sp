@@ -9,7 +9,7 @@
 .include $ROOT/spice/fratail.spice
 .include $ROOT/spice/fratail_seq_cosim.spice
 
-xdut vdd 0 pd refclk b3 b2 b1 b0 vtune ibias outp outn fratail
+xdut vdd 0 pd refclk b3 b2 b1 b0 vtune ibias outp outn ready fratail
 vdd vdd 0 {vdd}
 vben vbench 0 1.8
 ibias vbench ibias 50u
@@ -39,6 +39,8 @@ vclk refclks 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
 rclk refclks refclk 1k
 cop outp 0 50f
 con outn 0 50f
+* READY into the synthesiser's logic: 10 fF (plan, section 2)
+crdy ready 0 10f
 * start-up noise: the tank's 4kT/R (250 ohm differential) as a seeded staircase of 1 ns steps,
 * 1.42 uA rms, the same density as 4kT/R at 2.45 GHz (doc/benches.md); 1 ns, not 100 ps, since
 * ngspice cuts its time step at every step of the source

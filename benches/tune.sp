@@ -118,7 +118,10 @@ while tried lt 8
     alterparam v1ic = $i_v1
     alterparam v2ic = $i_v2
     reset
-    tran 2p 60n 0 2p
+    * pass 2 measures: 5 ps, the frequency corrected for the trapezoidal rule's (wh)^2/12 (1.2 MHz
+    * at 2.44 GHz); against 2 ps uncorrected every point read 0.13-0.22 MHz higher, that run's own
+    * uncorrected 0.19 MHz (doc/benches.md, time steps)
+    tran 5p 60n 0 5p
     let t0 = 0
     let t1 = 0
     let omax = 0
@@ -127,7 +130,9 @@ while tried lt 8
     meas tran t1 when v(vd)=0 rise=21 from=45n
     meas tran omax max v(vo) from=50n to=60n
     meas tran omin min v(vo) from=50n to=60n
-    let f_pt = 20/(t1 - t0)/1e6
+    let f_raw = 20/(t1 - t0)
+    let wh = 2*pi*f_raw*5p
+    let f_pt = f_raw*(1 + wh*wh/12)/1e6
     let buf_pt = 1000*(omax - omin)
     echo "tune point: code $&code_now vtune $vt f $&f_pt MHz, buffer $&buf_pt mVpp"
     set f_pt = "$&f_pt"

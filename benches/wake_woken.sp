@@ -1,7 +1,8 @@
 * ---- fratail wake bench: the macro woken from sleep at its shortest fast-charge window ----
 * Run and combined with benches/wake_ref.sp by scripts/wake.tcl; method in doc/benches.md.
 * Prints amp_woken_mv (1 us after PD falls), f_woken_mhz (2 us after), stress_v over the whole
-* run, fc_mid_ns, fc_window_ns, the slow nodes' averages around FC release, sleep figures.
+* run, fc_mid_ns, fc_window_ns, ready_ns and amp_ready_mv (READY's rise after PD falls, and the
+* amplitude over the 10 ns before it), the slow nodes' averages around FC release, sleep figures.
 
 .param code=8 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -10,7 +11,7 @@
 .include $ROOT/spice/fratail.spice
 .include $ROOT/spice/fratail_seq_cosim.spice
 
-xdut vdd 0 pd refclk b3 b2 b1 b0 vtune ibias outp outn fratail
+xdut vdd 0 pd refclk b3 b2 b1 b0 vtune ibias outp outn ready fratail
 vdd vdd 0 {vdd}
 vben vbench 0 1.8
 ibias vbench ibias 50u
@@ -35,6 +36,8 @@ vclk refclks 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
 rclk refclks refclk 1k
 cop outp 0 50f
 con outn 0 50f
+* READY into the synthesiser's logic: 10 fF (plan, section 2)
+crdy ready 0 10f
 * start-up noise: the tank's 4kT/R (250 ohm differential) as a seeded staircase of 1 ns steps,
 * 1.42 uA rms, the same density as 4kT/R at 2.45 GHz (doc/benches.md); 1 ns, not 100 ps, since
 * ngspice cuts its time step at every step of the source
@@ -99,6 +102,24 @@ echo "amp_woken_mv = $&amp_woken_mv"
 echo "fc_window_ns = $&fc_window_ns"
 echo "ibias_sleep_v = $&w_ib"
 echo "idd_sleep_ua = $&idd_sleep_ua"
+
+* READY (review S4): low through sleep and the window, its first rise after PD falls, and the
+* amplitude over the 10 ns before that rise (wake.tcl compares it with the reference's).
+let w_rdy = 0
+let r_max = 0
+let r_min = 0
+let r_sl = 0
+meas tran w_rdy when v(ready)=$&fc_half rise=1 from=40n
+meas tran r_sl max v(ready) from=0 to=$&w_tfc
+let r_t0 = w_rdy - 10n
+meas tran r_max max v(vd) from=$&r_t0 to=$&w_rdy
+meas tran r_min min v(vd) from=$&r_t0 to=$&w_rdy
+let ready_ns = 1e9*(w_rdy - 37.2n)
+let amp_ready_mv = 1000*(r_max - r_min)/2
+let ready_low_v = r_sl
+echo "ready_ns = $&ready_ns"
+echo "amp_ready_mv = $&amp_ready_mv"
+echo "ready_low_v = $&ready_low_v"
 
 * R8: the slow nodes' averages just before FC falls and just after (with FC's charge
 * injection); wake.tcl subtracts the reference's running averages.

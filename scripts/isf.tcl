@@ -467,44 +467,50 @@ proc isf::run_isf {circuit p n nodes period dq args} {
 
 # probe_control TIMES VECS: .control lines that print each of VECS at the run's own time point
 # nearest each of TIMES (the slots sit on the injection sources' breakpoints, so the point is
-# the slot itself), 12 digits, as "pk_K_J = value" (K the time, J the vector), the time as
-# "pk_K_t = value". Node voltages and device values are the simulator's own, not interpolated.
+# the slot itself), 12 digits: the time as "pk_K_t = value" (K the time), then every vector in
+# one print, as "VEC[pk_i] = value". Node voltages and device values are the simulator's own,
+# not interpolated. (One print a time point: a let and a print a value made about 7,600 new
+# vectors in the plot, which took ngspice 19 s a run against 6 s for this.)
 proc isf::probe_control {times vecs} {
     set c "set numdgt=12\n"
+    set idx {}
+    foreach v $vecs { lappend idx "$v\[pk_i\]" }
     set k 0
     foreach tk $times {
         set tk [format %.12e $tk]
         append c "let pk_i = nint(mean(time lt $tk) * length(time))\n"
         append c "if pk_i > 0\nif ($tk - time\[pk_i - 1\]) lt (time\[pk_i\] - $tk)\nlet pk_i = pk_i - 1\nend\nend\n"
         append c "let pk_${k}_t = time\[pk_i\]\nprint pk_${k}_t\n"
-        set j 0
-        foreach v $vecs {
-            append c "let pk_${k}_$j = $v\[pk_i\]\nprint pk_${k}_$j\n"
-            incr j
-        }
+        append c "print [join $idx { }]\n"
         incr k
     }
     return $c
 }
 
 # probe_values LOG N VECS: the values that probe_control printed: a list of N dicts, each with
-# time and every vector of VECS. A value missing from the log is an error.
+# time and every vector of VECS (matched without regard to case: ngspice prints names in lower
+# case). A value missing from the log is an error.
 proc isf::probe_values {log n vecs} {
     set got [dict create]
+    set k {}
     foreach line [split $log \n] {
-        if {[regexp {^pk_(\d+)_(t|\d+)\s*=\s*(\S+)\s*$} $line -> k j x]} { dict set got $k,$j $x }
+        if {[regexp {^pk_(\d+)_t\s*=\s*(\S+)\s*$} $line -> kk x]} {
+            set k $kk
+            dict set got $k,t $x
+        } elseif {$k ne {} && [regexp {^(\S+)\[pk_i\]\s*=\s*(\S+)\s*$} $line -> v x]} {
+            dict set got $k,[string tolower $v] $x
+        }
     }
     set out {}
     for {set k 0} {$k < $n} {incr k} {
         if {![dict exists $got $k,t]} { error "probe: no time point for slot $k" }
         set d [dict create time [dict get $got $k,t]]
-        set j 0
         foreach v $vecs {
-            if {![dict exists $got $k,$j] || ![string is double -strict [dict get $got $k,$j]]} {
+            set key $k,[string tolower $v]
+            if {![dict exists $got $key] || ![string is double -strict [dict get $got $key]]} {
                 error "probe: no value of $v at slot $k"
             }
-            dict set d $v [dict get $got $k,$j]
-            incr j
+            dict set d $v [dict get $got $key]
         }
         lappend out $d
     }

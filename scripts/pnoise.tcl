@@ -489,8 +489,8 @@ proc pn::statesetup {ctx code} {
     foreach line [split $circ \n] {
         if {[regexp -nocase {^v\S*\s+(\S+)\s+(\S+)} $line -> a b]} { lappend driven [string tolower $a] [string tolower $b] }
     }
-    run $ctx "$circ.control\nset num_threads=1\nop\nset filetype=ascii\nwrite st_names.raw all\n.endc\n.end\n" st_names
-    set raw [isf::read_raw [file join [dict get $ctx dir] st_names.raw]]
+    run $ctx "$circ.control\nset num_threads=1\nop\nset filetype=ascii\nwrite st_names[dict get $ctx tag].raw all\n.endc\n.end\n" st_names[dict get $ctx tag]
+    set raw [isf::read_raw [file join [dict get $ctx dir] st_names[dict get $ctx tag].raw]]
     set nodes {}
     foreach k [dict keys $raw] {
         if {![regexp {^v\((.*)\)$} $k -> n]} continue

@@ -74,16 +74,55 @@ proc sh::tail {ctx code name {from {}}} {
     return [list [dict get $st tail] $st]
 }
 
+# Two parts run in a process of their own, beside the main one (two ngspice runs at a time,
+# one thread each), since the shaped estimate and the plain tail's search are independent once
+# the shaped tail current is known: `tclsh scripts/shaping.tcl --part NAME IN OUT`, IN holding
+# the part's context and arguments, OUT its result (Tcl lists). Its printed lines go to
+# NAME.out in the run's folder and are copied into the bench's output when it ends.
+set sh::self [file normalize [info script]]
+
+# spawn CTX NAME ARGS: start part NAME; returns the handle that await waits on.
+proc sh::spawn {ctx name args} {
+    variable self
+    set dir [dict get $ctx dir]
+    pn::writefile [file join $dir $name.in] [list $ctx {*}$args]
+    set log [file join $dir $name.out]
+    set ch [open |[list [info nameofexecutable] $self --part $name [file join $dir $name.in] [file join $dir $name.res] >& $log] w]
+    return [list $ch $dir $name]
+}
+
+# await HANDLE: wait for the part to end; its result, or the bench fails with the part's output.
+proc sh::await {h} {
+    lassign $h ch dir name
+    set rc [catch {close $ch} err]
+    set out [pn::readfile [file join $dir $name.out]]
+    puts -nonewline $out
+    if {$rc} { pn::fail "part $name failed: [string trim [lindex [split [string trim $out] \n] end]]" }
+    set res [file join $dir $name.res]
+    if {![file exists $res]} { pn::fail "part $name left no result" }
+    return [pn::readfile $res]
+}
+
+# part NAME IN OUT: the body of a part, in its own process.
+proc sh::part {name in out} {
+    set args [lassign [pn::readfile $in] ctx]
+    switch -glob -- $name {
+        tail_* { lassign $args code; set r [tail $ctx $code $name] }
+        estimate_s { set r [pn::estimate $ctx] }
+        default { pn::fail "no part $name" }
+    }
+    pn::writefile $out $r
+}
+
 proc sh::main {} {
     set ctx [pn::context]
     set dir [dict get $ctx dir]
-    # shaped
+    # shaped: the code, as pnoise finds it
     dict set ctx tag _s
-    set s [pn::estimate $ctx]
-    set code [dict get $s code]
     set ctx [pn::model $ctx]
+    lassign [pn::search $ctx "" 20e-9] code
     set vbn [dict get $ctx net vbn]
-    # plain copy and equal current
+    # plain copy, same code (same tank)
     set p $ctx
     dict set p netlist [file join $dir cells_plain.spice]
     dict set p tag _p
@@ -92,18 +131,26 @@ proc sh::main {} {
     # the gates through Rdc and is counted at G1 and G2)
     dict set p fm_extra VDC
     plain [dict get $ctx netlist] [dict get $p netlist]
-    # the shaped tail current from the shaped estimate's own settled start
-    set target [dict get $s settle tail]
-    # VBN's DC resistance, to size the first step (50 mV)
+    # VBN's DC resistance, to size the first step (50 mV) where the gain below does not serve
     set deck [pn::circuit $p $code 0]
     append deck "Iraise 0 $vbn DC 0\n.control\nset num_threads=1\nop\nlet a = v($vbn)\nprint a\n"
     append deck "alter Iraise dc = 1e-6\nop\nlet b = v($vbn)\nprint b\n.endc\n.end\n"
     set log [pn::run $p $deck vbn_r]
     if {![regexp -line {^a\s*=\s*(\S+)} $log -> va] || ![regexp -line {^b\s*=\s*(\S+)} $log -> vb]} { pn::fail "no VBN resistance" }
     set rv [expr {($vb - $va) / 1e-6}]
+    # the plain tail with no raise, beside the shaped settling start
     set i0 0.0
     dict set p extra_lines [list "Iraise 0 $vbn DC 0"]
-    lassign [tail $p $code tail_p0] t0 st
+    set h0 [spawn $p tail_p0 $code]
+    set cs [pn::statesetup $ctx $code]
+    set st_s [pn::settle $cs $code {} settle_s]
+    # the shaped tail current from the shaped estimate's own settled start
+    set target [dict get $st_s tail]
+    lassign [await $h0] t0
+    # the shaped estimate from that start, beside the plain tail's search and estimate
+    dict set ctx code $code
+    dict set ctx settled $st_s
+    set hs [spawn $ctx estimate_s]
     # the first raise from the gain that the settled plain tail showed at tt (issue 6: 2.860 mA
     # with no raise, 2.998 mA at 0.0478 uA, 3.398 mA at 0.199 uA: 2.88 mA per uA near the shaped
     # 2.989 mA), so that its settle can land within 0.5%; the secant corrects it where it does
@@ -122,6 +169,8 @@ proc sh::main {} {
     if {!$ok} { pn::fail "plain tail: no VBN raise gives [format %.4g $target] A" }
     dict set p settled $st
     set q [pn::estimate $p]
+    set s [await $hs]
+    if {[dict get $s code] != $code} { pn::fail "the shaped estimate ran at code [dict get $s code], not $code" }
     puts "# shaped worst current mismatch: [dict get $s worst_mismatch_at]"
     puts "# plain worst current mismatch: [dict get $q worst_mismatch_at]"
     pn::figure gain_db [expr {[dict get $q l1m_dbc] - [dict get $s l1m_dbc]}]
@@ -136,5 +185,7 @@ proc sh::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {sh::main} err]} { pn::fail $err }
+    if {[lindex $::argv 0] eq "--part"} {
+        if {[catch {sh::part {*}[lrange $::argv 1 end]} err]} { pn::fail $err }
+    } elseif {[catch {sh::main} err]} { pn::fail $err }
 }

@@ -10,8 +10,11 @@
 # Prints (name = number): amp_err_pct = |A_woken(1 us) / A_ref - 1| * 100,
 # df_mhz = |f_woken(2.0-2.1 us) - f_ref|, stress_v = the larger of the two runs' worst
 # |vgs|, |vgd|, |vds| over every 1.8 V device, power_mw, f_mhz, amp_mv, idd_ma (the reference),
+# ready_ns and ready_amp_err_pct = |A_woken(10 ns before READY rises) / A_ref - 1| * 100 (S4),
 # the residuals at FC release against the reference's running averages (R8), and every other
-# figure that the two decks print. Exits non-zero, printing no row figure, if either run
+# figure that the two decks print. At tt's nominal points (no mismatch) the woken run also leaves
+# wake_envelope.txt in the run's folder: the envelope, FC and READY each nanosecond, for the
+# datasheet. Exits non-zero, printing no row figure, if either run
 # reports an ngspice error or a failed measure, or if FC sat mid-rail for over 1 ns (R6).
 
 set bench wake
@@ -21,8 +24,22 @@ sequencer_view
 
 deck ref benches/wake_ref.sp
 deck woken benches/wake_woken.sp
+# The wake envelope for the datasheet: at tt without mismatch only (a 210,000-point waveform a
+# run, reduced here to one line a nanosecond and then deleted).
+set envelope [expr {$::env(SIGNOFF_CORNER) eq "tt" && ![regexp -line {^\.param MC_MM_SWITCH=1} [slurp $::env(SIGNOFF_HEADER)]]}]
+if {$envelope} {
+    set t [slurp $dir/woken.sp]
+    set at [string last "\n.endc" $t]
+    set t "[string range $t 0 $at]wrdata woken_wave.txt v(vd) v(xdut.fc) v(ready)\n[string range $t [expr {$at + 1}] end]"
+    set ch [open $dir/woken.sp w]; puts -nonewline $ch $t; close $ch
+}
 lassign [run ref] ref refnotes
 lassign [run woken] wok woknotes
+if {$envelope} { write_envelope $dir/woken_wave.txt $dir/wake_envelope.txt }
+
+# READY (S4): low until FC falls, and not before the amplitude is within 10% of its steady value.
+set rlow [need $wok ready_low_v woken]
+if {$rlow > 0.1 * $vdd} { fail "READY rose to $rlow V before FC fell" }
 
 # R6: FC mid-rail.
 set mid [need $wok fc_mid_ns woken]
@@ -57,6 +74,7 @@ set amp_err [expr {100.0 * abs([need $wok amp_woken_mv woken] / $aref - 1.0)}]
 set df [expr {abs([need $wok f_woken_mhz woken] - $fref)}]
 set sref [need $ref stress_v ref]
 set swok [need $wok stress_v woken]
+puts [format "ready_amp_err_pct = %.4f" [expr {100.0 * abs([need $wok amp_ready_mv woken] / $aref - 1.0)}]]
 puts [format "amp_err_pct = %.4f" $amp_err]
 puts [format "df_mhz = %.4f" $df]
 puts [format "stress_v = %.4f" [expr {max($sref, $swok)}]]

@@ -16,8 +16,9 @@ xbuf  TP TN VBB OUTP OUTN VDD VSS fratail_buf
 .ends fratail_vco
 
 * fratail: the macro, ports as in the plan. PD = 1 is sleep; REFCLK 32 MHz; B3 is the bank's
-* MSB; IBIAS takes 50 uA into the pin from the bench's own supply; OUTP/OUTN drive the divider.
-.subckt fratail VDD VSS PD REFCLK B3 B2 B1 B0 VTUNE IBIAS OUTP OUTN
+* MSB; IBIAS takes 50 uA into the pin from the bench's own supply; OUTP/OUTN drive the divider;
+* READY is 1 once the output is usable (31st gated REFCLK edge after PD falls), 0 at once with PD.
+.subckt fratail VDD VSS PD REFCLK B3 B2 B1 B0 VTUNE IBIAS OUTP OUTN READY
 xvco TP TN VDD VSS B3 B2 B1 B0 VTUNE IBIAS OUTP OUTN EN ENB FC FCB fratail_vco
-xseq PD REFCLK EN ENB FC FCB VDD VSS fratail_seq
+xseq PD REFCLK EN ENB FC FCB READY VDD VSS fratail_seq
 .ends fratail

@@ -25,12 +25,12 @@ test bench-n.3 {noise check: nan is caught} -body {
 } -result onoise.r.xdut.xcore.xrdc1.rsky130_fd_pr__res_high_po
 
 test bench-p.1 {probe read-back: values by slot and vector} -body {
-    set log "pk_0_t = 2.5e-08\npk_0_0 = 1.25e+00\npk_0_1 = -3.0e-04\npk_1_t = 2.6e-08\npk_1_0 = 1.5e+00\npk_1_1 = 2.0e-04\n"
+    set log "pk_0_t = 2.5e-08\nv(tp)\[pk_i\] = 1.25e+00\n@m.x\[id\]\[pk_i\] = -3.0e-04\npk_1_t = 2.6e-08\nv(tp)\[pk_i\] = 1.5e+00\n@m.x\[id\]\[pk_i\] = 2.0e-04\n"
     set p [isf::probe_values $log 2 {v(tp) @m.x[id]}]
     list [dict get [lindex $p 1] time] [dict get [lindex $p 0] @m.x\[id\]]
 } -result {2.6e-08 -3.0e-04}
 test bench-p.2 {probe read-back: a missing value is an error, not a number} -body {
-    isf::probe_values "pk_0_t = 2.5e-08\npk_0_0 = 1.25e+00\n" 1 {v(tp) v(tn)}
+    isf::probe_values "pk_0_t = 2.5e-08\nv(tp)\[pk_i\] = 1.25e+00\n" 1 {v(tp) v(tn)}
 } -returnCodes error -match glob -result {*no value of v(tn)*}
 
 set ::cells {.subckt fratail_core TP TN CS_ G1_ VDC VSS

@@ -45,10 +45,18 @@ named):
 | pd | ff_hot, code 0 | 10 ps: idd 0.39712 uA | 20 ps: idd 0.39716 uA | within 0.01% |
 | pd | ff_hot, code 0 (issue 6's CI netlists, KLU, 1 ns noise samples) | 20 ps: idd 0.782931 uA, swing 728.16 mV, 49.8 CPU-s | 50 ps: idd 0.782979 uA, swing 728.31 mV, 38.2 CPU-s | within 0.01%; 100 ps gave no shorter run (40.0 CPU-s) |
 | tune | tt, pass 1 and the noise samples (issue 6, KLU, one deck in two copies) | pass 1 at 4 ps, 100 ps noise samples: code 9, 2356.36 and 2527.11 MHz, margin 43.64 MHz, 148.3 CPU-s | pass 1 at 10 ps, 1 ns samples: code 9, 2356.34 and 2527.09 MHz, margin 43.66 MHz, 110.2 CPU-s | every point within 0.03 MHz and 0.8 mVpp |
+| tune | tt and ss_cold, pass 2 (issue 7: `signoff sim` on a copy, against the CI run of 2e4cd13, the same netlists) | 2 ps, uncorrected: tt code 9 2356.34 and 2527.09 MHz, margin 43.66; ss_cold code 6 2355.31 and 2505.55, margin 25.55; 178 s wall at tt with 8 runs at once | 5 ps, corrected: tt code 9 2356.48 and 2527.31, margin 43.52; ss_cold code 6 2355.44 and 2505.74, margin 25.74; 78 s wall at tt with about 10 at once | the same codes; all 16 points 0.13-0.22 MHz higher, the 2 ps run's own uncorrected error (0.19 MHz at 2.44 GHz); buffer within 1.8 mVpp (limit 400) |
 
 Both wake runs take the same 10 ps step, so the frequency error cancels in df. The tune bench
-keeps 2 ps in its measuring pass (it reads absolute frequency), checked against 1 ps in the
-first cut (f_lo 2382.8 against 2383.0 MHz).
+reads absolute frequency: its measuring pass ran at 2 ps (checked against 1 ps in the first
+cut, f_lo 2382.8 against 2383.0 MHz) until issue 7, and now runs at 5 ps with the (wh)²/12
+correction (the table's last tune row).
+
+Tried and rejected (issue 7): the wake bench at 20 ps, both runs (one copy of the project,
+`signoff sim` at tt code 0): df 8.01 MHz against 0.85 at 10 ps, the reference reading 18.6 MHz
+lower and the woken run 11.5 MHz lower, since at 20 ps the error control shortened the two runs'
+steps unequally and the trapezoidal error no longer cancelled; its CPU time fell by a fifth
+only (148 against about 180 s). The wake bench keeps 10 ps.
 
 ## Solver
 
@@ -65,11 +73,12 @@ before KLU (2543 s, the run that the README named at commit d1a831d).
 
 fratail_vco held awake at one code and one VTUNE end, run twice for each point: pass 1 (50 ns at
 a 10 ps step, averages over its last 15 ns) finds how far the slow capacitor-held nodes' averages
-(Mc gates G1 G2, varactor nodes V1 V2) move once the tank swings; pass 2 (60 ns at 2 ps) starts G1
+(Mc gates G1 G2, varactor nodes V1 V2) move once the tank swings; pass 2 (60 ns at 5 ps) starts G1
 G2 at that average (they have a DC path) and V1 V2 as far the other way about their DC level
 (charge conservation), so they run at their running averages, and measures frequency over 20
 cycles after 45 ns and the buffer swing (differential peak to peak into 50 fF a side). Maximum
-step 2 ps in pass 2 (the trapezoidal rule reads 0.2 MHz low there, R14). The code search judges
+step 5 ps in pass 2, the frequency corrected for the trapezoidal rule's (wh)²/12 (1.2 MHz there;
+R14, the check in the table above). The code search judges
 the margin min(2400 - f_lo, f_hi - 2480) of each code it runs: code 8, then the code that a step
 of about 20 MHz a code predicts from code 8's band centre, then the code that the two centres'
 slope predicts, then the neighbours of the best code so far until the best has both neighbours
@@ -145,8 +154,9 @@ Hajimiri's impulse-sensitivity estimate on fratail_vco held awake (EN high, FC l
 that the tcltest cases check; `scripts/pnoise.tcl` builds and runs the decks. Any failed
 simulation, unread value or failed check ends the bench non-zero with no l1m_dbc.
 
-- Code: 40 ns runs at VTUNE 0.75 V (2 ps maximum step) from the awake operating point and a
-  0.5 pC kick find the bank code whose frequency is nearest 2440 MHz; that code alone is settled.
+- Code: 40 ns runs at VTUNE 0.75 V (5 ps maximum step, the frequency corrected for the
+  trapezoidal rule's (wh)²/12) from the awake operating point and a 0.5 pC kick find the bank
+  code whose frequency is nearest 2440 MHz; that code alone is settled.
   Newton starts at the awake levels (tank at VDD, V1 V2 at 1 V, each bank bit's nets at 0.31 V
   on, VDD/2 off), as in the tune and wake benches.
 - The running state: a run's state at its last time point (every net's voltage but those an
@@ -227,6 +237,16 @@ full settle. The first raise assumes the gain that the settled plain tail showed
 per uA into VBN), and a secant corrects it if it misses: at tt the first raise (0.0448 uA) gave
 2.978 mA against the shaped 2.989 mA, two settles where a 50 mV first step took three (gain
 4.5928 dB against 4.6424, 714 against 767 CPU-s; `signoff sim` at tt, issue 6).
+
+The bench runs in two processes, two ngspice runs at a time (one thread each): once the code
+is found, the plain tail with no raise settles beside the shaped settling start; once the shaped
+tail current is known, the shaped estimate runs from its settled start beside the plain tail's
+search and estimate. Each part writes its result to a file in the run's folder and its printed
+lines are copied into the bench's output; a part that fails fails the bench. The figures are
+those of the one-process bench (issue 7, `signoff sim` at tt with the machine about half
+loaded: gain 4.5928 dB, every printed figure as in the CI run of 2e4cd13; 714 CPU-s in 459 s
+of wall time, where that run's one process took 700 s). The sign-off dispatches this bench
+last, so its wall time, not its CPU time, sets the sign-off's.
 
 ## Crossings (issue 6, item 10)
 
