@@ -1,6 +1,7 @@
 * ---- fratail sequences bench: sleep entries from running and inside the fast-charge window ----
 * Run by scripts/sequences.tcl; method in doc/benches.md. Prints stress_v (the worst over the
-* run) and its parts: entry_run_stress_v, entry_early_stress_v, entry_late_stress_v.
+* run) and its parts: entry_run_stress_v, entry_early_stress_v, entry_late_stress_v,
+* glitch_awake_stress_v.
 
 .param code=0 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -30,10 +31,13 @@ ctun vtune 0 5p
 * the REFCLK edge at 38.263 ns (shortest window, FC falls near 382 ns); sleep entry from the
 * running oscillator at 520 ns (FC low); wake at 599.7 ns and sleep again 20 ns later (inside
 * the window); wake at 662.2 ns and sleep again 300 ns later (inside the window, which would
-* close near 1007 ns).
+* close near 1007 ns); wake at 1007.2 ns (FC falls near 1352 ns) and a 10 ns glitch high while
+* running with FC low (1450.1-1460.1 ns, shorter than a REFCLK cycle): EN falls and FC rises at
+* once, and the sequencer opens a new window when PD falls again.
 vpd pds 0 pwl(0 {vdd} 10.0n {vdd} 10.1n 0 20.0n 0 20.1n {vdd} 37.15n {vdd} 37.25n 0
 + 520.05n 0 520.15n {vdd} 599.65n {vdd} 599.75n 0 619.65n 0 619.75n {vdd}
-+ 662.15n {vdd} 662.25n 0 962.15n 0 962.25n {vdd})
++ 662.15n {vdd} 662.25n 0 962.15n 0 962.25n {vdd} 1007.15n {vdd} 1007.25n 0
++ 1450.05n 0 1450.15n {vdd} 1460.05n {vdd} 1460.15n 0)
 rpd pds pd 1k
 vclk refclks 0 pulse(0 {vdd} 7.013n 0.1n 0.1n 15.525n 31.25n)
 rclk refclks refclk 1k
@@ -56,7 +60,7 @@ bvd vd 0 v=v(xdut.tp)-v(xdut.tn)
 * used where a deck runs .noise, which it breaks)
 .option klu
 .control
-tran 10p 1040n 0 10p
+tran 10p 1560n 0 10p
 let vddv = mean(v(vdd))
 let last = length(time) - 1
 
@@ -64,8 +68,11 @@ let last = length(time) - 1
 let i_run = floor(mean(time lt 520n)*length(time))
 let i_early = floor(mean(time lt 599.7n)*length(time))
 let i_late = floor(mean(time lt 662.2n)*length(time))
+let i_wake = floor(mean(time lt 1007.2n)*length(time))
+let i_glitch = floor(mean(time lt 1440n)*length(time))
 let e_run = i_early - 1
 let e_early = i_late - 1
+let e_late = i_wake - 1
 
 set stress_i0 = "$&i_run"
 set stress_i1 = "$&e_run"
@@ -92,7 +99,7 @@ echo "entry_early_stress_t_ns = $&entry_early_stress_t_ns"
 echo "entry_early stress set by $stress_at"
 
 set stress_i0 = "$&i_late"
-set stress_i1 = "$&last"
+set stress_i1 = "$&e_late"
 let stress_v = 0
 let stress_t = 0
 set stress_at = "none"
@@ -102,6 +109,18 @@ let entry_late_stress_t_ns = 1e9*stress_t
 echo "entry_late_stress_v = $&entry_late_stress_v"
 echo "entry_late_stress_t_ns = $&entry_late_stress_t_ns"
 echo "entry_late stress set by $stress_at"
+
+set stress_i0 = "$&i_glitch"
+set stress_i1 = "$&last"
+let stress_v = 0
+let stress_t = 0
+set stress_at = "none"
+.include stress_macro.inc
+let glitch_awake_stress_v = stress_v
+let glitch_awake_stress_t_ns = 1e9*stress_t
+echo "glitch_awake_stress_v = $&glitch_awake_stress_v"
+echo "glitch_awake_stress_t_ns = $&glitch_awake_stress_t_ns"
+echo "glitch_awake stress set by $stress_at"
 
 set stress_i0 = 0
 set stress_i1 = "$&last"
@@ -115,7 +134,8 @@ echo "stress_t_ns = $&stress_t_ns"
 echo "stress set by $stress_at"
 
 * The sequence did what it is meant to: FC low and the tank swinging before the entry from
-* running; FC high through both entries inside the window.
+* running; FC high through both entries inside the window; FC low and the tank swinging before
+* the awake glitch, FC high from it on (a new window), and the tank swinging at the run's end.
 let fc_half = 0.5*vddv
 let s_fc_run = 0
 let s_amp = 0
@@ -127,6 +147,22 @@ meas tran s_amp pp v(vd) from=500n to=518n
 meas tran s_fc_early min v(xdut.fc) from=600n to=640n
 meas tran s_fc_late min v(xdut.fc) from=663n to=980n
 meas tran s_tfc when v(xdut.fc)=$&fc_half fall=1 from=40n
+let s_fc_g0 = 0
+let s_fc_g1 = 0
+let s_amp_g0 = 0
+let s_amp_g1 = 0
+meas tran s_fc_g0 find v(xdut.fc) at=1448n
+meas tran s_fc_g1 min v(xdut.fc) from=1452n to=1560n
+meas tran s_amp_g0 pp v(vd) from=1430n to=1448n
+meas tran s_amp_g1 pp v(vd) from=1540n to=1560n
+let fc_low_before_glitch = s_fc_g0 lt 0.1*vddv
+let fc_high_after_glitch = s_fc_g1 gt 0.9*vddv
+let amp_before_glitch_mv = 1000*s_amp_g0/2
+let amp_after_glitch_mv = 1000*s_amp_g1/2
+echo "fc_low_before_glitch = $&fc_low_before_glitch"
+echo "fc_high_after_glitch = $&fc_high_after_glitch"
+echo "amp_before_glitch_mv = $&amp_before_glitch_mv"
+echo "amp_after_glitch_mv = $&amp_after_glitch_mv"
 let fc_low_at_entry = s_fc_run lt 0.1*vddv
 let fc_high_inside = (s_fc_early gt 0.9*vddv) * (s_fc_late gt 0.9*vddv)
 let amp_at_entry_mv = 1000*s_amp/2

@@ -126,9 +126,18 @@ sequencer's RTL at code 0 (the largest swing), judged at ff_cold and ff_hot (pro
 sleep_entry_stress): a 10 ns PD glitch low while asleep (REFCLK high, so no gated edge); a wake at
 the shortest window; sleep entry from the running oscillator with FC low at 520 ns; a wake and a
 sleep entry 20 ns later, inside the window; a wake and a sleep entry 300 ns later, still inside
-the window. It prints the stress of each entry and of the whole run with the device and terminal
-pair that set it, and fails unless FC was low before the entry from running and high through both
-entries inside the window.
+the window; a wake and, once FC is low and the tank runs, a 10 ns PD glitch high (shorter than a
+REFCLK cycle; issue 7). It prints the stress of each part and of the whole run with the device
+and terminal pair that set it, and fails unless FC was low before the entry from running and high
+through both entries inside the window, low before the awake glitch and high after it (the
+sequencer opens a new window), and the tank swings before and after the glitch.
+
+The awake glitch stops the oscillator: EN falls for 10 ns, the tank's swing decays within them
+(its time constant is 1.3 ns) and grows again from noise about 60 ns after PD falls, overshooting
+once before it settles. With the run taken on to 1960 ns and the envelope printed every 10 ns
+(ff_cold, one copy, issue 7): 0.88 V before the glitch, 0 from 1470 to 1510 ns, 1.15 V at 1540 ns,
+0.89 V by 1570 ns and 0.87 V until the new window closes near 1815 ns; the stress of that part,
+1.922 V at 1547 ns, is the overshoot's, so the bench stops at 1560 ns.
 
 ## pd (`benches/pd.sp`, deck)
 
