@@ -304,7 +304,7 @@ foreach d [lsort [glob -nocomplain -type d [file join $run spec shaping *]]] {
 if {![dict size $shaping]} { fail "no shaping run folder under $run/spec/shaping" }
 
 # wake: per point (corner code), the combined figures
-set wkeys {f_mhz amp_mv idd_ma power_mw amp_err_pct df_mhz stress_v fc_window_ns res_vvb_after_mv res_v1_before_mv}
+set wkeys {f_mhz amp_mv idd_ma power_mw amp_err_pct df_mhz stress_v fc_window_ns res_vvb_after_mv res_v1_before_mv ready_ns ready_amp_err_pct}
 set wake [dict create]
 foreach r {wake_amplitude} {
     if {![dict exists $values $r]} { fail "values.csv has no $r" }
@@ -320,6 +320,22 @@ foreach r {wake_amplitude} {
         }
         dict set wake [list [where_corner $w] [where_code $w]] $one
     }
+}
+
+# the wake envelope that the wake bench leaves at tt's nominal points (scripts/decks.tcl,
+# write_envelope): t_ns peak_vd fc ready, a line a nanosecond
+set envelope [dict create]
+foreach code {0 15} {
+    set f [file join [bench_dir wake tt_code_${code}_vtune_0.75] wake_envelope.txt]
+    set rows {}
+    foreach line [split [slurp $f] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[llength $line] != 4} { fail "$f: unread line '$line'" }
+        foreach x $line { if {![string is double -strict $x]} { fail "$f: unread line '$line'" } }
+        lappend rows $line
+    }
+    if {[llength $rows] < 2000} { fail "$f: [llength $rows] lines, not the run's 2 us" }
+    dict set envelope $code $rows
 }
 
 # the ISF from the pnoise runs' tables: gamma at each slot, recomputed with scripts/isf.tcl from
@@ -527,7 +543,22 @@ foreach node {tp cs} title {"Gamma, charge into TP" "Gamma, charge into CS"} {
 }
 append gp "unset multiplot\n"
 gnuplot $gp
-set pngs {tune_points.png pnoise_breakdown.png isf.png}
+# Figure: the wake envelope at tt, codes 0 and 15, with FC and READY
+set gp [format $term 800,320]
+append gp "set output '$img/wake_envelope.png'\nset multiplot layout 1,2\nset xrange \[0:2100\]\nset grid\n"
+append gp "set xlabel 'time (ns; PD falls at 37.2 ns)'\nset ytics nomirror\nset y2tics 0,0.5,2\nset y2range \[-0.1:2.2\]\n"
+append gp "set key bottom right samplen 1\n"
+dict for {code rows} $envelope {
+    set text ""
+    foreach r $rows { append text "[join $r { }]\n" }
+    writefile $tmp/env_$code.dat $text
+    append gp "set title 'tt, code $code'\nset ylabel 'peak |TP - TN| (V)'\nset y2label 'FC, READY (V)'\nset yrange \[0:1.0\]\n"
+    append gp "plot '$tmp/env_$code.dat' using 1:2 with lines lw 2 lc rgb '#000000' title 'envelope', "
+    append gp "'' using 1:3 axes x1y2 with lines lc rgb '#1f5fbf' title 'FC', '' using 1:4 axes x1y2 with lines lc rgb '#bf3f1f' title 'READY'\n"
+}
+append gp "unset multiplot\n"
+gnuplot $gp
+set pngs {tune_points.png pnoise_breakdown.png isf.png wake_envelope.png}
 foreach f $pngs {
     if {[file size $img/$f] > 60000} { fail "$f is [file size $img/$f] bytes, over 60 kB" }
 }
@@ -747,14 +778,21 @@ foreach c $corners {
         set o [dict get $wake [list $c $code]]
         lappend wrow [list $c $code [fmt [dict get $o f_mhz]] [fmt [dict get $o amp_mv]] [fmt [dict get $o amp_err_pct]] \
             [fmt [dict get $o df_mhz]] [fmt [dict get $o stress_v]] [fmt [dict get $o fc_window_ns]] \
-            [fmt [dict get $o res_vvb_after_mv]] [fmt [dict get $o res_v1_before_mv]]]
+            [fmt [dict get $o res_vvb_after_mv]] [fmt [dict get $o res_v1_before_mv]] \
+            [fmt [dict get $o ready_ns]] [fmt [dict get $o ready_amp_err_pct]]]
     }
 }
-tab {Corner Code "f awake (MHz)" "Amplitude awake (mV peak diff.)" "Amplitude error at 1 us (%)" "Frequency error at 2 us (MHz)" "Stress (V)" "FC window (ns)" "VVB after FC falls (mV)" "V1 before FC falls (mV)"} $wrow
-out "The last two columns are the residuals against the awake run's running averages: the varactors'"
-out "bias VVB just after the fast-charge window closes, and the varactor node V1 just before; they set"
-out "the frequency error at 2 us. The wake envelope (the tank's amplitude, FC and READY against time)"
-out "is not drawn: no bench saves that waveform, and READY is not built (section 9)."
+tab {Corner Code "f awake (MHz)" "Amplitude awake (mV peak diff.)" "Amplitude error at 1 us (%)" "Frequency error at 2 us (MHz)" "Stress (V)" "FC window (ns)" "VVB after FC falls (mV)" "V1 before FC falls (mV)" "READY (ns after PD falls)" "Amplitude error at READY (%)"} $wrow
+out "The two residual columns are against the awake run's running averages: the varactors' bias VVB"
+out "just after the fast-charge window closes, and the varactor node V1 just before; they set the"
+out "frequency error at 2 us. The last two columns: when READY rose (10 fF on the pin), and how far the"
+out "amplitude over the 10 ns before it was from the awake run's."
+out ""
+out {![The wake envelope](img/wake_envelope.png)}
+out ""
+out "Figure 2: the wake at tt, codes 0 and 15, $view, $src: the peak of TP - TN in each nanosecond"
+out "(left axis), FC and READY (right axis), from the wake bench's woken run (the tank grows from its"
+out "own noise inside the fast-charge window; READY rises on the 31st gated REFCLK edge)."
 out ""
 
 # 6
@@ -787,13 +825,13 @@ dict for {s o} $shaping {
 tab {Corner "Shaped tail (dBc/Hz)" "Plain tail (dBc/Hz)" "Gain (dB)" "Tail current, shaped / plain (mA)"} $srow
 out {![Phase-noise breakdown](img/pnoise_breakdown.png)}
 out ""
-out "Figure 2: the phase-noise breakdown at 1 MHz, $view, $src: white, flicker and FM terms at each"
+out "Figure 3: the phase-noise breakdown at 1 MHz, $view, $src: white, flicker and FM terms at each"
 out "corner (pnoise bench) and for the plain tail (shaping bench), with the total (black diamond) and the"
 out "specification's limit."
 out ""
 out {![ISF](img/isf.png)}
 out ""
-out "Figure 3: the impulse-sensitivity function, $view, $src: Gamma (phase advance times q_max per"
+out "Figure 4: the impulse-sensitivity function, $view, $src: Gamma (phase advance times q_max per"
 out "unit charge) at the 16 injected phases on TP and on CS at each corner, read again from the pnoise"
 out "bench's reference and full-charge runs with the project's ISF arithmetic; their rms values match"
 out "the bench's within 0.5%."
@@ -869,7 +907,7 @@ foreach k [dict keys $pending fratail_core:*] {
 }
 out {![The core's layout](fratail_core_layout.png)}
 out ""
-out "Figure 4: the drawn core (layout, not a simulation), as `make core-plot` drew it at commit"
+out "Figure 5: the drawn core (layout, not a simulation), as `make core-plot` drew it at commit"
 out "$png_commit; the core's script is unchanged since commit $lay_commit, so this is the layout"
 out "that $src extracted."
 out ""
@@ -898,4 +936,4 @@ file mkdir [file join $root doc img]
 foreach f $pngs { file copy -force [file join $img $f] [file join $root doc img $f] }
 writefile [file join $root doc datasheet.md] $md
 file delete -force $tmp
-puts "datasheet: wrote doc/datasheet.md and doc/img/{tune_points,pnoise_breakdown,isf}.png from $src"
+puts "datasheet: wrote doc/datasheet.md and doc/img/{[join [lmap f $pngs {file rootname $f}] ,]}.png from $src"
