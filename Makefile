@@ -27,11 +27,17 @@ netlist: $(NETLISTS) build/stress/vco.inc seq-cosim
 # bench simulates (signoff's own extraction, one instance a finger, ran about seven times
 # slower).
 CORE_EXT   := build/extracted/fratail_core_merged.spice
-VIEWS      := netlist build/layout/fratail_core.gds build/layout/fratail_core_lvs.spice $(CORE_EXT)
+# The Verilog-A model compiled by OpenVAF: signoff loads it into every ngspice run ([spice] osdi).
+MODEL_OSDI := build/model/fratail_vco.osdi
+VIEWS      := netlist build/layout/fratail_core.gds build/layout/fratail_core_lvs.spice $(CORE_EXT) $(MODEL_OSDI)
 
 $(CORE_EXT): build/layout/fratail_core.gds build/layout/fratail_core_lvs.spice layout/merge_parallel.tcl
 	signoff extract signoff/fratail_core.toml fratail_core
 	tclsh layout/merge_parallel.tcl build/extracted/fratail_core.spice $@
+
+$(MODEL_OSDI): model/fratail_vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/%.spice: xschem/%.sch
 	@mkdir -p build $(XHOME)/.xschem
@@ -73,6 +79,12 @@ core-post: netlist core
 pnoise: $(VIEWS)
 	signoff sim $(CONFIG) pnoise --corner $(CORNER) --out build/signoff/pnoise-$(CORNER)
 
+# The Verilog-A model against the transistors at CORNER: its parameters fitted there, five VTUNE
+# points at the code nearest 2440 MHz, and every code's model curve (model_curves.txt in the run's
+# folder).
+model: $(VIEWS)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+
 test: netlist
 	tclsh tests/all.tcl
 
@@ -97,9 +109,6 @@ include layout/core.mk
 # this target when it is built.
 seq:
 	tclsh scripts/seq.tcl
-
-model:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 # ---- the datasheet: make datasheet RUN=folder NAME="run name" -----------------------------------
 # RUN: one run's macro sign-off folder (its drawn core's sign-off beside it); NAME: that run's name.

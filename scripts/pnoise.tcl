@@ -33,10 +33,15 @@ namespace eval pn {
     # the ISF runs: the first slot after 18 periods, then 32 slots of 10 periods
     variable isf_start_periods 18
     variable isf_len_periods 338
+    # the maximum step of pn::frequency's runs (5 ps; the model bench's step check sets it)
+    variable freq_step 5e-12
+    # the bench that a failure names (the model and shaping benches source this file)
+    variable bench pnoise
 }
 
 proc pn::fail {msg} {
-    puts stderr "pnoise: FAILED: $msg"
+    variable bench
+    puts stderr "$bench: FAILED: $msg"
     exit 1
 }
 
@@ -372,18 +377,21 @@ proc pn::run {ctx deck name} {
     return $log
 }
 
-# frequency CTX CODE EXTRA NAME ?IC? ?TW? ?SETTLED?: f0 (Hz) and amplitude from a run of 2 TW
-# from the awake operating point and the kick, measured over TW..2 TW; EXTRA are more lines.
+# frequency CTX CODE EXTRA NAME ?IC? ?TW? ?SETTLED? ?MORE?: f0 (Hz) and amplitude from a run of
+# 2 TW from the awake operating point and the kick, measured over TW..2 TW; EXTRA are more lines,
+# MORE more vectors written beside v(tp) v(tn) to NAME.txt in the run's folder.
 # SETTLED 0 drops the check that the amplitude has settled (the code search wants only the
 # nearest code, and at the slow corners another code's amplitude still grows). At most 5 ps a
 # step, the frequency corrected for the trapezoidal rule's (wh)^2/12 (1.2 MHz there): the search
 # compares codes about 20 MHz apart, and the estimate measures f0 itself at 2 ps.
-proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1}} {
-    set h 5e-12
+proc pn::frequency {ctx code extra name {ic ""} {tw 20e-9} {settled 1} {more {}}} {
+    variable freq_step
+    set h $freq_step
+    set vecs [concat [list v(tp) v(tn)] $more]
     set deck [circuit $ctx $code 1 1]
-    append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
+    append deck [join $extra \n] "\n$ic\n.control\nset num_threads=1\nsave [join $vecs { }]\n"
     append deck "tran [format %.3e $h] [format %.4e [expr {2 * $tw}]] 0 [format %.3e $h]\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-    append deck "wrdata $name.txt v(tp) v(tn)\n.endc\n.end\n"
+    append deck "wrdata $name.txt [join $vecs { }]\n.endc\n.end\n"
     run $ctx $deck $name
     if {[catch {
         set w [isf::read_table [file join [dict get $ctx dir] $name.txt]]

@@ -1,0 +1,67 @@
+// ---- fratail_vco.va: behavioural model of the fratail VCO macro (Verilog-A, OpenVAF) ----
+//
+// Pins as the macro's (spice/fratail.spice) less REFCLK and IBIAS: the bank code B3..B0 and PD
+// read as logic levels at half the supply, VTUNE tunes, OUTP OUTN carry the buffer's outputs.
+// Continuous time only (no cross, timer, transition, idtmod, absdelay): every state is an
+// integral on an internal node. Parameters are fitted by scripts/model.tcl at each corner.
+//
+//   tank        C(V, code) = c_fix + code c_u + c_var (1 - tanh((V - v_c) / v_w)) / 2
+//   frequency   f = 1 / (2 pi sqrt(l_tank C))
+//   phase       d(phi)/dt = 2 pi f                                   (node phi, rad)
+//   envelope    d(a)/dt = [a (1 - (a/amp)^2) + a_seed] / tau  awake,  -a / tau  asleep
+//   outputs     OUTP, OUTN = vcm +- (a/2) sin(phi)                  (above VSS)
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module fratail_vco(outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss);
+    inout outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss;
+    electrical outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss;
+    electrical phi, env;
+
+    // the tank: only the products l_tank x C set f, so l_tank is the design's 2 nH and the
+    // capacitances are fitted with it
+    parameter real l_tank = 2e-9 from (0:inf);      // tank inductance (H)
+    parameter real c_fix = 1.95e-12 from (0:inf);   // capacitance at code 0, varactors at their least (F)
+    parameter real c_u = 30e-15 from [0:inf);       // the bank's capacitance per code step (F)
+    parameter real c_var = 0.3e-12 from [0:inf);    // the varactors' swing across their C-V transition (F)
+    parameter real v_c = 0.75;                      // VTUNE at the transition's centre (V)
+    parameter real v_w = 0.25 from (0:inf);         // the transition's half-width (V)
+    // the swing
+    parameter real amp = 0.4 from (0:inf);          // running peak amplitude of OUTP - OUTN (V)
+    parameter real vcm = 0.9;                       // mean level of OUTP and OUTN above VSS (V)
+    parameter real tau = 1e-9 from (0:inf);         // the envelope's growth time constant at small swing (s)
+    parameter real a_seed = 1e-4 from (0:inf);      // the swing the growth starts from: the tank's noise (V)
+    parameter real v_logic = 0.05 from (0:inf);     // width of the pins' logic thresholds (V)
+
+    // a logic level of V on a supply VS: 0 low, 1 high, smooth across VS/2
+    analog function real level;
+        input v, vs, w;
+        real v, vs, w;
+        level = 0.5 * (1.0 + tanh((v - 0.5 * vs) / w));
+    endfunction
+
+    real vs, code, awake, c_tank, f, a;
+
+    analog begin
+        vs = V(vdd, vss);
+        code = 8.0 * level(V(b3, vss), vs, v_logic) + 4.0 * level(V(b2, vss), vs, v_logic)
+             + 2.0 * level(V(b1, vss), vs, v_logic) + level(V(b0, vss), vs, v_logic);
+        awake = 1.0 - level(V(pd, vss), vs, v_logic);
+
+        // the tuning law: the varactors' C-V an S in VTUNE, falling as VTUNE rises
+        c_tank = c_fix + code * c_u + c_var * 0.5 * (1.0 - tanh((V(vtune, vss) - v_c) / v_w));
+        f = 1.0 / (`M_TWO_PI * sqrt(l_tank * c_tank));
+
+        // the phase: the integral of 2 pi f on node phi, zero at the operating point
+        V(phi) <+ idt(`M_TWO_PI * f, 0.0);
+
+        // the envelope on node env, zero at the operating point: awake it grows as exp(t/tau)
+        // from a_seed and limits at amp (a van der Pol envelope); asleep it decays with tau
+        a = V(env);
+        V(env) <+ idt((awake * (a * (1.0 - (a / amp) * (a / amp)) + a_seed) - (1.0 - awake) * a) / tau, 0.0);
+
+        V(outp, vss) <+ vcm + 0.5 * a * sin(V(phi));
+        V(outn, vss) <+ vcm - 0.5 * a * sin(V(phi));
+    end
+endmodule
