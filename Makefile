@@ -85,7 +85,7 @@ pnoise: $(VIEWS)
 model: $(VIEWS)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
 
-test: netlist
+test: netlist $(MODEL_OSDI)
 	tclsh tests/all.tcl
 
 # What CI runs (.ci/run): the tcltest cases (a failure not on tests/known-misses stops it), the

@@ -5,7 +5,8 @@
 // Continuous time only (no cross, timer, transition, idtmod, absdelay): every state is an
 // integral on an internal node. Parameters are fitted by scripts/model.tcl at each corner.
 //
-//   tank        C(V, code) = c_fix + code c_u + c_var (1 - tanh((V - v_c) / v_w)) / 2
+//   tank        C(V, B) = c_fix + B0 c_b0 + B1 c_b1 + B2 c_b2 + B3 c_b3
+//                         + c_var (1 - tanh((V - v_c) / v_w)) / 2
 //   frequency   f = 1 / (2 pi sqrt(l_tank C))
 //   phase       d(phi)/dt = 2 pi f                                   (node phi, rad)
 //   envelope    d(a)/dt = [a (1 - (a/amp)^2) + a_seed] / tau  awake,  -a / tau  asleep
@@ -22,8 +23,11 @@ module fratail_vco(outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss);
     // the tank: only the products l_tank x C set f, so l_tank is the design's 2 nH and the
     // capacitances are fitted with it
     parameter real l_tank = 2e-9 from (0:inf);      // tank inductance (H)
-    parameter real c_fix = 1.95e-12 from (0:inf);   // capacitance at code 0, varactors at their least (F)
-    parameter real c_u = 30e-15 from [0:inf);       // the bank's capacitance per code step (F)
+    parameter real c_fix = 1.64e-12 from (0:inf);   // capacitance at code 0, varactors at their least (F)
+    parameter real c_b0 = 35e-15 from [0:inf);      // the bank's branches: what each bit adds when on (F)
+    parameter real c_b1 = 70e-15 from [0:inf);
+    parameter real c_b2 = 140e-15 from [0:inf);
+    parameter real c_b3 = 280e-15 from [0:inf);
     parameter real c_var = 0.3e-12 from [0:inf);    // the varactors' swing across their C-V transition (F)
     parameter real v_c = 0.75;                      // VTUNE at the transition's centre (V)
     parameter real v_w = 0.25 from (0:inf);         // the transition's half-width (V)
@@ -41,16 +45,16 @@ module fratail_vco(outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss);
         level = 0.5 * (1.0 + tanh((v - 0.5 * vs) / w));
     endfunction
 
-    real vs, code, awake, c_tank, f, a;
+    real vs, bank, awake, c_tank, f, a;
 
     analog begin
         vs = V(vdd, vss);
-        code = 8.0 * level(V(b3, vss), vs, v_logic) + 4.0 * level(V(b2, vss), vs, v_logic)
-             + 2.0 * level(V(b1, vss), vs, v_logic) + level(V(b0, vss), vs, v_logic);
+        bank = c_b3 * level(V(b3, vss), vs, v_logic) + c_b2 * level(V(b2, vss), vs, v_logic)
+             + c_b1 * level(V(b1, vss), vs, v_logic) + c_b0 * level(V(b0, vss), vs, v_logic);
         awake = 1.0 - level(V(pd, vss), vs, v_logic);
 
         // the tuning law: the varactors' C-V an S in VTUNE, falling as VTUNE rises
-        c_tank = c_fix + code * c_u + c_var * 0.5 * (1.0 - tanh((V(vtune, vss) - v_c) / v_w));
+        c_tank = c_fix + bank + c_var * 0.5 * (1.0 - tanh((V(vtune, vss) - v_c) / v_w));
         f = 1.0 / (`M_TWO_PI * sqrt(l_tank * c_tank));
 
         // the phase: the integral of 2 pi f on node phi, zero at the operating point

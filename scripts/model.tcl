@@ -8,9 +8,10 @@
 #
 # Prints `name = number`: freq_err_pct (the row's figure), code, each point's transistor and
 # model frequencies (f_tr_<mV>mv_mhz, f_md_<mV>mv_mhz, err_<mV>mv_pct), the fitted parameters
-# (c_fix_ff c_u_ff c_var_ff v_c_v v_w_v l_tank_nh amp_v vcm_v tau_ns), the figures they come from
-# (f_lo_mhz f_mid_mhz f_hi_mhz kvco_mhz_per_v tank_amp_v), lin_err_pct, settle_df_pct,
-# law_dev_pct and cpu_s; writes model_curves.txt (every code's curve) into SIGNOFF_DIR.
+# (c_fix_ff c_b0_ff..c_b3_ff c_var_ff v_c_v v_w_v l_tank_nh amp_v vcm_v tau_ns), the figures they
+# come from (f_lo_mhz f_mid_mhz f_hi_mhz kvco_mhz_per_v tank_amp_v), lin_err_pct, settle_df_pct,
+# law_dev_pct, bank_err_pct and cpu_s; writes model_curves.txt (every code's curve) into
+# SIGNOFF_DIR.
 # The method is in doc/benches.md (model).
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] pnoise.tcl]
@@ -25,14 +26,15 @@ namespace eval md {
     variable kstep 0.05
     # the tank's inductance, as designed (H): the law's capacitances are fitted with it
     variable l_tank 2e-9
-    # pass 1 (averages of the slow nets): length, step and the window at its end (s)
-    variable p1_len 40e-9
+    # pass 1 (averages of the slow nets): step, and the window at its end (s)
     variable p1_step 10e-12
     variable p1_avg 10e-9
-    # pass 2 (pn::frequency): 2 TW long, measured over TW..2 TW; the bias's outputs held at
-    # their feeds until `release` (s)
-    variable tw 30e-9
-    variable release 20e-9
+    # the runs' lengths (s): pass 1 (p1_len); pass 2 (pn::frequency) 2 TW long, measured over
+    # TW..2 TW, the bias's outputs held at their feeds until `release`; the same for every code
+    # (shorter runs for the bank's codes read 0.03% low at ss_cold: doc/failures.md)
+    variable lens {p1_len 40e-9 tw 30e-9 release 20e-9}
+    # the bank's codes: none and each bit alone, at mid-range
+    variable bank_codes {0 1 2 4 8}
     # settled: the frequency over the window's two halves within this (%)
     variable settle_tol_pct 0.01
     # the growth run: 4.5 fC across the tank from the awake operating point; the envelope's
@@ -61,11 +63,11 @@ proc md::shape {v vc w} { return [expr {0.5 * (1.0 - tanh(($v - $vc) / $w))}] }
 proc md::cap {f l} { return [expr {1.0 / ($l * pow(2.0 * acos(-1.0) * $f, 2))}] }
 proc md::freq {c l} { return [expr {1.0 / (2.0 * acos(-1.0) * sqrt($l * $c))}] }
 
-# law P V ?CODE?: the model's frequency (Hz) at VTUNE V for the parameter dict P (c_fix c_u
+# law P V ?CODE?: the model's frequency (Hz) at VTUNE V for the parameter dict P (c_fix c_b0..c_b3
 # c_var v_c v_w l_tank), at CODE or at P's own code
 proc md::law {p v {code ""}} {
     if {$code eq ""} { set code [dict get $p code] }
-    set c [expr {[dict get $p c_fix] + $code * [dict get $p c_u] + [dict get $p c_var] * [shape $v [dict get $p v_c] [dict get $p v_w]]}]
+    set c [expr {[dict get $p c_fix] + [bank_sum $p $code] + [dict get $p c_var] * [shape $v [dict get $p v_c] [dict get $p v_w]]}]
     return [freq $c [dict get $p l_tank]]
 }
 
@@ -135,20 +137,28 @@ proc md::fit {f l} {
     return [dict create c0 $c0 c_var $cvar v_c $vc v_w $w]
 }
 
-# bank F L: the bank's capacitance per code step (F) from the frequencies F (dict code -> MHz)
-# of the code search at mid-range: the least-squares slope of 1/(L w^2) over the codes
+# bank F L: the bank's four branches from the settled frequencies F (dict code -> Hz) at
+# mid-range of code 0 and of each bit alone: each bit's capacitance c_bK = C(2^K) - C(0). Returns
+# a dict c_b0..c_b3 (F); an error unless every bit adds capacitance.
 proc md::bank {f l} {
-    if {[dict size $f] < 2} { error "bank: fewer than two codes measured ($f)" }
-    set n 0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    dict for {c m} $f {
-        set y [cap [expr {$m * 1e6}] $l]
-        incr n
-        set sx [expr {$sx + $c}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $c * $c}]; set sxy [expr {$sxy + $c * $y}]
+    foreach c {0 1 2 4 8} {
+        if {![dict exists $f $c]} { error "bank: no frequency at code $c" }
     }
-    set cu [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    if {!($cu > 0)} { error "bank: the frequency does not fall as the code rises ($f)" }
-    return $cu
+    set c0 [cap [dict get $f 0] $l]
+    set out [dict create]
+    foreach k {0 1 2 3} {
+        set cb [expr {[cap [dict get $f [expr {1 << $k}]] $l] - $c0}]
+        if {!($cb > 0)} { error "bank: bit $k adds no capacitance ([format %.4g $cb] F)" }
+        dict set out c_b$k $cb
+    }
+    return $out
+}
+
+# bank_sum P CODE: the bank's capacitance at CODE (F), from P's c_b0..c_b3
+proc md::bank_sum {p code} {
+    set c 0.0
+    foreach k {0 1 2 3} { if {($code >> $k) & 1} { set c [expr {$c + [dict get $p c_b$k]}] } }
+    return $c
 }
 
 # linear_err F: the worst error (%) against F (dict vtune -> Hz) of the straight line through
@@ -220,7 +230,8 @@ proc md::hold {ctx release} {
 # operating point, as the tune bench does. Returns a dict: f (Hz), a (tank peak, V), aout and vcm
 # (OUTP - OUTN peak, their mean, V), df_pct (frequency over the window's two halves).
 proc md::point {ctx code vt name} {
-    variable p1_len; variable p1_step; variable p1_avg; variable tw; variable release
+    variable p1_step; variable p1_avg; variable lens
+    lassign [dict values $lens] p1_len tw release
     set pn::vtune $vt
     set net [dict get $ctx net]
     set slow {}
@@ -272,7 +283,7 @@ proc md::growth {ctx code a} {
 # model_card P: the .model line of the Verilog-A model with the parameters P
 proc md::model_card {p} {
     set c ".model fvco fratail_vco"
-    foreach k {l_tank c_fix c_u c_var v_c v_w amp vcm tau} { append c " $k=[format %.9e [dict get $p $k]]" }
+    foreach k {l_tank c_fix c_b0 c_b1 c_b2 c_b3 c_var v_c v_w amp vcm tau} { append c " $k=[format %.9e [dict get $p $k]]" }
     return $c
 }
 
@@ -318,10 +329,11 @@ proc md::curves {osdi p vdd dir corner} {
     variable curve_vt
     set pts {}
     for {set c 0} {$c < 16} {incr c} { foreach v $curve_vt { lappend pts [list $c $v] } }
-    set f [model_run $osdi $p $vdd $pts $dir model_curves]
+    set f [model_run $osdi $p $vdd $pts $dir curves_run]
     set txt "# fratail_vco: frequency against VTUNE for every bank code, from the Verilog-A model\n"
     append txt "# (model/fratail_vco.va) fitted at corner $corner at code [dict get $p code]; written by scripts/model.tcl.\n"
-    append txt "# Checked against the transistors at code [dict get $p code] alone; other codes through the bank's fitted step.\n"
+    append txt "# Checked against the transistors at code [dict get $p code] over VTUNE; the other codes through the bank's four branches,\n"
+    append txt "# each fitted at VTUNE 0.75 V, with code [dict get $p code]'s C-V.\n"
     append txt "# code vtune_v f_mhz\n"
     foreach pt $pts fi $f { append txt "[lindex $pt 0] [lindex $pt 1] [format %.3f [expr {$fi / 1e6}]]\n" }
     pn::writefile [file join $dir model_curves.txt] $txt
@@ -339,6 +351,7 @@ proc md::figure {name value} {
 proc md::main {} {
     variable points; variable vlo; variable vmid; variable vhi; variable kstep; variable l_tank
     variable osdi; variable settle_tol_pct; variable law_tol_pct
+    variable bank_codes
     # the compiled model first: a bench that cannot run it fails before any transistor run
     if {![file isfile $osdi]} { error "no compiled model $osdi (make model builds it)" }
     set ctx [pn::model [pn::context]]
@@ -368,14 +381,21 @@ proc md::main {} {
     set vts [lsort -real -unique [lmap v [concat $points [list [expr {$vmid - $kstep}] [expr {$vmid + $kstep}]]] {{*}$key $v}]]
     set tr [dict create]
     set worstdf 0.0
-    foreach v $vts {
-        set r [point $ctx $code $v "p[mv $v]"]
-        dict set tr $v $r
-        puts [format "# transistors at VTUNE %s V: f %.4f MHz, tank %.4f V, OUTP-OUTN %.4f V about %.4f V, halves %.5f%% apart" \
-            $v [expr {[dict get $r f] / 1e6}] [dict get $r a] [dict get $r aout] [dict get $r vcm] [dict get $r df_pct]]
+    set runs {}
+    foreach v $vts { lappend runs $code $v }
+    # and the bank: code 0 and each bit alone at mid-range (the code itself is among the above)
+    foreach c $bank_codes { if {$c != $code} { lappend runs $c $vmid } }
+    set fbank [dict create]
+    foreach {c v} $runs {
+        set v [{*}$key $v]
+        set r [point $ctx $c $v [expr {$c == $code ? "p[mv $v]" : "b$c"}]]
+        if {$c == $code} { dict set tr $v $r }
+        if {$v == [{*}$key $vmid]} { dict set fbank $c [dict get $r f] }
+        puts [format "# transistors at code %d, VTUNE %s V: f %.4f MHz, tank %.4f V, OUTP-OUTN %.4f V about %.4f V, halves %.5f%% apart" \
+            $c $v [expr {[dict get $r f] / 1e6}] [dict get $r a] [dict get $r aout] [dict get $r vcm] [dict get $r df_pct]]
         if {[dict get $r df_pct] > $worstdf} { set worstdf [dict get $r df_pct] }
         if {[dict get $r df_pct] > $settle_tol_pct} {
-            error "transistors at VTUNE $v V not settled: the frequency over the window's halves differs by [format %.4f [dict get $r df_pct]]% (limit $settle_tol_pct%)"
+            error "transistors at code $c, VTUNE $v V not settled: the frequency over the window's halves differs by [format %.4f [dict get $r df_pct]]% (limit $settle_tol_pct%)"
         }
     }
     set mid [dict get $tr [{*}$key $vmid]]
@@ -387,15 +407,28 @@ proc md::main {} {
         dict set fx $k [dict get $tr [{*}$key $v] f]
     }
     set law [fit $fx $l_tank]
-    set cu [bank $tried $l_tank]
-    set cfix [expr {[dict get $law c0] - $code * $cu}]
-    if {!($cfix > 0)} { error "the bank's step ([format %.4g $cu] F) leaves no capacitance at code 0" }
-    set p [dict create code $code l_tank $l_tank c_fix $cfix c_u $cu c_var [dict get $law c_var] \
-        v_c [dict get $law v_c] v_w [dict get $law v_w] amp [dict get $mid aout] vcm [dict get $mid vcm] tau $tau]
+    set p [dict merge [dict create code $code l_tank $l_tank] [bank $fbank $l_tank]]
+    # the fixed capacitance: the law's at the code, less the code's bank branches
+    set cfix [expr {[dict get $law c0] - [bank_sum $p $code]}]
+    if {!($cfix > 0)} { error "the bank's branches ([format %.4g [bank_sum $p $code]] F at code $code) leave no capacitance at code 0" }
+    set p [dict merge $p [dict create c_fix $cfix c_var [dict get $law c_var] v_c [dict get $law v_c] \
+        v_w [dict get $law v_w] amp [dict get $mid aout] vcm [dict get $mid vcm] tau $tau]]
     puts "# [model_card $p]"
 
-    # the model at the five points, through the osdi, measured as the transistors are
-    set fm [model_run $osdi $p $vdd [lmap v $points {list $code $v}] $dir model_check]
+    # the model at the five points, through the osdi, measured as the transistors are; and at
+    # the bank's codes at mid-range (it meets them where the branches add up: bank_err_pct)
+    set pts [lmap v $points {list $code $v}]
+    set bcodes [lsort -integer [dict keys $fbank]]
+    foreach c $bcodes { lappend pts [list $c $vmid] }
+    set fm [model_run $osdi $p $vdd $pts $dir model_check]
+    set fb [lrange $fm [llength $points] end]
+    set fm [lrange $fm 0 [expr {[llength $points] - 1}]]
+    set bank_err 0.0
+    foreach c $bcodes f $fb {
+        set e [expr {100.0 * abs($f / [dict get $fbank $c] - 1.0)}]
+        if {$e > $bank_err} { set bank_err $e }
+    }
+    puts "# model and transistors at VTUNE $vmid V, the bank's codes (MHz): [join [lmap c $bcodes f $fb {format "%d: %.2f, %.2f" $c [expr {$f / 1e6}] [expr {[dict get $fbank $c] / 1e6}]}] {; }]"
     set worst 0.0
     set lawdev 0.0
     set ftr [dict create]
@@ -426,7 +459,7 @@ proc md::main {} {
     figure f_hi_mhz [expr {[dict get $fx hi] / 1e6}]
     figure kvco_mhz_per_v [expr {([dict get $fx kp] - [dict get $fx km]) / (2e6 * $kstep)}]
     figure c_fix_ff [expr {$cfix * 1e15}]
-    figure c_u_ff [expr {$cu * 1e15}]
+    foreach k {0 1 2 3} { figure c_b${k}_ff [expr {[dict get $p c_b$k] * 1e15}] }
     figure c_var_ff [expr {[dict get $p c_var] * 1e15}]
     figure v_c_v [dict get $p v_c]
     figure v_w_v [dict get $p v_w]
@@ -438,6 +471,7 @@ proc md::main {} {
     figure lin_err_pct [linear_err $ftr]
     figure settle_df_pct $worstdf
     figure law_dev_pct $lawdev
+    figure bank_err_pct $bank_err
     figure cpu_s [pn::cpu]
 }
 
