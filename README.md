@@ -136,6 +136,8 @@ alone in `signoff/fratail_core.toml`. CI (`.ci/run`) installs what it uses and r
 - `rtl/` the sequencer (`fratail_seq.sv`, with its latch clock gate and READY) and its
   simulation-only power-on wrapper; `tb/` its self-checking bench and reset test (Icarus), run by
   `scripts/seq.tcl`.
+- `model/` the Verilog-A model of fratail_vco (`fratail_vco.va`; `make model` compiles it with
+  OpenVAF and checks it against the transistors, `scripts/model.tcl`).
 - `benches/` the sign-off's decks (tune, pd, wake_ref, wake_woken, sequences, stability,
   core_alone) and block benches (`benches/blocks/`, through `signoff/blocks.toml`).
 - `scripts/` Tcl: the wake and sequences benches, the phase-noise and shaping benches and their

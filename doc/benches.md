@@ -45,6 +45,7 @@ named):
 | pd | ff_hot, code 0 | 10 ps: idd 0.39712 uA | 20 ps: idd 0.39716 uA | within 0.01% |
 | pd | ff_hot, code 0 (issue 6's CI netlists, KLU, 1 ns noise samples) | 20 ps: idd 0.782931 uA, swing 728.16 mV, 49.8 CPU-s | 50 ps: idd 0.782979 uA, swing 728.31 mV, 38.2 CPU-s | within 0.01%; 100 ps gave no shorter run (40.0 CPU-s) |
 | tune | tt, pass 1 and the noise samples (issue 6, KLU, one deck in two copies) | pass 1 at 4 ps, 100 ps noise samples: code 9, 2356.36 and 2527.11 MHz, margin 43.64 MHz, 148.3 CPU-s | pass 1 at 10 ps, 1 ns samples: code 9, 2356.34 and 2527.09 MHz, margin 43.66 MHz, 110.2 CPU-s | every point within 0.03 MHz and 0.8 mVpp |
+| model | tt, code 9, every transistor run (`MODEL_STEP=2.5e-12`, `signoff sim`) | 2.5 ps: 2356.046, 2375.034, 2443.605, 2506.791, 2527.781 MHz; freq_err 0.09157%, 146 CPU-s | 5 ps: 2356.017, 2375.000, 2443.565, 2506.826, 2527.767 MHz; freq_err 0.09119%, 92 CPU-s | every point within 0.04 MHz (0.0017%); freq_err within 0.0004% (limit 0.5%) |
 
 Both wake runs take the same 10 ps step, so the frequency error cancels in df. The tune bench
 keeps 2 ps in its measuring pass (it reads absolute frequency), checked against 1 ps in the
@@ -227,6 +228,104 @@ full settle. The first raise assumes the gain that the settled plain tail showed
 per uA into VBN), and a secant corrects it if it misses: at tt the first raise (0.0448 uA) gave
 2.978 mA against the shaped 2.989 mA, two settles where a 50 mV first step took three (gain
 4.5928 dB against 4.6424, 714 against 767 CPU-s; `signoff sim` at tt, issue 6).
+
+## model (`scripts/model.tcl`, the model `model/fratail_vco.va`)
+
+The Verilog-A model of fratail_vco and the check of the row model_agreement: its tuning law is
+fitted to the transistors at the corner that signoff gives, inside the same command, and run
+through its compiled osdi against the transistors at five VTUNE points. Any failed simulation,
+unread value or failed check ends the bench non-zero with no freq_err_pct; so does a missing
+compiled model, before any transistor run.
+
+- The model: C(V, B) = c_fix + B0 c_b0 + B1 c_b1 + B2 c_b2 + B3 c_b3 + c_var (1 - tanh((V -
+  v_c)/v_w))/2, f = 1/(2 pi sqrt(l_tank C)); l_tank is the design's 2 nH (only l_tank C sets f, so
+  the capacitances are fitted with it). The phase is the integral of 2 pi f on an internal node
+  (`idt`, zero at the operating point); the envelope a, on another, grows as exp(t/tau) from
+  a_seed and limits at amp (da/dt = [a (1 - (a/amp)^2) + a_seed]/tau awake, -a/tau asleep); OUTP,
+  OUTN = vcm +- (a/2) sin(phase). B3..B0 and PD are read as logic levels at VDD/2 (tanh, 50 mV
+  wide). Continuous time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
+- Code: the code search of the phase-noise bench (pn::search: 40 ns runs at VTUNE 0.75 V from the
+  awake operating point and the kick, nearest 2440 MHz).
+- Transistor points: at the code, VTUNE 0.3, 0.525, 0.75, 0.975, 1.2 V (the row's) and 0.7, 0.8 V
+  (Kvco); at 0.75 V, codes 0, 1, 2, 4 and 8 (the bank's branches). Each point is two runs on
+  pn::circuit (VTUNE through 10 kohm and 5 pF). Pass 1 (40 ns at 10 ps from the awake operating
+  point and the kick) holds VBN, VDC, VVB and the VTUNE pin at their feeds' levels by 10 mS (as
+  pn::settle's pass 0) and averages G1 G2 V1 V2 VDC over 30-40 ns. Pass 2 (pn::frequency: 60 ns at
+  5 ps, f from the crossings over 30-60 ns with the (wh)^2/12 correction) starts G1 G2 and VDC at
+  those averages and V1 V2 as far the other way about their operating point as the swing moved
+  them (they float behind Rvb for microseconds: charge conservation, as the tune bench does); the
+  holds fall to zero over 19-20 ns. A point is settled when its amplitude over 30-45 and 45-60 ns
+  agrees within 3% (pn::frequency) and its frequency over the two halves within 0.01%
+  (settle_df_pct; at most 0.002% at the five corners).
+- Why so (tt, code 9, VTUNE 0.75 V): one 200 ns run from the awake operating point drifted from
+  2445.78 to 2445.25 MHz between 80 and 180 ns, with V1 V2 7 mV below VVB (K_V1 -205 and K_V2 -170
+  MHz/V in the phase-noise bench) and VDC still falling; the two passes give 2443.565 MHz from 30
+  ns, steady within 0.003 MHz to 90 ns, and 0.14 MHz (0.006%) from the phase-noise bench's fully
+  settled f0 at that point (2443.22 MHz at 2 ps, 2443.42 corrected). Held to the end, the bias's
+  outputs gave an amplitude 1.6% lower (VDC at 100 ohm) and f 0.04 MHz higher: so the holds are
+  released.
+- Kvco at mid-range: the central difference over 0.7-0.8 V (kvco_mhz_per_v), matched in the fit by
+  the law's own difference over the same points, so the step's curvature does not enter.
+- The fit (md::fit): the law is linear in c0 (c_fix and the code's branches) and c_var once v_c
+  and v_w are set, so the band edges' capacitances (C = 1/(l_tank w^2)) give those two, and v_c,
+  v_w solve the two equations left, the capacitance at 0.75 V and its difference over 0.7-0.8 V (a
+  coarse grid, then Newton's method; a residual over 1e-9 of the band's span, a law whose varactor
+  swing does not fall with VTUNE, or c_fix <= 0 fails). So the model meets the transistors at 0.3,
+  0.75 and 1.2 V by construction, and 0.525 and 0.975 V test the law's shape.
+- The bank (md::bank): each branch c_bK = C(2^K) - C(0) at 0.75 V, and c_fix = c0 less the code's
+  branches, so the model meets the code exactly and codes 0, 1, 2, 4, 8 where the branches add up;
+  bank_err_pct is its worst error at those five (the branches do not add exactly at large swing,
+  and the other codes take the code's C-V). (A single step c_u from the search's codes missed code
+  0 by 0.6% at tt: doc/failures.md.)
+- amp and vcm: OUTP - OUTN's peak over 45-60 ns and the outputs' mean over 30-60 ns at 0.75 V.
+- tau: a 25 ns run at 10 ps from the awake operating point with a 4.5 fC kick across the tank
+  (about a hundredth of the phase-noise bench's kick): the peaks of |TP - TN| between its
+  crossings, those from 2% to 20% of the running tank amplitude, fitted as exp(t/tau) on their
+  log. It is the growth with the bias on; the wake bench's bias start-up and fast-charge window,
+  and the slow settling of the swing through Rdc and Cdc (the tank overshoots to 0.80 V and
+  settles to 0.54 V over hundreds of ns at tt), are not modelled.
+- The model's runs (md::model_run): one deck with an instance of the compiled model (`N...
+  fratail_vco`) at each point, pins driven ideally; the deck loads the osdi itself (`pre_osdi`,
+  which fails on a missing or foreign file), and signoff's start-up file loads it in every run
+  (`[spice] osdi`). 20 ns at 5 ps; f from the crossings of OUTP - OUTN over 5-20 ns, as the
+  transistors'. The phase is integrated exactly for a constant f, so the step's error is only the
+  crossings' interpolation: the measured f must meet the law's own value within 0.001%
+  (law_dev_pct, 3e-5% at every corner), or the bench fails.
+- freq_err_pct: the worst |f_model - f_transistors| / f_transistors over the five points. The
+  bench also prints each point's two frequencies and error, the fitted parameters, and
+  lin_err_pct, the worst error of a straight line through the band edges (about 1%, S9).
+- Every code's curve: the model at codes 0-15 and VTUNE 0.3 to 1.2 V in 0.1 V steps, one deck of
+  160 instances, written to `model_curves.txt` in the run's folder (code, vtune_v, f_mhz), for the
+  datasheet; checked against the transistors over VTUNE at the chosen code, and at 0.75 V at codes
+  0, 1, 2, 4, 8 (bank_err_pct).
+
+Results (`make model CORNER=...` or `signoff sim signoff/fratail.toml model --corner C`, the
+extracted core with the bias and buffer schematics; bank: c_b0..c_b3; bank_err: the model at
+codes 0, 1, 2, 4, 8):
+
+| Corner | Code | freq_err_pct (at) | f_lo, f_mid, f_hi (MHz) | Kvco (MHz/V) | v_c, v_w (V) | c_var (fF) | bank (fF) | tau (ns) | linear law | bank_err | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.091 (0.525 V) | 2356.02, 2443.56, 2527.77 | 362.6 | 0.731, 0.246 | 315.5 | 36.8, 74.6, 148.1, 284.6 | 1.10 | 1.01% | 0.012% | 143 |
+| ss_cold | 6 | 0.082 (0.525 V) | 2355.12, 2456.97, 2505.62 | 258.3 | 0.627, 0.273 | 295.0 | 41.3, 83.8, 166.9, 322.5 | 0.88 | 1.14% | 0.145% | 130 |
+| ss_hot | 6 | 0.036 (0.975 V) | 2350.97, 2428.38, 2504.17 | 340.5 | 0.736, 0.230 | 283.0 | 42.5, 85.9, 171.3, 331.4 | 1.52 | 0.94% | 0.141% | 143 |
+| ff_cold | 14 | 0.161 (0.525 V) | 2348.74, 2448.34, 2527.65 | 342.6 | 0.700, 0.275 | 339.8 | 31.4, 63.5, 125.9, 240.4 | 0.66 | 0.97% | 0.345% | 136 |
+| ff_hot | 13 | 0.165 (0.975 V) | 2356.75, 2430.13, 2539.54 | 390.8 | 0.785, 0.231 | 330.1 | 32.3, 65.3, 129.5, 247.4 | 1.46 | 1.37% | 0.172% | 143 |
+
+Every transistor point settled within 0.002% over its window's halves; the model met its own
+law within 4e-5% at every corner. The half-step check (section Time steps) was made before the
+bank's codes were added; the row's points and runs are the same.
+
+A denser check at tt (code 9, 15 points from 0.3 to 1.2 V, the same two passes): the fitted law
+misses by at most 0.091% anywhere (0.525 to 0.6 V), an arctan C-V by 0.17% and an algebraic S by
+0.13%; at ss_cold (code 6) by 0.104% at 0.45 V.
+
+The planted fault varactor_quarter (both varactors a quarter of their size; a copy of the
+project, tt): the model follows the faulty circuit, freq_err_pct 0.032% (met), because every
+parameter is fitted to the same corner's transistors. The fault shows in the fitted figures:
+the code search ends at the bank's end (code 15, 2481.3 MHz at 0.75 V), f_lo 2448.90 and f_hi
+2509.67 MHz (a 61 MHz band against 172), Kvco 112.0 MHz/V, c_var 111 fF (315). model_agreement
+does not catch it, nor would any row on freq_err_pct; band_typical and tune_cover do, and a row
+on the model's kvco_mhz_per_v or its band edges would.
 
 ## Crossings (issue 6, item 10)
 

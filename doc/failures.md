@@ -676,3 +676,30 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   `.option gminsteps=0`. Figures (signoff sim signoff/fratail.toml stability, extracted core,
   all five corners): tt 99.06 deg, ss_cold 130.68, ss_hot 99.87, ff_cold 98.99, ff_hot 91.56;
   a few CPU-seconds a run, against the 300 s time-out at ff_cold before.
+
+## The Verilog-A model and its bench (model/fratail_vco.va, scripts/model.tcl)
+
+- **The phase node written with ddt had no operating point.** `I(phi) <+ ddt(V(phi)) - 2 pi f`
+  gave "singular matrix: check nodes n1#phi" at the operating point, and a branch for it under
+  `analysis("static")` changed nothing (the same warning; a test oscillator of 2520 MHz then
+  read 2486.8). Cause: at DC the node holds a current source and nothing else. Fix: the phase and
+  the envelope as `idt(..., 0)`, integrators whose operating-point value is given; the model's
+  frequency then meets its law within 3e-5% (law_dev_pct).
+- **VTUNE not held in the first bench run.** At tt (code 9) mid-range read 2444.83 MHz with its
+  two halves 0.009% apart, and freq_err_pct 0.101%. Cause: VTUNE behind the loop filter's 10 kohm
+  and 5 pF (50 ns) is moved by the start-up through the varactors' wells and was still settling
+  in the window (Kvco 363 MHz/V: 3.5 mV is 1.27 MHz). Fix: VTUNE held at its source with the
+  bias's outputs until 20 ns: 2443.56 MHz, halves 0.00006% apart, freq_err_pct 0.091%.
+- **The bank's step from the code search put code 0 0.6% off.** c_u as the slope over the
+  search's codes (8 to 10 at tt, 37.3 fF) gave code 0 2663.1 MHz at 0.75 V against 2652.2
+  settled; at ff_cold (codes 8, 9, 13, 14) the slope was 26.6 fF. Causes: the search's runs are
+  not settled (+3.1 MHz at tt, -14.6 MHz at ff_cold at the chosen code), and the binary
+  branches are not in ratio (at ff_cold 8 to 9 added 28 fF, 13 to 14 24 fF). Fix: four
+  branches c_b0..c_b3 from settled runs at codes 0, 1, 2, 4 and 8; the model meets those codes
+  within bank_err_pct (0.011% at tt, 0.145% at ss_cold, 0.345% at ff_cold: the branches do not
+  add exactly at large swing, which a bank linear in its bits cannot follow).
+- **Shorter runs for the bank's codes (a CPU attempt, rejected).** Pass 1 of 25 ns and pass 2 of
+  2 x 15 ns (holds released at 12 ns) read codes 0 to 8 at ss_cold 0.5 to 0.75 MHz (0.02 to
+  0.03%) below the full-length runs, their halves 0.005% apart. Cause: the slow nets still moving
+  at the slow corner. Kept: the row's run lengths for every code (40 ns; 2 x 30 ns), 25 CPU-s
+  more a corner.
