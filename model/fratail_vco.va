@@ -20,23 +20,30 @@ module fratail_vco(outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss);
     electrical outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss;
     electrical phi, env;
 
-    // the tank: only the products l_tank x C set f, so l_tank is the design's 2 nH and the
-    // capacitances are fitted with it
-    parameter real l_tank = 2e-9 from (0:inf);      // tank inductance (H)
-    parameter real c_fix = 1.64e-12 from (0:inf);   // capacitance at code 0, varactors at their least (F)
-    parameter real c_b0 = 35e-15 from [0:inf);      // the bank's branches: what each bit adds when on (F)
-    parameter real c_b1 = 70e-15 from [0:inf);
-    parameter real c_b2 = 140e-15 from [0:inf);
-    parameter real c_b3 = 280e-15 from [0:inf);
-    parameter real c_var = 0.3e-12 from [0:inf);    // the varactors' swing across their C-V transition (F)
-    parameter real v_c = 0.75;                      // VTUNE at the transition's centre (V)
-    parameter real v_w = 0.25 from (0:inf);         // the transition's half-width (V)
-    // the swing
-    parameter real amp = 0.4 from (0:inf);          // running peak amplitude of OUTP - OUTN (V)
-    parameter real vcm = 0.9;                       // mean level of OUTP and OUTN above VSS (V)
-    parameter real tau = 1e-9 from (0:inf);         // the envelope's growth time constant at small swing (s)
-    parameter real a_seed = 1e-4 from (0:inf);      // the swing the growth starts from: the tank's noise (V)
-    parameter real v_logic = 0.05 from (0:inf);     // width of the pins' logic thresholds (V)
+    // Instance parameters (a .model card may give them too), set by scripts/model.tcl from one
+    // corner's transistors.
+    // The tank: only l_tank x C sets f, so l_tank is the design's 2 nH (H) and the capacitances
+    // (F) are fitted with it: c_fix at code 0 with the varactors at their least, c_bK what bank
+    // bit K adds when on, c_var the varactors' swing across their C-V, centred at VTUNE = v_c
+    // (V) with half-width v_w (V).
+    (*type="instance"*) parameter real l_tank = 2e-9 from (0:inf);
+    (*type="instance"*) parameter real c_fix = 1.64e-12 from (0:inf);
+    (*type="instance"*) parameter real c_b0 = 35e-15 from [0:inf);
+    (*type="instance"*) parameter real c_b1 = 70e-15 from [0:inf);
+    (*type="instance"*) parameter real c_b2 = 140e-15 from [0:inf);
+    (*type="instance"*) parameter real c_b3 = 280e-15 from [0:inf);
+    (*type="instance"*) parameter real c_var = 0.3e-12 from [0:inf);
+    (*type="instance"*) parameter real v_c = 0.75;
+    (*type="instance"*) parameter real v_w = 0.25 from (0:inf);
+    // The swing: amp the running peak of OUTP - OUTN (V), vcm their mean above VSS (V), tau the
+    // envelope's growth time constant at small swing (s), a_seed the swing it grows from, the
+    // tank's noise (V).
+    (*type="instance"*) parameter real amp = 0.4 from (0:inf);
+    (*type="instance"*) parameter real vcm = 0.9;
+    (*type="instance"*) parameter real tau = 1e-9 from (0:inf);
+    (*type="instance"*) parameter real a_seed = 1e-4 from (0:inf);
+    // the pins' logic thresholds: their width (V)
+    parameter real v_logic = 0.05 from (0:inf);
 
     // a logic level of V on a supply VS: 0 low, 1 high, smooth across VS/2
     analog function real level;
@@ -63,7 +70,8 @@ module fratail_vco(outp, outn, vtune, b3, b2, b1, b0, pd, vdd, vss);
         // the envelope on node env, zero at the operating point: awake it grows as exp(t/tau)
         // from a_seed and limits at amp (a van der Pol envelope); asleep it decays with tau
         a = V(env);
-        V(env) <+ idt((awake * (a * (1.0 - (a / amp) * (a / amp)) + a_seed) - (1.0 - awake) * a) / tau, 0.0);
+        V(env) <+ idt((awake * (a * (1.0 - (a / amp) * (a / amp)) + a_seed)
+                       - (1.0 - awake) * a) / tau, 0.0);
 
         V(outp, vss) <+ vcm + 0.5 * a * sin(V(phi));
         V(outn, vss) <+ vcm - 0.5 * a * sin(V(phi));

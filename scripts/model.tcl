@@ -225,13 +225,13 @@ proc md::hold {ctx release} {
 }
 
 # point CTX CODE VT NAME: the transistors' settled frequency at VTUNE VT. Pass 1 from the awake
-# operating point and the kick, the bias's outputs held, gives the slow nets' running averages;
+# operating point and the kick, the bias's outputs and VTUNE held, gives the slow nets' averages;
 # pass 2 (pn::frequency) starts G1 G2 and VDC there and V1 V2 as far the other way about their
 # operating point, as the tune bench does. Returns a dict: f (Hz), a (tank peak, V), aout and vcm
 # (OUTP - OUTN peak, their mean, V), df_pct (frequency over the window's two halves).
 proc md::point {ctx code vt name} {
     variable p1_step; variable p1_avg; variable lens
-    lassign [dict values $lens] p1_len tw release
+    set p1_len [dict get $lens p1_len]; set tw [dict get $lens tw]; set release [dict get $lens release]
     set pn::vtune $vt
     set net [dict get $ctx net]
     set slow {}
@@ -267,7 +267,7 @@ proc md::point {ctx code vt name} {
 }
 
 # growth CTX CODE A: the envelope's growth time constant (s) at mid-range, from the awake
-# operating point and a kick of a hundredth of the running charge; A the running tank amplitude
+# operating point and a small kick (grow_kick); A the running tank amplitude
 proc md::growth {ctx code a} {
     variable vmid; variable grow_len; variable grow_kick
     set pn::vtune $vmid
@@ -280,11 +280,11 @@ proc md::growth {ctx code a} {
 
 # ---------------------------------------------------------------------------- the model
 
-# model_card P: the .model line of the Verilog-A model with the parameters P
-proc md::model_card {p} {
-    set c ".model fvco fratail_vco"
+# instance_params P: the Verilog-A model's instance parameters P, as an instance line ends
+proc md::instance_params {p} {
+    set c ""
     foreach k {l_tank c_fix c_b0 c_b1 c_b2 c_b3 c_var v_c v_w amp vcm tau} { append c " $k=[format %.9e [dict get $p $k]]" }
-    return $c
+    return [string trim $c]
 }
 
 # model_run OSDI P VDD POINTS DIR NAME: the compiled model (OSDI, loaded by the deck itself)
@@ -296,14 +296,15 @@ proc md::model_run {osdi p vdd points dir name} {
     if {![file isfile $osdi]} { error "no compiled model $osdi (make model builds it)" }
     set osdi [file normalize $osdi]
     set d "* fratail_vco Verilog-A model: [llength $points] instances\n.control\npre_osdi $osdi\n.endc\n"
-    append d "[model_card $p]\nVdd vdd 0 $vdd\nVpd pd 0 0\n"
+    append d ".model fvco fratail_vco\nVdd vdd 0 $vdd\nVpd pd 0 0\n"
+    set ip [instance_params $p]
     set vecs {}
     set k 0
     foreach pt $points {
         lassign $pt code vt
         set b {}
         foreach i {3 2 1 0} { lappend b [expr {(($code >> $i) & 1) ? "vdd" : "0"}] }
-        append d "Vt$k vt$k 0 $vt\nNvco$k op$k on$k vt$k [join $b { }] pd vdd 0 fvco\nBd$k vd$k 0 V = v(op$k) - v(on$k)\n"
+        append d "Vt$k vt$k 0 $vt\nNvco$k op$k on$k vt$k [join $b { }] pd vdd 0 fvco $ip\nBd$k vd$k 0 V = v(op$k) - v(on$k)\n"
         lappend vecs "v(vd$k)"
         incr k
     }
@@ -413,7 +414,7 @@ proc md::main {} {
     if {!($cfix > 0)} { error "the bank's branches ([format %.4g [bank_sum $p $code]] F at code $code) leave no capacitance at code 0" }
     set p [dict merge $p [dict create c_fix $cfix c_var [dict get $law c_var] v_c [dict get $law v_c] \
         v_w [dict get $law v_w] amp [dict get $mid aout] vcm [dict get $mid vcm] tau $tau]]
-    puts "# [model_card $p]"
+    puts "# the model's instance parameters: [instance_params $p]"
 
     # the model at the five points, through the osdi, measured as the transistors are; and at
     # the bank's codes at mid-range (it meets them where the branches add up: bank_err_pct)

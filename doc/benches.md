@@ -285,12 +285,12 @@ compiled model, before any transistor run.
   and the slow settling of the swing through Rdc and Cdc (the tank overshoots to 0.80 V and
   settles to 0.54 V over hundreds of ns at tt), are not modelled.
 - The model's runs (md::model_run): one deck with an instance of the compiled model (`N...
-  fratail_vco`) at each point, pins driven ideally; the deck loads the osdi itself (`pre_osdi`,
-  which fails on a missing or foreign file), and signoff's start-up file loads it in every run
-  (`[spice] osdi`). 20 ns at 5 ps; f from the crossings of OUTP - OUTN over 5-20 ns, as the
-  transistors'. The phase is integrated exactly for a constant f, so the step's error is only the
-  crossings' interpolation: the measured f must meet the law's own value within 0.001%
-  (law_dev_pct, 3e-5% at every corner), or the bench fails.
+  fratail_vco`, the fitted values as its instance parameters) at each point, pins driven ideally;
+  the deck loads the osdi itself (`pre_osdi`, which fails on a missing or foreign file), and
+  signoff's start-up file loads it in every run (`[spice] osdi`). 20 ns at 5 ps; f from the
+  crossings of OUTP - OUTN over 5-20 ns, as the transistors'. The phase is integrated exactly for
+  a constant f, so the step's error is only the crossings' interpolation: the measured f must meet
+  the law's own value within 0.001% (law_dev_pct, 3e-5% at every corner), or the bench fails.
 - freq_err_pct: the worst |f_model - f_transistors| / f_transistors over the five points. The
   bench also prints each point's two frequencies and error, the fitted parameters, and
   lin_err_pct, the worst error of a straight line through the band edges (about 1%, S9).
