@@ -311,9 +311,11 @@ codes 0, 1, 2, 4, 8):
 | ff_cold | 14 | 0.161 (0.525 V) | 2348.74, 2448.34, 2527.65 | 342.6 | 0.700, 0.275 | 339.8 | 31.4, 63.5, 125.9, 240.4 | 0.66 | 0.97% | 0.345% | 136 |
 | ff_hot | 13 | 0.165 (0.975 V) | 2356.75, 2430.13, 2539.54 | 390.8 | 0.785, 0.231 | 330.1 | 32.3, 65.3, 129.5, 247.4 | 1.46 | 1.37% | 0.172% | 143 |
 
-Every transistor point settled within 0.002% over its window's halves; the model met its own
-law within 4e-5% at every corner. The half-step check (section Time steps) was made before the
-bank's codes were added; the row's points and runs are the same.
+Every transistor point settled within 0.002% over its window's halves; the model met its own law
+within 4e-5% at every corner. CPU: 130 to 153 s a corner over these and later runs, as the
+machine's load varied (budget 180 s: 12 points of two runs, the search's 3 or 4 runs and the
+growth run). The half-step check (section Time steps) was made before the bank's codes were added;
+the row's points and runs are the same.
 
 A denser check at tt (code 9, 15 points from 0.3 to 1.2 V, the same two passes): the fitted law
 misses by at most 0.091% anywhere (0.525 to 0.6 V), an arctan C-V by 0.17% and an algebraic S by
