@@ -273,6 +273,31 @@ foreach c $corners {
     dict set tune $c [dict create pts $pts marg $marg code [format %d $chosen] margin [fig $fd margin_mhz $log]]
 }
 
+# model: per corner, the check against the transistors and every code's curve (model_curves.txt)
+set mkeys {freq_err_pct code kvco_mhz_per_v tau_ns amp_v f_lo_mhz f_mid_mhz f_hi_mhz lin_err_pct bank_err_pct}
+set model [dict create]
+foreach c $corners {
+    set d [bench_dir model $c]
+    set log [file join $d command.log]
+    set fd [figs $log]
+    set one [dict create]
+    foreach k $mkeys { dict set one $k [fig $fd $k $log] }
+    foreach v {300 525 750 975 1200} {
+        foreach k [list f_tr_${v}mv_mhz f_md_${v}mv_mhz err_${v}mv_pct] { dict set one $k [fig $fd $k $log] }
+    }
+    set f [file join $d model_curves.txt]
+    set curves [dict create]
+    foreach line [split [slurp $f] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        if {[llength $line] != 3} { fail "$f: unread line '$line'" }
+        foreach x $line { if {![string is double -strict $x]} { fail "$f: unread line '$line'" } }
+        dict lappend curves [lindex $line 0] [lrange $line 1 2]
+    }
+    if {[dict size $curves] != 16} { fail "$f: [dict size $curves] codes, not 16" }
+    dict set one curves $curves
+    dict set model $c $one
+}
+
 # pnoise: per corner, the estimate and its terms
 set pnkeys {l1m_dbc f0_mhz code white_dbc flicker_dbc fm_dbc fm_v1_dbc fm_v2_dbc fm_g1_dbc fm_g2_dbc
     fm_vbn_dbc fm_vdc_dbc fm_vvb_dbc fm_vtune_dbc gamma_rms_tp gamma_rms_cs qmax_fc amp_v itail_ma worst_mismatch_pct}
@@ -327,15 +352,15 @@ foreach r {wake_amplitude} {
 set envelope [dict create]
 foreach code {0 15} {
     set f [file join [bench_dir wake tt_code_${code}_vtune_0.75] wake_envelope.txt]
-    set rows {}
+    set erows {}
     foreach line [split [slurp $f] \n] {
         if {[string match #* $line] || [string trim $line] eq ""} continue
         if {[llength $line] != 4} { fail "$f: unread line '$line'" }
         foreach x $line { if {![string is double -strict $x]} { fail "$f: unread line '$line'" } }
-        lappend rows $line
+        lappend erows $line
     }
-    if {[llength $rows] < 2000} { fail "$f: [llength $rows] lines, not the run's 2 us" }
-    dict set envelope $code $rows
+    if {[llength $erows] < 2000} { fail "$f: [llength $erows] lines, not the run's 2 us" }
+    dict set envelope $code $erows
 }
 
 # the ISF from the pnoise runs' tables: gamma at each slot, recomputed with scripts/isf.tcl from
@@ -452,13 +477,17 @@ proc gnuplot {script} {
 set term "set terminal png size %s font ',9' noenhanced\n"
 set colours {tt "#000000" ss_cold "#1f5fbf" ss_hot "#7f3fbf" ff_cold "#bf3f1f" ff_hot "#df8f00"}
 
-# Figure: frequency against VTUNE, the tune bench's points, a panel per corner
-set gp [format $term 960,340]
+# Figure: frequency against VTUNE for every code from the model (lines), the tune bench's
+# points on the transistors (dots), a panel per corner
+set gp [format $term 1000,380]
 append gp "set output '$img/tune_points.png'\nset multiplot layout 1,[llength $corners]\n"
 set fmin Inf; set fmax -Inf
-foreach c $corners { foreach p [dict get $tune $c pts] { set fmin [expr {min($fmin, [lindex $p 2])}]; set fmax [expr {max($fmax, [lindex $p 2])}] } }
-set ylo [expr {20 * floor(min($fmin, 2400) / 20.0) - 20}]
-set yhi [expr {20 * ceil(max($fmax, 2480) / 20.0) + 20}]
+foreach c $corners {
+    foreach p [dict get $tune $c pts] { set fmin [expr {min($fmin, [lindex $p 2])}]; set fmax [expr {max($fmax, [lindex $p 2])}] }
+    dict for {code pts} [dict get $model $c curves] { foreach p $pts { set fmin [expr {min($fmin, [lindex $p 1])}]; set fmax [expr {max($fmax, [lindex $p 1])}] } }
+}
+set ylo [expr {50 * floor(min($fmin, 2400) / 50.0)}]
+set yhi [expr {50 * ceil(max($fmax, 2480) / 50.0)}]
 set k 0
 foreach c $corners {
     set dat $tmp/tune_$c.dat
@@ -472,16 +501,29 @@ foreach c $corners {
         append text "\n\n"
     }
     writefile $dat $text
+    set mtext ""
+    dict for {code pts} [dict get $model $c curves] {
+        append mtext "# code $code\n"
+        foreach p $pts { append mtext "[join $p { }]\n" }
+        append mtext "\n\n"
+    }
+    writefile $tmp/model_$c.dat $mtext
     append gp "set title '$c'\nset xrange \[0.2:1.3\]\nset yrange \[$ylo:$yhi\]\nset xtics 0.3,0.3,1.2\n"
     append gp "set xlabel 'VTUNE (V)'\n"
     append gp [expr {$k == 0 ? "set ylabel 'f (MHz)'\n" : "unset ylabel\n"}]
-    append gp "set key top left samplen 1 spacing 0.9\n"
+    append gp "set key bottom right samplen 1 spacing 0.9\n"
     append gp "set object 1 rect from 0.3,2400 to 1.2,2480 fc rgb '#e8e8e8' fs solid noborder behind\n"
     set plots {}
     set i 0
+    dict for {code pts} [dict get $model $c curves] {
+        set chosen [expr {$code == [dict get $tune $c code]}]
+        lappend plots "'$tmp/model_$c.dat' index $i using 1:2 with lines lw [expr {$chosen ? 2 : 1}] lc rgb '[expr {$chosen ? "#000000" : "#a0a0a0"}]' notitle"
+        incr i
+    }
+    set i 0
     foreach code $codes {
         set chosen [expr {$code == [dict get $tune $c code]}]
-        lappend plots "'$dat' index $i using 1:2 with linespoints lw [expr {$chosen ? 3 : 1}] pt 7 ps 0.6 title 'code $code[expr {$chosen ? "*" : ""}]'"
+        lappend plots "'$dat' index $i using 1:2 with points pt 7 ps [expr {$chosen ? 0.9 : 0.6}] title 'code $code[expr {$chosen ? "*" : ""}]'"
         incr i
     }
     append gp "plot [join $plots {, }]\n"
@@ -548,9 +590,9 @@ set gp [format $term 800,320]
 append gp "set output '$img/wake_envelope.png'\nset multiplot layout 1,2\nset xrange \[0:2100\]\nset grid\n"
 append gp "set xlabel 'time (ns; PD falls at 37.2 ns)'\nset ytics nomirror\nset y2tics 0,0.5,2\nset y2range \[-0.1:2.2\]\n"
 append gp "set key bottom right samplen 1\n"
-dict for {code rows} $envelope {
+dict for {code erows} $envelope {
     set text ""
-    foreach r $rows { append text "[join $r { }]\n" }
+    foreach r $erows { append text "[join $r { }]\n" }
     writefile $tmp/env_$code.dat $text
     append gp "set title 'tt, code $code'\nset ylabel 'peak |TP - TN| (V)'\nset y2label 'FC, READY (V)'\nset yrange \[0:1.0\]\n"
     append gp "plot '$tmp/env_$code.dat' using 1:2 with lines lw 2 lc rgb '#000000' title 'envelope', "
@@ -560,7 +602,7 @@ append gp "unset multiplot\n"
 gnuplot $gp
 set pngs {tune_points.png pnoise_breakdown.png isf.png wake_envelope.png}
 foreach f $pngs {
-    if {[file size $img/$f] > 60000} { fail "$f is [file size $img/$f] bytes, over 60 kB" }
+    if {[file size $img/$f] > 80000} { fail "$f is [file size $img/$f] bytes, over 80 kB" }
 }
 
 # ---------------------------------------------------------------------------- the datasheet
@@ -758,11 +800,30 @@ foreach c $corners {
 tab {Corner Code "f at 0.3 V (MHz)" "f at 1.2 V (MHz)" "Margin (MHz)" "Buffer at 0.3 / 1.2 V (mVpp)"} $trow
 out {![Frequency against VTUNE](img/tune_points.png)}
 out ""
-out "Figure 1: frequency against VTUNE, $view, $src: the tune bench's two points (0.3 and 1.2 V) for"
-out "each code it tried at each corner (* the chosen code; grey, the band and the VTUNE range). The"
-out "straight lines join the two points and are not the tuning law between them, nor are the codes"
-out "that the search did not try drawn: the curve for every code waits for the Verilog-A model"
-out "(section 9)."
+out "Figure 1: frequency against VTUNE at each corner, $src. Lines: the Verilog-A model (model, fitted"
+out "to the $view at that corner; the table below) for all 16 codes, code 0 on top, the code the tune"
+out "bench chose in black; dots: the tune bench's points on the $view, the two ends of VTUNE for"
+out "each code it tried (* the chosen code). Grey box: the band and the VTUNE range. The model's"
+out "curves at codes other than its fitted one take that code's C-V and the bank's four branches"
+out "fitted at VTUNE 0.75 V (bank_err_pct below)."
+out ""
+out "The model, model/fratail_vco.va (OpenVAF), is fitted at each corner inside the model bench, at the"
+out "code nearest 2440 MHz, to the band edges, the mid-range frequency and Kvco and the bank's four"
+out "branches of the $view, and checked against it at five VTUNE points (row model_agreement):"
+out ""
+set mrow {}
+foreach c $corners {
+    set o [dict get $model $c]
+    set pts {}
+    foreach v {300 525 750 975 1200} { lappend pts "[fmt [dict get $o f_tr_${v}mv_mhz]] / [fmt [dict get $o f_md_${v}mv_mhz]]" }
+    lappend mrow [list $c [format %d [dict get $o code]] {*}$pts [fmt [dict get $o freq_err_pct]] [fmt [dict get $o lin_err_pct]] \
+        [fmt [dict get $o kvco_mhz_per_v]] [fmt [dict get $o tau_ns]] [fmt [dict get $o bank_err_pct]]]
+}
+tab {Corner Code "0.3 V (MHz)" "0.525 V" "0.75 V" "0.975 V" "1.2 V" "Worst error (%)" "A linear law's (%)" "Kvco at 0.75 V (MHz/V)" "Growth time constant (ns)" "Bank's worst at 0.75 V (%)"} $mrow
+out "Each point reads transistors / model. The worst error is model_agreement's figure (limit 0.5%);"
+out "a straight line through the band edges would miss by the next column's; the growth time"
+out "constant is the envelope's, from a kicked start-up on the $view; the last column is the"
+out "model's worst miss at the bank's fitted codes (0, 1, 2, 4, 8)."
 out ""
 
 # 5
@@ -928,7 +989,7 @@ set nb 0
 dict for {k r} $pending {
     if {[string first : $k] < 0 && [string match "not built*" $r]} { out "- $k: $r."; incr nb }
 }
-if {!$nb} { fail "the run's signoff/pending names no part not built, yet the model is not built" }
+if {!$nb && ![llength $notmeas]} { out "Every part of the specification is built: the run's pending list names none." }
 
 # ---------------------------------------------------------------------------- write
 
