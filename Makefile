@@ -13,7 +13,7 @@ CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 # with a HOME of its own under build/; CI runs with an empty HOME.
 XHOME      := build/xhome
 
-.PHONY: all netlist seq-cosim typ corners mc pnoise test check core core-post model seq datasheet clean
+.PHONY: all netlist seq-cosim typ corners mc pnoise test check core core-post model seq flow datasheet clean
 
 all: netlist
 
@@ -91,13 +91,20 @@ check: $(VIEWS)
 # ---- the drawn core: make core (layout/core.mk) -------------------------------------------------
 include layout/core.mk
 
-# ---- not built yet (listed in signoff/pending) -------------------------------------------------
-# ---- the sequencer: make seq -------------------------------------------------------------------
-# Its self-checking bench and reset test in Icarus (doc/sequencer.md); the OpenROAD flow joins
-# this target when it is built.
+# ---- the sequencer: make seq, make flow ---------------------------------------------------------
+# Its self-checking bench and reset test in Icarus, then its OpenROAD flow (doc/sequencer.md).
 seq:
 	tclsh scripts/seq.tcl
+	tclsh flow/run.tcl
 
+# The kit's stock ORFS flow on rtl/fratail_seq.sv (flow/config.mk), in build/flow; prints its
+# violations and slacks and writes build/flow/fratail_seq_gl.spice, the gate-level view that
+# spice/fratail_seq_gl.spice must equal (cp it there after a change). NUM_CORES=2 make flow
+# gives it two threads; it takes about 70 s either way.
+flow:
+	tclsh flow/run.tcl
+
+# ---- not built yet (listed in signoff/pending) -------------------------------------------------
 model:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
