@@ -1,6 +1,7 @@
 * ---- fratail power-down bench: sleep current after PD rises from a running oscillator ----
-* Method in doc/benches.md. Prints idd_ua (VDD current 600-800 ns after PD rises, IBIAS
-* excluded), idd_prev_ua (400-600 ns after), idd_100ns_ua, ibias_sleep_v, fc_order_ok.
+* Run with benches/pd_seq.sp by scripts/pd.tcl; method in doc/benches.md. Prints idd_ua (VDD
+* current 600-800 ns after PD rises, IBIAS excluded; the sequencer's RTL view draws none),
+* idd_prev_ua (400-600 ns after), idd_100ns_ua, ibias_sleep_v, fc_order_ok.
 
 .param code=0 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -47,6 +48,8 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 1n 0 1.42u 0)
 * KLU, the faster of ngspice's two sparse solvers: the same figures for a transient (it is not
 * used where a deck runs .noise, which it breaks)
 .option klu
+* only what the measures read (a quarter of the memory of saving every node)
+.save v(xdut.fc) v(xdut.tp) i(vdd) v(ibias) v(vdd)
 .control
 * at most 50 ps a step: the error control sets shorter ones while the tank swings, and asleep the
 * current is the same as at 20 ps (doc/benches.md, time steps)
