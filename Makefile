@@ -84,8 +84,9 @@ check: $(VIEWS)
 	tclsh scripts/known_misses.tcl build/tests.log tests/known-misses
 	@# the drawn core's configuration (a few short runs) beside the macro's, whose last run is long;
 	@# it holds the [[rebuilt]] check of the sequencer's gate-level view, which sign-off judges as
-	@# the run starts, so it runs after make flow (about a minute on one core) has built the view
-	set -o pipefail; { $(MAKE) --no-print-directory flow > build/flow.log 2>&1; \
+	@# the run starts, so it runs after the flow (make flow, about a minute on one core) has built
+	@# the view (the script itself, not a recursive make, which make -n would run)
+	set -o pipefail; { tclsh flow/run.tcl > build/flow.log 2>&1; \
 	  signoff run signoff/fratail_core.toml; } > build/signoff_core.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; main=$$?; \
 	  wait $$core; corerc=$$?; cat build/flow.log build/signoff_core.log; test $$main -eq 0 -a $$corerc -eq 0

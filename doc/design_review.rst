@@ -87,8 +87,10 @@ First review (R1 to R14)
      - pd_current counted static leakage only; the RTL view draws no current
      - serious
      - REFCLK stopped by a plain gate at the pin
-     - the gate-level sequencer in the pd bench (not built)
-     - open: signoff/pending seq-sleep-current
+     - ``pd``: the flow's gate-level sequencer on the kit's transistors, asleep with REFCLK
+       running (benches/pd_seq.sp), added to the macro's sleep current (idd_seq_ua, idd_ua)
+     - answered: the sequencer draws 0.295 uA at ff_hot (clock gate's switching and leakage);
+       idd_ua 1.078 uA (signoff sim at ff_hot, codes 0 and 15, issue 7; not yet a CI run)
    * - R12
      - tune_cover at ss: no slack
      - serious

@@ -110,7 +110,7 @@ Also: `make corners` (every bench at its corners on the schematics), `make mc` (
 rows), `make core-post` (the benches on the extracted core, as the sign-off runs them),
 `make pnoise CORNER=name`, `make netlist`, `make test`, `make core-plot` (the layout's PNG, with
 the klayout module of `$PYTHON_EXE`), `make seq` (the sequencer's bench and reset test in
-Icarus), `make datasheet RUN=build/signoff/fratail NAME="run name"` (the datasheet from one
+Icarus, then its OpenROAD flow), `make flow` (the flow alone: doc/sequencer.md), `make datasheet RUN=build/signoff/fratail NAME="run name"` (the datasheet from one
 sign-off run; its plots need gnuplot, Debian's gnuplot-nox). `make model` is not built yet and
 says so.
 
@@ -132,13 +132,17 @@ alone in `signoff/fratail_core.toml`. CI (`.ci/run`) installs what it uses and r
   instance each, which the benches simulate) and the plot script.
 - `spice/` the levels above: `fratail.spice` (the macro and fratail_vco, the macro without its
   sequencer), `fratail_ind.spice` (the tank inductor), `fratail_seq_cosim.spice` (the
-  sequencer's RTL through d_cosim).
+  sequencer's RTL through d_cosim), `fratail_seq_gl.spice` (its gate-level netlist on the kit's
+  transistor cells, written by `make flow`).
+- `flow/` the sequencer's OpenROAD flow: the ORFS configuration, its SDC and hooks, the script
+  that runs it and reads its figures (`run.tcl`, the `flow` bench) and the converter of its
+  netlist to SPICE (`gl_spice.tcl`).
 - `rtl/` the sequencer (`fratail_seq.sv`, with its latch clock gate and READY) and its
   simulation-only power-on wrapper; `tb/` its self-checking bench and reset test (Icarus), run by
   `scripts/seq.tcl`.
-- `benches/` the sign-off's decks (tune, pd, wake_ref, wake_woken, sequences, stability,
+- `benches/` the sign-off's decks (tune, pd, pd_seq, wake_ref, wake_woken, sequences, stability,
   core_alone) and block benches (`benches/blocks/`, through `signoff/blocks.toml`).
-- `scripts/` Tcl: the wake and sequences benches, the phase-noise and shaping benches and their
+- `scripts/` Tcl: the wake, pd and sequences benches, the phase-noise and shaping benches and their
   arithmetic, the stress probes, the `make typ` table; `tests/` tcltest cases and the planted
   faults (`tests/faults/`, each a patch applied to a copy).
 - `doc/` the bench methods (`benches.md`), the sequencer (`sequencer.md`), the design failures

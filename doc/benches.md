@@ -121,16 +121,55 @@ the window. It prints the stress of each entry and of the whole run with the dev
 pair that set it, and fails unless FC was low before the entry from running and high through both
 entries inside the window.
 
-## pd (`benches/pd.sp`, deck)
+## pd (`scripts/pd.tcl` running `benches/pd.sp` and `benches/pd_seq.sp`)
 
-The macro with the sequencer's RTL at ff_hot, asleep at power-on; PD falls at 37.2 ns and rises
-at 500 ns, from the running oscillator with FC low (second review, case 4): the run fails unless
-FC is low 2 ns before PD rises and high 2 ns after, and unless the tank swings at least 200 mV
-peak to peak before. I(VDD) is averaged over 600-800 ns after PD rises (idd_ua), and the bench
-prints the previous 200 ns too (idd_prev_ua): a current that still falls makes the figure an
-upper bound, one that rises by more than 10% fails the run. It also prints the current 100 ns
-after PD rises (R7) and the IBIAS pin in sleep (R10). The RTL view of the sequencer draws no
-current, so the figure leaves the sequencer out until its gate-level view runs here (R11).
+Two plain decks at the sign-off's corner, code and sample, written and run as the wake bench's
+are (`scripts/decks.tcl`); idd_ua is the sum of their sleep currents, and the bench fails,
+printing no idd_ua, if either run fails.
+
+- `benches/pd.sp`: the macro with the sequencer's RTL at ff_hot, asleep at power-on; PD falls at
+  37.2 ns and rises at 500 ns, from the running oscillator with FC low (second review, case 4):
+  the run fails unless FC is low 2 ns before PD rises and high 2 ns after, and unless the tank
+  swings at least 200 mV peak to peak before. I(VDD) is averaged over 600-800 ns after PD rises
+  (idd_macro_ua), and the bench prints the previous 200 ns too (idd_prev_ua): a current that
+  still falls makes the figure an upper bound, one that rises by more than 10% fails the run. It
+  also prints the current 100 ns after PD rises (R7) and the IBIAS pin in sleep (R10). The RTL
+  view draws no current. The deck saves only the vectors its measures read (81 MB against 327 MB
+  for every node, the same figures and CPU time).
+- `benches/pd_seq.sp`: the sequencer's gate-level netlist on the kit's transistors
+  (`spice/fratail_seq_gl.spice`, doc/sequencer.md) alone, PD high from the start through 1 kohm,
+  REFCLK running as in pd.sp (1 kohm, 100 ps edges), its outputs loaded with the analog blocks'
+  gate capacitances (flow/constraint.sdc's loads) and READY with 10 fF. Its operating point must
+  be the sleep state (EN 0, ENB 1, FC 1, FCB 0, READY 0, each within 10% of its rail) and stay
+  so through the run (`seq_sleep_ok`); I(VDD) is averaged over two whole REFCLK periods from
+  30.25 ns (idd_seq_ua): its leakage and the charge that REFCLK moves in the clock gate each
+  cycle (review R11). Maximum step 1 ns: the error control sets short steps at each REFCLK
+  edge. At ff_hot, code 0: 0.29361 uA at 1 ns over four periods (4.9 CPU-s), 0.29283 at 200 ps
+  (9.1 CPU-s), 0.29723 at 50 ps (30.7 CPU-s); 0.29455 over two periods at 1 ns (3.5 CPU-s);
+  all within 0.005 uA, a fortieth of a tenth of the 2 uA limit (R14).
+
+Why two decks: the sequencer is 862 transistors (80 cells) and about 4,600 of the circuit's
+5,300 equations, so in one deck with the macro every time point of the oscillating tank paid for
+it: 284 CPU-s a run against the deck's 37 and the plan's 30 (doc/failures.md). The sequencer's
+sleep state does not depend on what came before it (PD sets or clears every flop and closes the
+clock gate), so its sleep current alone, added to the macro's, is the macro's. What the sum leaves
+out is the DC current that the analog blocks' gates and resistors draw from the sequencer's high
+outputs (ENB and FC) in sleep, which the RTL view's ideal drivers supply from outside VDD. The one
+deck with both, averaged over six whole REFCLK periods (1100-1287.5 ns), gave 1.08011 uA at ff_hot
+code 0, against the two decks' 1.0776: the sum misses by 0.0025 uA, cross term and step control
+together. (Over pd.sp's own window, 1100-1300 ns, 6.4 periods, the one deck gave 1.0628 uA: with
+the sequencer's switching in the supply a window must hold whole REFCLK periods, which pd_seq.sp's
+does and pd.sp's, with the RTL view drawing nothing, need not.)
+
+Figures (`signoff sim signoff/fratail.toml pd --corner ff_hot --samples 0`, 25 December 2026):
+
+| Code | idd_macro_ua | idd_seq_ua | idd_ua | CPU-s (both decks) |
+|---|---|---|---|---|
+| 0 | 0.78298 | 0.29462 | 1.0776 | 40.0 |
+| 15 | 0.78253 | 0.29462 | 1.0772 | 35.1 |
+
+Before the sequencer's share, idd_ua was 0.78298 and 0.78253 uA and the deck took 37 CPU-s
+(34.9 user and 2.1 system, ff_hot code 0, on the same loaded machine).
 
 ## stability (`benches/stability.sp`, deck)
 

@@ -611,6 +611,30 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   `b = ~p`); on a single net or a variable it is right. Fix: the reset test counts unknown bits
   one at a time in a function (`n_unknown`, `!== 0 && !== 1`); the benches use no `$isunknown`.
 
+## fratail_seq's flow and gate-level view (issue 7)
+
+- **The clock-gate hook found no `fratail_cg`.** `flow/clock_gate.tcl` stopped synthesis:
+  "selection contains 0 modules instead of the asserted 1: fratail_cg". Cause: `read_slang`
+  with `--keep-hierarchy` names a module by its instance, `fratail_cg$fratail_seq.cg`. Fix: the
+  hook selects the instance in `fratail_seq` by its type, `t:fratail_cg$*` (exactly one), moves
+  it to `fratail_cg_icg` (the kit's dlclkp) and deletes the RTL's module.
+- **PD left the clock gate unconstrained.** OpenSTA's `check_setup` on the final layout: one
+  input without a delay (pd), two outputs without one (en, enb) and three unconstrained
+  endpoints, among them `cg.icg/GATE`: a bare `set_max_delay -from pd` does not time a path
+  from an unclocked input into a check against REFCLK. Fix: PD gets an input delay of 0 against
+  REFCLK, the bound becomes `set_max_delay 5 -ignore_clock_latency` with no hold check, and
+  every output gets an output delay; `flow/run.tcl` fails on any OpenSTA warning.
+- **pd with the gate-level sequencer in the same deck (rejected for its cost).** The macro and
+  the 80-cell sequencer on the kit's transistors in one deck (ff_hot, code 0): idd_ua 1.0801 uA
+  over six whole REFCLK periods (1.0628 over the deck's 1100-1300 ns, which holds 6.4), but
+  284 CPU-s a run against 37 (the plan's budget is 30; 32 runs in the sign-off). The
+  sequencer is 862 transistors and about 4,600 of the 5,300 equations, and every one of the
+  tank's 34,600 time points evaluated them (matrix load 199 of 284 s). Its operating point also
+  failed plain Newton and went to gmin stepping, which overflowed the varactor model ("19333 out
+  of range for cosh", an error that voids the run); `.option itl1=400 gminsteps=0` reached it.
+  Fix: two decks, the macro with the sequencer's RTL and the sequencer's gate-level netlist alone
+  asleep, added by `scripts/pd.tcl` (doc/benches.md): 1.0776 uA, 40 CPU-s.
+
 ## Sign-off runs (issue 6)
 
 - **pd at ff_hot code 15 stopped with "time reversal ... in Icarus Shim VPI!"** (the sequencer's

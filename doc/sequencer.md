@@ -121,3 +121,106 @@ Figures from `tclsh scripts/seq.tcl` on 25 December 2026 (Icarus 13.0):
 |---|---|---|---|
 | the design | 0 | 0 | 28517 checks, 20899 samples |
 | a copy with `seq_ready_with_fc.patch` applied | 1340 | 0 | 28455 checks, 20899 samples |
+
+## The flow: `flow/`
+
+`tclsh flow/run.tcl` (`make flow`; `make seq` runs it after the bench) runs the kit's stock
+OpenROAD flow, ORFS's own Makefile at `$FLOW_HOME` on platform sky130hd, with
+`DESIGN_CONFIG=flow/config.mk`, targets `finish` and `drc`, in `$SIGNOFF_DIR` when sign-off runs
+it as the `flow` bench and in `build/flow` otherwise. Every run starts from empty folders (ORFS's
+make would keep a step whose inputs are older than its result, and a setting changed in
+config.mk is not among them). `NUM_CORES` comes from the environment, 1 without it: the design is
+small enough that every step is single-threaded in practice (70 s at one core, 73 s at two, the
+same netlist and figures).
+
+- **Synthesis.** Yosys with `read_slang` on `rtl/fratail_seq.sv`, top `fratail_seq`. The RTL's
+  clock gate `fratail_cg` (a latch open while REFCLK is low, then an AND) becomes the kit's
+  integrated clock gate `sky130_fd_sc_hd__dlclkp_1`, the same function with its own gating
+  checks, by `flow/clock_gate.tcl` (ORFS's `SYNTH_CANONICALIZE_TCL` hook, after the sources are
+  read; `flow/fratail_cg_icg.v` is the instance). `ABC_AREA = 1`: at 32 MHz the logic idles most
+  of a cycle, so it is mapped for area (and leakage). ORFS reads the first number after
+  `-period` as picoseconds, so config.mk gives `ABC_CLOCK_PERIOD_IN_PS = 31250`.
+- **Corners.** `CORNERS = slow fast`: `sky130_fd_sc_hd__ss_100C_1v60.lib` and
+  `sky130_fd_sc_hd__ff_n40C_1v95.lib` from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`, the
+  sign-off's own sky130hd pair and the nearest the kit has to the macro's 1.62 V hot and 1.98 V
+  cold. Every repair sees both; `SETUP_SLACK_MARGIN` and `HOLD_SLACK_MARGIN` 0.1 ns.
+- **Closing** (`signoff help closing`): `SKIP_CTS_REPAIR_TIMING = 1`, and `flow/post_cts.tcl` as
+  `POST_CTS_TCL` sets `::clock_tree_built`, reads the SDC again (from `FRATAIL_SDC`: ORFS unsets
+  `SDC_FILE` by then), estimates parasitics, runs `repair_timing_helper` and legalises.
+- **Floorplan.** Die 50 x 50 um, core 40 x 40 um, placement density 0.5: room for the tap columns
+  and one strap of each grid layer.
+- **Constraints** (`flow/constraint.sdc`, read by the flow and by the figures' OpenSTA alike):
+  REFCLK 31.25 ns with 0.2 ns setup and 0.05 ns hold uncertainty; 5% derates early and late on
+  cells and nets; inputs with 100 ps edges through 1 kohm (the plan's pin drive). PD is
+  asynchronous: it has an input delay of 0 against REFCLK only so that its paths are timed, and
+  `set_max_delay 5 -ignore_clock_latency -from pd` with `set_false_path -hold -from pd` replaces
+  recovery, removal and hold: its release needs no recovery check, since the first gated edge
+  after PD falls loads every flop with its own sleep value but the synchroniser's first stage.
+  Outputs carry the analog blocks' gate loads from their schematics (FCB 0.5 pF, five lvt PMOS
+  with 48 um^2 of gate; ENB 80 fF and EN 50 fF of thick-oxide switches; FC 30 fF; READY the
+  bench's 10 fF) and an output delay of 0 (flop to pin within a period).
+
+### Figures
+
+`flow/run.tcl` fails, printing none of its figures, if a step fails or times out (15 minutes) or
+a report is missing:
+
+- `violations`: routing + antenna + DRC on the final layout. Routing: the entries of the
+  detailed router's last report (`5_route_drc.rpt`). Antenna: the last check after detailed
+  routing (`ANT-0001` pin violations in `5_2_route.log`), which must agree with the nets that
+  `drt_antennas.log` lists. DRC: the items of KLayout's sky130hd deck on `6_final.gds`
+  (`6_drc.lyrdb`, which must be a whole report).
+- `setup_slack_ns` at the slow corner and `hold_slack_ns` at the fast one: OpenSTA
+  (`flow/sta.tcl`) on `6_final.v` and the flow's OpenRCX `6_final.spef`, one Liberty file loaded
+  at a time, with the committed SDC after `::clock_tree_built` (propagated clocks). Any warning
+  (an unconstrained endpoint, a port without a delay) fails the run. Also printed: both slacks
+  at both corners, the routing, antenna and DRC counts, the cell count and the flow's wall time.
+
+Figures from `signoff sim signoff/fratail.toml flow` on 25 December 2026 (ORFS at
+`/opt/orfs/flow`, OpenROAD and OpenSTA 3.1.0, Yosys 0.69, KLayout 0.30.8), one core, 74 s wall:
+
+| Figure | Value | Where |
+|---|---|---|
+| violations | 0 | routing 0, antenna 0, DRC 0 |
+| setup_slack_ns (slow) | 2.987 ns | PD to FCB against the 5 ns bound; REFCLK's worst, count[0] to FCB, 26.87 ns |
+| hold_slack_ns (fast) | 0.166 ns | sync[0] to sync[1] |
+| setup at fast, hold at slow | 4.184 ns, 0.620 ns | |
+| cells | 80 with devices (12 flops, 1 dlclkp, 3 clkbuf_8 after the gate), 136 fill, 16 tap | 787 um^2 of cells, 52% of the core |
+
+REFCLK reaches the clock gate alone: the tree (three clkbuf_8) comes after it, so in sleep only
+the gate's clock input switches.
+
+### The gate-level view: `spice/fratail_seq_gl.spice`
+
+The flow's `6_final.v` leaves out the cells without signal pins, so `flow/run.tcl` writes every
+placed instance of `6_final.odb` again with OpenROAD's `write_verilog`, and `flow/gl_spice.tcl`
+turns it into `.subckt fratail_seq PD REFCLK EN ENB FC FCB READY VDD VSS`: one instance of the
+kit's transistor-level cell (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`,
+included by the view) per placed cell, VPWR and VPB on VDD, VGND and VNB on VSS, an unconnected
+pin on a node of its own. Fill and tap cells have no devices and are left out (the file says how
+many); ORFS's sky130hd flow places no decap cells (its fill list holds fill cells only), so
+there are none to keep. The converter fails, writing nothing, on a cell the library lacks, a pin
+the cell lacks, a constant, a port left out of the map or reaching no cell, or any statement it
+does not read (`tests/gl_spice.test`). The cells' devices are the kit's
+`sky130_fd_pr__nfet_01v8`, `pfet_01v8_hvt` and `special_nfet_01v8`, which the sign-off's
+header loads at each corner (with mismatch in the mismatch samples). The cells drive EN ENB FC FCB
+directly (the flow's output buffers): the RTL view's 1 kohm stood for a logic driver, which the
+real cells now are, and the wiring between the sequencer and the analog blocks is metal, so the
+view adds no series resistance.
+
+`make flow` writes `build/flow/fratail_seq_gl.spice`; the committed view must equal it
+(`[[rebuilt]]` in `signoff/fratail_core.toml`, below); after a change to the RTL or the flow,
+copy it over. The flow gives the same netlist at one and two cores and from run to run.
+
+Sign-off judges `[[rebuilt]]` as a run starts, side by side with the benches (only levels,
+goals, faults and record wait for the rest: `/opt/signoff/signoff/cli.py`, `checks/project.py`,
+order 8900, not `last`), so the built view must exist before `signoff run`; the flow bench's own
+copy, written during the run, comes too late. `make check` therefore runs `make flow` (about 70 s
+on one core) before the drawn core's configuration, which holds the `[[rebuilt]]` entry and runs
+beside the macro's long one, so CI waits for nothing more; in `signoff/fratail.toml` the same
+entry would need `make flow` before the macro's sign-off, about 70 s more of CI's wall time.
+
+At the operating point with PD high (every flop set or cleared by PD's level, the clock gate's
+latch transparent while REFCLK is low and so holding its enable at 0), the view gives EN 0, ENB 1,
+FC 1, FCB 0, READY 0 with no wrapper: the pd bench checks this at every run (`seq_sleep_ok`,
+doc/benches.md).
