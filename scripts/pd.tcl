@@ -1,9 +1,8 @@
 #!/usr/bin/env tclsh
 # ---- pd.tcl: the power-down bench (signoff/fratail.toml), a sign-off command bench ----
-# Runs benches/pd.sp (the macro with the sequencer's RTL, PD rising from a running oscillator)
-# and benches/pd_seq.sp (the sequencer's gate-level netlist on the kit's transistors, asleep with
-# REFCLK running) at the sign-off's corner, sample and code, and prints every figure of both;
-# idd_ua is the sum of the two sleep currents. Fails, printing no idd_ua, if either run does.
+# Runs benches/pd.sp and benches/pd_seq.sp at the sign-off's point and prints every figure of
+# both, idd_ua the sum of their sleep currents (doc/benches.md); fails, printing no idd_ua, if
+# either run does.
 set bench pd
 source [file join [file dirname [info script]] decks.tcl]
 sequencer_view

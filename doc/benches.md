@@ -168,8 +168,12 @@ Figures (`signoff sim signoff/fratail.toml pd --corner ff_hot --samples 0`, 25 D
 | 0 | 0.78298 | 0.29462 | 1.0776 | 40.0 |
 | 15 | 0.78253 | 0.29462 | 1.0772 | 35.1 |
 
-Before the sequencer's share, idd_ua was 0.78298 and 0.78253 uA and the deck took 37 CPU-s
-(34.9 user and 2.1 system, ff_hot code 0, on the same loaded machine).
+Over mismatch (`signoff sim signoff/fratail.toml pd --corner ff_hot -j 2`, 15 samples at each
+code): idd_ua 1.0688 to 1.0997 uA (row pd_current_mc, limit 2; code 0 sample 11 the worst),
+idd_seq_ua 0.2893 to 0.3118 uA; 28.3 to 39.6 CPU-s a run (code 15 28-32, code 0 34-40), 32 runs in
+9.4 minutes at two at once. Before the sequencer's share, idd_ua was 0.78298 and 0.78253 uA
+(0.7789 to 0.7925 over the samples) and the deck alone took 37 CPU-s (34.9 user and 2.1
+system, ff_hot code 0, on the same loaded machine); pd_seq.sp adds 3.5 to 5 CPU-s.
 
 ## stability (`benches/stability.sp`, deck)
 

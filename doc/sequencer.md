@@ -106,11 +106,12 @@ The test ends with `seq_reset: N samples in 7 power-ons` and `reset_unknowns = N
 
 ## The command and its figures
 
-`tclsh scripts/seq.tcl` from the project's root (`make seq`) compiles both with `iverilog -g2012`
-(Icarus 13) into `$SIGNOFF_DIR`, or `build/seq-bench` without it, runs them with `vvp -n` and a
-300 s time-out, and prints each case's line, the first ten failures of each, and the figures
-`failures` and `reset_unknowns`. It exits non-zero and prints neither figure if a bench does not
-compile, fails or times out in vvp, or prints no single result line or no count of checks.
+`tclsh scripts/seq.tcl` from the project's root (`make seq`, which then runs the flow below)
+compiles both with `iverilog -g2012` (Icarus 13) into `$SIGNOFF_DIR`, or `build/seq-bench`
+without it, runs them with `vvp -n` and a 300 s time-out, and prints each case's line, the first
+ten failures of each, and the figures `failures` and `reset_unknowns`. It exits non-zero and
+prints neither figure if a bench does not compile, fails or times out in vvp, or prints no
+single result line or no count of checks.
 
 The planted logic fault `tests/faults/seq_ready_with_fc.patch` releases READY with FC (on the
 12th gated edge, while the model's tank is still building).
