@@ -81,14 +81,19 @@ echo "ibias_sleep_v = $&v_ib"
 let vddv = mean(v(vdd))
 let fc_order_ok = (fc_before lt 0.1*vddv) * (fc_after gt 0.9*vddv)
 echo "fc_order_ok = $&fc_order_ok"
+* nested: ngspice's control language has no else-if (an "else if" chain falls to its last else)
 if fc_before gt 0.1*vddv or fc_after lt 0.9*vddv
   echo "pd run failed: FC was not low before PD rose and high after it"
-else if idd_ua gt 1.1*idd_prev_ua
-  echo "pd run failed: the sleep current still rises (last two windows $&idd_prev_ua, $&idd_ua uA)"
-else if swing_before_pd_mv lt 200
-  echo "pd run failed: the oscillator was not running when PD rose"
 else
-  echo "idd_ua = $&idd_ua"
+  if idd_ua gt 1.1*idd_prev_ua
+    echo "pd run failed: the sleep current still rises (last two windows $&idd_prev_ua, $&idd_ua uA)"
+  else
+    if swing_before_pd_mv lt 200
+      echo "pd run failed: the oscillator was not running when PD rose"
+    else
+      echo "idd_ua = $&idd_ua"
+    end
+  end
 end
 .endc
 .end

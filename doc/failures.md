@@ -635,6 +635,16 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   Fix: two decks, the macro with the sequencer's RTL and the sequencer's gate-level netlist alone
   asleep, added by `scripts/pd.tcl` (doc/benches.md): 1.0776 uA, 40 CPU-s.
 
+- **The pd deck's guards never fired.** With the planted fault `ibias_divert_en` the pd run
+  printed idd_ua with a swing of 0.14 mV before PD rose, under its own 200 mV guard. Cause:
+  ngspice's control language has no else-if: an `if ... else if ... else ... end` chain runs its
+  first branch or its last `else`, so the checks for a rising sleep current and a stopped
+  oscillator were never made (shown on a three-branch test deck). Fix: the branches nested in
+  `benches/pd.sp`. The fault, which wired the divert switch to EN and so also starved the macro
+  awake, then gave no figure, which a fault check does not count as a catch; it is now
+  `ibias_divert_open` (the switch's gate on VSS: it never closes, the macro runs awake, and in
+  sleep the 50 uA runs into the mirror): pd_current 128.27 uA at ff_hot against 1.0776.
+
 ## Sign-off runs (issue 6)
 
 - **pd at ff_hot code 15 stopped with "time reversal ... in Icarus Shim VPI!"** (the sequencer's
