@@ -13,7 +13,7 @@ CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 # with a HOME of its own under build/; CI runs with an empty HOME.
 XHOME      := build/xhome
 
-.PHONY: all netlist seq-cosim typ corners mc pnoise test check core core-post model seq datasheet clean
+.PHONY: all netlist seq-cosim typ corners mc pnoise test check core core-post model seq flow datasheet clean
 
 all: netlist
 
@@ -94,22 +94,39 @@ test: netlist $(MODEL_OSDI)
 check: $(VIEWS)
 	set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/tests.log || true
 	tclsh scripts/known_misses.tcl build/tests.log tests/known-misses
-	@# the drawn core's configuration (a few short runs) beside the macro's, whose last run is long
-	set -o pipefail; signoff run signoff/fratail_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	@# the drawn core's configuration (a few short runs) beside the macro's, whose last run is long;
+	@# it holds the [[rebuilt]] check of the sequencer's gate-level view, which sign-off judges as
+	@# the run starts, so it runs after the flow (make flow, about a minute on one core) has built
+	@# the view (the script itself, not a recursive make, which make -n would run)
+	set -o pipefail; { tclsh flow/run.tcl > build/flow.log 2>&1; \
+	  signoff run signoff/fratail_core.toml; } > build/signoff_core.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; main=$$?; \
-	  wait $$core; corerc=$$?; cat build/signoff_core.log; test $$main -eq 0 -a $$corerc -eq 0
+	  wait $$core; corerc=$$?; cat build/flow.log build/signoff_core.log; test $$main -eq 0 -a $$corerc -eq 0
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---- the drawn core: make core (layout/core.mk) -------------------------------------------------
 include layout/core.mk
 
-# ---- not built yet (listed in signoff/pending) -------------------------------------------------
-# ---- the sequencer: make seq -------------------------------------------------------------------
-# Its self-checking bench and reset test in Icarus (doc/sequencer.md); the OpenROAD flow joins
-# this target when it is built.
+# ---- the sequencer: make seq, make flow ---------------------------------------------------------
+# Its self-checking bench and reset test in Icarus, then its OpenROAD flow (doc/sequencer.md).
 seq:
 	tclsh scripts/seq.tcl
+	tclsh flow/run.tcl
 
+<<<<<<< HEAD
+=======
+# The kit's stock ORFS flow on rtl/fratail_seq.sv (flow/config.mk), in build/flow; prints its
+# violations and slacks and writes build/flow/fratail_seq_gl.spice, the gate-level view that
+# spice/fratail_seq_gl.spice must equal (cp it there after a change). NUM_CORES=2 make flow
+# gives it two threads; it takes about 70 s either way.
+flow:
+	tclsh flow/run.tcl
+
+# ---- not built yet (listed in signoff/pending) -------------------------------------------------
+model:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+>>>>>>> flow
 # ---- the datasheet: make datasheet RUN=folder NAME="run name" -----------------------------------
 # RUN: one run's macro sign-off folder (its drawn core's sign-off beside it); NAME: that run's name.
 # Plots with gnuplot (Debian's gnuplot-nox).

@@ -1,6 +1,7 @@
 * ---- fratail power-down bench: sleep current after PD rises from a running oscillator ----
-* Method in doc/benches.md. Prints idd_ua (VDD current 600-800 ns after PD rises, IBIAS
-* excluded), idd_prev_ua (400-600 ns after), idd_100ns_ua, ibias_sleep_v, fc_order_ok.
+* Run with benches/pd_seq.sp by scripts/pd.tcl; method in doc/benches.md. Prints idd_ua (VDD
+* current 600-800 ns after PD rises, IBIAS excluded; the sequencer's RTL view draws none),
+* idd_prev_ua (400-600 ns after), idd_100ns_ua, ibias_sleep_v, fc_order_ok.
 
 .param code=0 vtune=0.75
 .param b3v={vdd*floor(code/8)} b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -49,6 +50,8 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 1n 0 1.42u 0)
 * KLU, the faster of ngspice's two sparse solvers: the same figures for a transient (it is not
 * used where a deck runs .noise, which it breaks)
 .option klu
+* only what the measures read (a quarter of the memory of saving every node)
+.save v(xdut.fc) v(xdut.tp) i(vdd) v(ibias) v(vdd)
 .control
 * at most 50 ps a step: the error control sets shorter ones while the tank swings, and asleep the
 * current is the same as at 20 ps (doc/benches.md, time steps)
@@ -80,14 +83,19 @@ echo "ibias_sleep_v = $&v_ib"
 let vddv = mean(v(vdd))
 let fc_order_ok = (fc_before lt 0.1*vddv) * (fc_after gt 0.9*vddv)
 echo "fc_order_ok = $&fc_order_ok"
+* nested: ngspice's control language has no else-if (an "else if" chain falls to its last else)
 if fc_before gt 0.1*vddv or fc_after lt 0.9*vddv
   echo "pd run failed: FC was not low before PD rose and high after it"
-else if idd_ua gt 1.1*idd_prev_ua
-  echo "pd run failed: the sleep current still rises (last two windows $&idd_prev_ua, $&idd_ua uA)"
-else if swing_before_pd_mv lt 200
-  echo "pd run failed: the oscillator was not running when PD rose"
 else
-  echo "idd_ua = $&idd_ua"
+  if idd_ua gt 1.1*idd_prev_ua
+    echo "pd run failed: the sleep current still rises (last two windows $&idd_prev_ua, $&idd_ua uA)"
+  else
+    if swing_before_pd_mv lt 200
+      echo "pd run failed: the oscillator was not running when PD rose"
+    else
+      echo "idd_ua = $&idd_ua"
+    end
+  end
 end
 .endc
 .end
