@@ -113,8 +113,6 @@ seq:
 	tclsh scripts/seq.tcl
 	tclsh flow/run.tcl
 
-<<<<<<< HEAD
-=======
 # The kit's stock ORFS flow on rtl/fratail_seq.sv (flow/config.mk), in build/flow; prints its
 # violations and slacks and writes build/flow/fratail_seq_gl.spice, the gate-level view that
 # spice/fratail_seq_gl.spice must equal (cp it there after a change). NUM_CORES=2 make flow
@@ -122,11 +120,6 @@ seq:
 flow:
 	tclsh flow/run.tcl
 
-# ---- not built yet (listed in signoff/pending) -------------------------------------------------
-model:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
-
->>>>>>> flow
 # ---- the datasheet: make datasheet RUN=folder NAME="run name" -----------------------------------
 # RUN: one run's macro sign-off folder (its drawn core's sign-off beside it); NAME: that run's name.
 # Plots with gnuplot (Debian's gnuplot-nox).
