@@ -2,7 +2,11 @@
 # Everyday commands: `make typ` and `make check` (see README.md).
 
 SHELL      := /bin/bash
+# the kit and the stock OpenROAD flow where this machine has them, unless the environment names
+# others; exported, so that the sign-off's benches (the flow bench) see them
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := fratail_core fratail_bias fratail_buf
 NETLISTS   := $(CELLS:%=build/%.spice)
