@@ -688,6 +688,25 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   amplitude 0.33544 V before the slots, 0.33917 V after (+1.115%, more than 0.5%)". Cause: a state
   settled at 5 ps is not the steady state at the ISF runs' 2 ps. The settling passes keep 2 ps.
 
+## Sign-off time (issue 7)
+
+- **The wake bench at a 20 ps maximum step (a CPU attempt, rejected).** Both runs at 20 ps (one
+  copy of the project, `signoff sim` at tt code 0): df 8.01 MHz against 0.85 at 10 ps. Cause: the
+  error control cut the two runs' steps below 20 ps unequally, so the trapezoidal rule's frequency
+  error (18.6 MHz in the reference, 11.5 in the woken run) no longer cancelled in df; and the CPU
+  time fell by a fifth only. The wake bench keeps 10 ps.
+- **The tune bench's measuring pass at 2 ps** took most of its time. Fix: 5 ps with the
+  (wh)²/12 correction; every point 0.13 to 0.22 MHz above the 2 ps run's, which is that run's own
+  uncorrected error (doc/benches.md, time steps); tt 78 s of wall time against 178.
+- **The ISF probes took 19 s of each reference run** (a `let` and a `print` for each of about
+  7,600 values, every `let` a new vector in the plot). Fix: one print of every vector a slot, the
+  same values to the last digit (6 s).
+- **The shaping bench, one process of 700 s dispatched last, set the sign-off's end.** Fix: its
+  two estimates run side by side once the shaped tail current is known, and the plain tail's
+  first settle beside the shaped one; the same figures in 459 s of wall time (doc/benches.md).
+  Two decks it had shared (st_names) now carry the estimate's tag, so the two processes do not
+  write the same file.
+
 ## Attempts on the limits still missed (issue 6)
 
 - **wake_frequency (limit 1 MHz), six recorded attempts on the extracted or schematic macro:**
