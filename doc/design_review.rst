@@ -5,7 +5,7 @@ fratail design review table
 Each finding of "fratail — design review of the plan" (R1 to R14), each case of the second
 review of the plan (cases 1 to 4) and each finding of its second review (S1 to S10): the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
-status. Figures come from the final sign-off run of issue 6 (`.ci/run` on a clean clone of the design commit, named in the README) unless a row names
+status. Figures come from the CI run of 19d2a26 (`.ci/run` on a clean clone, named in the README) unless a row names
 another run; "extracted" means the drawn core's capacitance extraction, "schematic" the xschem
 netlists. Severity: *serious* (a binding row fails without the fix), *bench* (a figure is wrong
 without it), *budget* (a plan budget or CI time).
@@ -172,7 +172,7 @@ Second review (S1 to S10)
      - serious
      - the ``sequences`` bench and its row; every bench starts in the sequencer's sleep state; the bias's entries mended
      - project row sleep_entry_stress; device_stress
-     - fixed: sleep_entry_stress and device_stress met (1.9587 V and 1.9800 V at worst)
+     - fixed: sleep_entry_stress and device_stress met (1.9587 V and 1.9800 V at worst); the sequences bench also makes a 10 ns PD glitch while awake (issue 7): 1.922 V at ff_cold, the restart's overshoot
    * - S3
      - the VBN buffer has no stability check
      - serious
@@ -184,13 +184,13 @@ Second review (S1 to S10)
      - serious
      - fratail_seq's ready: high on the 31st gated REFCLK edge after PD falls, cleared at once by PD (doc/sequencer.md)
      - ``seq`` bench (row seq_bench: READY's timing, REFCLK absent or late, glitches), fault seq_ready_with_fc
-     - partly: the logic and its bench are built (failures = 0); the macro's READY pin and the wake bench's ready_ns are not (signoff/pending ready)
+     - fixed: the logic and its bench (failures = 0); the macro's READY pin, 10 fF in every bench that holds the macro; the wake bench's ready_ns 938.8 ns at every point (project row ready_time, limit 1000 ns) and the amplitude 10 ns before READY within 0.48% of steady (project row ready_amplitude, limit 10%)
    * - S5
      - the sign-off does not fit a 2-core CI
      - budget
      - shorter wake runs, 10 ps where a half-step run agrees, sequences bench, merged extraction, tune search that jumps; KLU in every transient, 1 ns noise samples, pd at 50 ps, tune's pass 1 at 10 ps
      - CI's log; README's per-bench CPU
-     - partly: CI took 1634 s on 8 cores on be07ad6 (1797, 1902 and 1822 s in the three runs before; 2543 s before KLU, 1 ns noise samples and the other cuts); per-bench CPU in the README, shaping, pnoise and tune over their budget (signoff/pending, bench-cpu)
+     - fixed for 8 cores: CI took 1453 s on 19d2a26 with the model, the flow and the gate-level pd added (1596 to 1902 s in issue 6's runs; 2543 s before KLU, 1 ns noise samples and the other cuts), after tune's measuring pass at 5 ps corrected, the ISF probes in one print a slot and the shaping bench's two estimates side by side; per-bench CPU in the README; shaping, pnoise and pd over their budget a run (signoff/pending, bench-cpu)
    * - S6
      - ideal sources on the pins
      - bench
@@ -212,9 +212,9 @@ Second review (S1 to S10)
    * - S9
      - a linear tuning law cannot meet 0.5%
      - serious
-     - next issue (the model's S-shaped law)
-     - model_agreement (not built)
-     - open: signoff/pending model_agreement
+     - the model's tuning law: an LC law whose varactor C-V is a tanh in VTUNE, fitted at each corner to the band edges, the mid-range frequency and Kvco (model/fratail_vco.va, scripts/model.tcl)
+     - ``model`` bench, row model_agreement at every corner
+     - fixed: model_agreement met, worst 0.165% at ff_hot (limit 0.5%); a straight line through the band edges would miss by 0.94 to 1.37%
    * - S10
      - the VBN buffer's offset eats the release budget
      - serious

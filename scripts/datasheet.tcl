@@ -622,7 +622,7 @@ set cmd "tclsh scripts/datasheet.tcl $run_arg \"$name\""
 set src "run \"$name\""
 set kw {tt typical ss_cold "slow, cold" ss_hot "slow, hot" ff_cold "fast, cold" ff_hot "fast, hot"}
 
-out "# fratail: 2.4 GHz LC VCO hard macro on SKY130, datasheet (first cut)"
+out "# fratail: 2.4 GHz LC VCO hard macro on SKY130, datasheet"
 out ""
 out "Generated, not written by hand: `$cmd` (`make datasheet`) wrote this page and its plots from"
 out "the sign-off run \"$name\" (its `spec/values.csv`, `spec/table.md`, `report.json` and the"
@@ -775,7 +775,11 @@ if {[llength $misses]} {
     }
     out ""
 }
-out "Rows not measured in this run (section 9): [join $notmeas {, }]."
+if {[llength $notmeas]} {
+    out "Rows not measured in this run (section 9): [join $notmeas {, }]."
+} else {
+    out "Every row of the specification was measured in this run."
+}
 out ""
 
 # 4
@@ -925,6 +929,20 @@ tab {Row Limit Worst Status} $prow
 if {[dict exists $pending seq-sleep-current]} {
     out "The power-down current leaves out the sequencer: [dict get $pending seq-sleep-current]."
     out ""
+} else {
+    set srow {}
+    foreach code {0 15} {
+        set log [file join [bench_dir pd ff_hot_code_$code] command.log]
+        set fd [figs $log]
+        set tot [fig $fd idd_ua $log]; set mac [fig $fd idd_macro_ua $log]; set sq [fig $fd idd_seq_ua $log]
+        if {abs($mac + $sq - $tot) > 1e-4 * max($tot, 1e-3)} { fail "$log: idd_macro_ua + idd_seq_ua is not idd_ua" }
+        lappend srow [list ff_hot $code [fmt $mac] [fmt $sq] [fmt $tot]]
+    }
+    out "The power-down current is the sum of two decks of the pd bench: the macro with the sequencer's RTL,"
+    out "asleep after PD rose from the running oscillator, and the sequencer's gate-level netlist from its"
+    out "OpenROAD flow on the kit's transistor cells, asleep with REFCLK running ($src, $view):"
+    out ""
+    tab {Corner Code "Macro (uA)" "Sequencer (uA)" "pd current (uA)"} $srow
 }
 
 # 8
@@ -976,20 +994,25 @@ out ""
 # 9
 out "## 9. Not built yet"
 out ""
-out "These parts of the specification are open, each with the reason that the pending list of the"
-out "run's checkout gives:"
-out ""
+set items {}
 foreach n $notmeas {
     set key fratail:spec:$n
     if {![dict exists $pending $key]} { fail "row $n is not measured but $key is not in the run's signoff/pending" }
-    out "- $n: [dict get $pending $key]."
+    lappend items "- $n: [dict get $pending $key]."
 }
 # the project's own rows (keys with no colon) that name a part not built
-set nb 0
 dict for {k r} $pending {
-    if {[string first : $k] < 0 && [string match "not built*" $r]} { out "- $k: $r."; incr nb }
+    if {[string first : $k] < 0 && [string match "not built*" $r]} { lappend items "- $k: $r." }
 }
-if {!$nb && ![llength $notmeas]} { out "Every part of the specification is built: the run's pending list names none." }
+if {[llength $items]} {
+    out "These parts of the specification are open, each with the reason that the pending list of the"
+    out "run's checkout gives:"
+    out ""
+    foreach i $items { out $i }
+} else {
+    out "None: every row of the specification was measured in this run, and the pending list of the"
+    out "run's checkout names no part not built."
+}
 
 # ---------------------------------------------------------------------------- write
 

@@ -8,9 +8,12 @@ buffer into the divider and a small sequencer that wakes it from PD within 1 us 
 Every block is transistors; the core is drawn (a Magic Tcl script) and every bench simulates
 its capacitance extraction, with the bias, the buffer and the sequencer's RTL around it, at five
 corners and over mismatch. The sequencer's logic has READY, its own self-checking bench and a
-reset test in Icarus; the datasheet (`doc/datasheet.md`) is generated from a named sign-off
-run. The model of the macro, the macro's READY pin, the sequencer's OpenROAD flow and two of the
-datasheet's curves are not built yet (`signoff/pending`).
+reset test in Icarus, and runs through the kit's stock OpenROAD flow, whose gate-level netlist
+runs on the kit's transistor cells in the power-down bench; the macro has its READY pin; a
+Verilog-A model of the macro (OpenVAF) is fitted and checked against the transistors at every
+corner; the datasheet (`doc/datasheet.md`) is generated from a named sign-off run. One row of
+the specification is missed (wake_frequency at the slow corners, and over mismatch:
+`signoff/pending`).
 
 ```
                   VDD (centre tap)
@@ -41,63 +44,70 @@ datasheet's curves are not built yet (`signoff/pending`).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit be07ad6, with an
-empty HOME, on 8 cores: `make check` ran the tcltest cases (21 passed, 0 failed), `signoff run
-signoff/fratail.toml` (SIGNOFF OPEN) and beside it `signoff run signoff/fratail_core.toml`
-(SIGNOFF OPEN), in 1634 s of wall time. The run of its design commit f98ad5d, in 1822 s, gave
-the same figures: the datasheet written from each run differs only in the run's name. Every bench simulated the drawn core's capacitance
-extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the buffer and
-the sequencer's RTL as schematics: "extracted" below (the sign-off's own table says "on the
-schematic" for the bias and the buffer). Met means at every corner and point of the row.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 19d2a26, with an
+empty HOME, on 8 cores: `make check` ran the tcltest cases (42 passed, 0 failed), `signoff run
+signoff/fratail.toml` (SIGNOFF OPEN) and beside it the sequencer's flow and `signoff run
+signoff/fratail_core.toml` (SIGNOFF OPEN), in 1453 s of wall time. The commits after it change
+documents and the pending list's wording only. Every bench simulated the drawn core's
+capacitance extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the
+buffer and the sequencer's RTL as schematics: "extracted" below (the sign-off's own table says
+"on the schematic" for the bias and the buffer). Met means at every corner and point of the row.
 
 | Row (specification) | Limit | Worst figure, where (extracted) | Status |
 |---|---|---|---|
-| tune_cover: one code covers 2400-2480 MHz over VTUNE 0.3-1.2 V | ≥ 0 MHz | 25.55 MHz at ss_cold; tt 43.66, ss_hot 28.83, ff_cold 47.58, ff_hot 43.12 | met |
-| band_typical (tt) | ≥ 0 MHz | 43.66 MHz (code 9) | met |
+| tune_cover: one code covers 2400-2480 MHz over VTUNE 0.3-1.2 V | ≥ 0 MHz | 25.74 MHz at ss_cold; tt 43.52, ss_hot 28.70, ff_cold 47.79, ff_hot 42.98 | met |
+| band_typical (tt) | ≥ 0 MHz | 43.52 MHz (code 9) | met |
 | pnoise_1m at 1 MHz | ≤ -110 dBc/Hz | -110.51 at ff_cold; tt -115.61, ss_cold -113.15, ss_hot -116.00, ff_hot -112.28 | met |
 | wake_amplitude, 1 us after PD falls | ≤ 10 % | 0.48 % at ff_hot code 15 | met |
 | device_stress | ≤ 1.98 V | 1.9800 V at ff_cold and ff_hot code 15 (rail-gated devices at exactly VDD); 1.9586 V at ff_hot code 0 | met |
 | wake_frequency, 2 us after PD falls | ≤ 1 MHz | 2.42 MHz at ss_cold code 0, 1.76 code 15; ss_hot 1.50 and 1.09; tt 0.85, 0.61; ff 0.12-0.20 | missed |
-| buffer_swing | ≥ 400 mVpp | 689.1 mVpp at ff_hot | met |
+| buffer_swing | ≥ 400 mVpp | 688.2 mVpp at ff_hot | met |
 | supply_power at tt | ≤ 17 mW | 10.54 mW (code 0), 10.17 (code 15) | met |
-| pd_current at ff_hot | ≤ 2 uA | 0.783 uA (the sequencer's share not included, R11) | met |
+| pd_current at ff_hot | ≤ 2 uA | 1.078 uA: the macro 0.783 and the sequencer's gate-level netlist 0.295 (R11) | met |
 | loop_stability | ≥ 45 deg | 91.56 deg at ff_hot; tt 99.06, ss_cold 130.68, ss_hot 99.87, ff_cold 98.99 | met |
 | wake_amplitude_mc (10 samples) | mean + 3 sigma ≤ 10 % | 0.33 % | met |
 | device_stress_mc (10 samples) | ≤ 1.98 V | 1.80 V | met |
-| wake_frequency_mc (10 samples) | mean + 3 sigma ≤ 1 MHz | 1.134 MHz | missed |
-| pd_current_mc (15 samples at each of codes 0 and 15) | ≤ 2 uA | 0.793 uA | met |
+| wake_frequency_mc (10 samples) | mean + 3 sigma ≤ 1 MHz | 1.122 MHz | missed |
+| pd_current_mc (15 samples at each of codes 0 and 15) | ≤ 2 uA | 1.100 uA | met |
+| model_agreement (the Verilog-A model against transistors, five VTUNE points) | ≤ 0.5 % | 0.165 % at ff_hot; tt 0.091, ss_cold 0.082, ss_hot 0.036, ff_cold 0.161 | met |
 | seq_bench (the sequencer's Icarus bench) | 0 failures | 0 | met |
 | seq_reset (power-on and PD-fall unknowns) | 0 | 0 | met |
-| model_agreement, seq_route, seq_setup_slack, seq_hold_slack | | not built | open |
+| seq_route (the OpenROAD flow's routing, antenna and DRC violations) | 0 | 0 | met |
+| seq_setup_slack (slow corner, 5% derate) | ≥ 0 ns | 2.987 ns | met |
+| seq_hold_slack (fast corner, 5% derate) | ≥ 0 ns | 0.166 ns | met |
 | pnoise_typical (stretch) | ≤ -117 dBc/Hz | -115.61 at tt | missed |
 | shaping_gain (stretch) | ≥ 3 dB | 4.59 dB at tt | met |
 | core_amplitude (fratail_core.toml: the extracted core alone) | ≥ 0.45 V | 0.540 V at tt, 0.564 ss_cold, 0.551 ff_hot | met |
 
 The project's rows: wake_ref_steady met (worst 0.043 MHz at ff_hot code 0, limit 0.1);
 pnoise_phases met (worst 0.31% at ff_cold, limit 2%); sleep_entry_stress met (1.9587 V at ff_hot,
-1.9523 V at ff_cold); pd_fc_order met. The four planted faults of `signoff/fratail.toml`
-(varactors a quarter of their size, caught by band_typical; the IBIAS diversion switch on EN,
-caught by pd_current; the ISF charge doubled, caught by `make test`; READY released with FC,
-caught by seq_bench) and the layout fault of `signoff/fratail_core.toml` (the TP strap's via,
-caught by lvs) were all caught. The drawn core: 149.9 x 148.05 um (22193 um2), KLayout DRC
-clean, LVS matched, Magic DRC clean but for licon.16 on the 168 varactor fingers, a fault of the
-kit's Magic deck (signoff/pending, a 'tool:' row).
+1.9523 V at ff_cold, now with a PD glitch while awake in the sequences bench: 1.908 and 1.922 V
+for that part); pd_fc_order met; ready_amplitude met (0.48% at ff_hot code 15, limit 10%: READY
+rises with the amplitude settled) and ready_time met (938.8 ns, limit 1000 ns). The four planted
+faults of `signoff/fratail.toml` (varactors a quarter of their size, caught by band_typical; the
+IBIAS diversion switch that never closes, caught by pd_current; the ISF charge doubled, caught by
+`make test`; READY released with FC, caught by seq_bench) and the layout fault of
+`signoff/fratail_core.toml` (the TP strap's via, caught by lvs) were all caught; the core's
+configuration also found the committed gate-level view equal to the flow's rebuild. The drawn
+core: 149.9 x 148.05 um (22193 um2), KLayout DRC clean, LVS matched, Magic DRC clean but for
+licon.16 on the 168 varactor fingers, a fault of the kit's Magic deck (signoff/pending, a
+'tool:' row).
 
 At tt (same run, VTUNE 0.75 V): code 0 runs 2646.8 MHz with 678 mV peak differential and
-5.86 mA from VDD, code 15 2326.9 MHz, 466 mV, 5.65 mA. Wake residuals at FC release (code 0):
-VBN within 0.20%, VDC within 0.75% (ff_cold; budget 0.5%), VVB -11.8 mV at ss_cold and +6.9 mV
-at ss_hot (budget 2 mV), V1 -6.9 mV at ss_cold (budget 2 mV): the cause of the wake_frequency
-misses (doc/failures.md).
+5.86 mA from VDD, code 15 2326.9 MHz, 466 mV, 5.65 mA; Kvco 363 MHz/V at code 9 (the model
+bench). READY rises 938.8 ns after PD falls. Wake residuals at FC release (code 0): VBN within
+0.20%, VDC within 0.75% (ff_cold; budget 0.5%), VVB -11.8 mV at ss_cold and +6.9 mV at ss_hot
+(budget 2 mV), V1 -6.9 mV at ss_cold (budget 2 mV): the cause of the wake_frequency misses
+(doc/failures.md).
 
-Time in that run, one ngspice thread a run, 8 at once (the plan's budget a run in brackets): wake
-154-179 CPU-s a point (270), pnoise 290-388 CPU-s (360), shaping 630 CPU-s (600), sequences 61-62
-CPU-s (120), as the benches print it; from the run folders' times, wall time a run with 8 at
-once: tune 167-262 s (180 CPU-s), pd 22-30 s (30), stability 2-5 s (60). The macro's spec check
-took 1522 s and its faults 103 s; the core's configuration ran beside it (its spec check 218 s).
-CI took 1634 s against the 30-minute target. The same sign-off has run from 1634 to 1902 s on
-this machine: 1797 s on 3ee7597, 1902 s on 62737bd, 1822 s on f98ad5d (the same design as
-be07ad6). Shaping, one run of about 11 minutes, is dispatched last (about 890 s in here, 1040 s
-in the slowest runs), so the margin rests on it (signoff/pending, bench-cpu).
+Time in that run, one ngspice thread a run, 8 at once (the plan's budget a run in brackets), as
+the benches print it: wake 170-205 CPU-s a point (270), pnoise 325-421 CPU-s (360), shaping 647
+CPU-s in two processes, 419 s of wall time (600 CPU-s), model 133-141 CPU-s (180), sequences
+82-91 CPU-s (120), pd 28-38 CPU-s with both decks (30); from the run folders' times, wall time a
+run with 8 at once: tune 77-136 s (180 CPU-s), stability 2-4 s (60), the flow 72 s (with the
+sequencer's bench, 600). The macro's spec check took 1380 s and its faults 65 s; shaping was
+dispatched 960 s in. CI took 1453 s against the 30-minute target (issue 6's runs of the same
+sign-off before this issue's cuts: 1596 to 1902 s).
 
 ## Use
 
@@ -111,8 +121,8 @@ rows), `make core-post` (the benches on the extracted core, as the sign-off runs
 `make pnoise CORNER=name`, `make netlist`, `make test`, `make core-plot` (the layout's PNG, with
 the klayout module of `$PYTHON_EXE`), `make seq` (the sequencer's bench and reset test in
 Icarus, then its OpenROAD flow), `make flow` (the flow alone: doc/sequencer.md), `make datasheet RUN=build/signoff/fratail NAME="run name"` (the datasheet from one
-sign-off run; its plots need gnuplot, Debian's gnuplot-nox). `make model` is not built yet and
-says so.
+sign-off run; its plots need gnuplot, Debian's gnuplot-nox), `make model CORNER=name` (the
+model's bench at one corner).
 
 The project needs `signoff`, the sign-off command on this machine (`signoff help`): it judges
 every row of the specification at every corner and over mismatch from the benches, and the
