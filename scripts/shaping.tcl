@@ -80,6 +80,17 @@ proc sh::tail {ctx code name {from {}}} {
 # the part's context and arguments, OUT its result (Tcl lists). Its printed lines go to
 # NAME.out in the run's folder and are copied into the bench's output when it ends.
 set sh::self [file normalize [info script]]
+# the parts running now (their channels); a failure of the bench ends them first, so that no part
+# goes on simulating after the bench has failed
+set sh::running {}
+rename pn::fail pn::fail_now
+set pn::bench shaping
+proc pn::fail {msg} {
+    foreach ch $sh::running {
+        foreach p [pid $ch] { catch {exec pkill -P $p}; catch {exec kill $p} }
+    }
+    pn::fail_now $msg
+}
 
 # spawn CTX NAME ARGS: start part NAME; returns the handle that await waits on.
 proc sh::spawn {ctx name args} {
@@ -88,6 +99,7 @@ proc sh::spawn {ctx name args} {
     pn::writefile [file join $dir $name.in] [list $ctx {*}$args]
     set log [file join $dir $name.out]
     set ch [open |[list [info nameofexecutable] $self --part $name [file join $dir $name.in] [file join $dir $name.res] >& $log] w]
+    lappend sh::running $ch
     return [list $ch $dir $name]
 }
 
@@ -95,6 +107,7 @@ proc sh::spawn {ctx name args} {
 proc sh::await {h} {
     lassign $h ch dir name
     set rc [catch {close $ch} err]
+    set sh::running [lsearch -all -inline -not -exact $sh::running $ch]
     set out [pn::readfile [file join $dir $name.out]]
     puts -nonewline $out
     if {$rc} { pn::fail "part $name failed: [string trim [lindex [split [string trim $out] \n] end]]" }
