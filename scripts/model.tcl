@@ -37,10 +37,9 @@ namespace eval md {
     variable bank_codes {0 1 2 4 8}
     # settled: the frequency over the window's two halves within this (%)
     variable settle_tol_pct 0.01
-    # the growth run: 4.5 fC across the tank from the awake operating point; the envelope's
+    # the growth run: from the awake operating point and a kT/C-sized start; the envelope's
     # half-cycle peaks from 2% to 20% of the running amplitude are fitted
     variable grow_len 25e-9
-    variable grow_kick "PWL(0 0 10p 50u 100p 50u 110p 0)"
     variable grow_band {0.02 0.2}
     # the model's runs: step, length, window (s); its frequency must match its law within this (%)
     variable md_step 5e-12
@@ -225,7 +224,7 @@ proc md::hold {ctx release} {
 }
 
 # point CTX CODE VT NAME: the transistors' settled frequency at VTUNE VT. Pass 1 from the awake
-# operating point and the kick, the bias's outputs and VTUNE held, gives the slow nets' averages;
+# operating point and the phase-noise bench's kick, the bias's outputs and VTUNE held, gives the slow nets' averages;
 # pass 2 (pn::frequency) starts G1 G2 and VDC there and V1 V2 as far the other way about their
 # operating point, as the tune bench does. Returns a dict: f (Hz), a (tank peak, V), aout and vcm
 # (OUTP - OUTN peak, their mean, V), df_pct (frequency over the window's two halves).
@@ -267,11 +266,14 @@ proc md::point {ctx code vt name} {
 }
 
 # growth CTX CODE A: the envelope's growth time constant (s) at mid-range, from the awake
-# operating point and a small kick (grow_kick); A the running tank amplitude
+# operating point and a kT/C-sized start; A the running tank amplitude
 proc md::growth {ctx code a} {
-    variable vmid; variable grow_len; variable grow_kick
+    variable vmid; variable grow_len
     set pn::vtune $vmid
-    set deck "[pn::circuit $ctx $code 0 1]Ikick tn tp $grow_kick\n.control\nset num_threads=1\nsave v(tp) v(tn)\n"
+    # the start at the tank's kT/C noise, no larger: the growth is measured from where a wake
+    # starts it (the frequency runs keep the phase-noise bench's kick: doc/benches.md, model)
+    dict set ctx start ktc
+    set deck "[pn::circuit $ctx $code 1 1].control\nset num_threads=1\nsave v(tp) v(tn)\n"
     append deck "tran 1.000e-11 [format %.4e $grow_len] 0 1.000e-11\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata growth.txt v(tp) v(tn)\n.endc\n.end\n"
     pn::run $ctx $deck growth
     set w [isf::read_table [file join [dict get $ctx dir] growth.txt]]

@@ -357,7 +357,13 @@ proc pn::circuit {ctx code {kick 1} {tran 0}} {
     append c "Vtune vtune_s 0 $vtune\nRtune vtune_s vtune 10k noisy=0\nCtune vtune 0 5p\n"
     append c "Vbias vbsup 0 1.8\nIbias vbsup ibias 50u\n"
     append c "Coutp outp 0 50f\nCoutn outn 0 50f\n"
-    if {$kick} {
+    if {$kick && [dict exists $ctx start] && [dict get $ctx start] eq "ktc"} {
+        # start-up at the tank's kT/C noise, no larger (a bench other than pnoise and shaping may
+        # not kick the tank harder): 94 aC from TN to TP, 44 uV across the tank's 2.13 pF
+        # differential (2 nH at 2.44 GHz), sqrt(kT/C) at 300 K; a charge, not a running noise
+        # source, so that the measured window carries no added noise
+        append c "Ikick tn tp PWL(0 0 10p 0.9u 100p 0.9u 110p 0)\n"
+    } elseif {$kick} {
         # start-up: 0.5 pC from TN to TP, near the running swing (pnoise judges no wake time)
         append c "Ikick tn tp PWL(0 0 10p 5m 100p 5m 110p 0)\n"
     }

@@ -318,6 +318,14 @@ compiled model, before any transistor run.
   wide). Continuous time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
 - Code: the code search of the phase-noise bench (pn::search: 40 ns runs at VTUNE 0.75 V from the
   awake operating point and the kick, nearest 2440 MHz).
+- The kick: the frequency runs (code, points) start the tank with the phase-noise bench's 0.5 pC,
+  near its running swing, since they read steady frequency and judge no wake time; this is a
+  departure from the plan, which allows the kick in the phase-noise bench alone (signoff/pending,
+  model-kick). Started at the tank's kT/C instead (94 aC, or its 4kT/R noise running throughout;
+  issue 7, `signoff sim` at all five corners, pass 2 measured over 30-60 or 40-80 ns), two to four
+  corners of five failed the bench's own settling check each time: the frequency over the
+  window's halves differed by 0.0101 to 0.0145% (limit 0.01%), the slow nodes disturbed by the
+  tank's growth from small swing (doc/failures.md). The growth run alone starts at kT/C (below).
 - Transistor points: at the code, VTUNE 0.3, 0.525, 0.75, 0.975, 1.2 V (the row's) and 0.7, 0.8 V
   (Kvco); at 0.75 V, codes 0, 1, 2, 4 and 8 (the bank's branches). Each point is two runs on
   pn::circuit (VTUNE through 10 kohm and 5 pF). Pass 1 (40 ns at 10 ps from the awake operating
@@ -350,8 +358,8 @@ compiled model, before any transistor run.
   and the other codes take the code's C-V). (A single step c_u from the search's codes missed code
   0 by 0.6% at tt: doc/failures.md.)
 - amp and vcm: OUTP - OUTN's peak over 45-60 ns and the outputs' mean over 30-60 ns at 0.75 V.
-- tau: a 25 ns run at 10 ps from the awake operating point with a 4.5 fC kick across the tank
-  (about a hundredth of the phase-noise bench's kick): the peaks of |TP - TN| between its
+- tau: a 25 ns run at 10 ps from the awake operating point with 94 aC across the tank, 44 uV on
+  its 2.13 pF differential, its kT/C noise and no more (pn::circuit with start ktc): the peaks of |TP - TN| between its
   crossings, those from 2% to 20% of the running tank amplitude, fitted as exp(t/tau) on their
   log. It is the growth with the bias on; the wake bench's bias start-up and fast-charge window,
   and the slow settling of the swing through Rdc and Cdc (the tank overshoots to 0.80 V and

@@ -751,6 +751,16 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   branches c_b0..c_b3 from settled runs at codes 0, 1, 2, 4 and 8; the model meets those codes
   within bank_err_pct (0.011% at tt, 0.145% at ss_cold, 0.345% at ff_cold: the branches do not
   add exactly at large swing, which a bank linear in its bits cannot follow).
+- **The model bench's transistor runs from a kT/C start (rejected; the review's rule on kicks).**
+  In place of the 0.5 pC kick (`signoff sim` at all five corners each time): the start-up noise
+  (4kT/R, running throughout) with pass 2 measured over 30-60 ns, three corners of five stopped on
+  the bench's settling check (tt 0.0104%, ff_cold 0.0145%: the frequency over the window's halves,
+  limit 0.01%); the same over 40-80 ns, two (tt 0.0119%, ff_cold 0.0115%); 94 aC across the tank
+  (its kT/C, 44 uV) over 40-80 ns, four (0.0101 to 0.0130%; ss_hot alone passed). Cause: from small swing the tank
+  overshoots as it grows and the slow nodes (G1 G2 through Cdc, V1 V2) carry that into the
+  window; a longer window would take the bench past its 3 CPU-minute budget. Kept: the kick for
+  the frequency runs (a departure on signoff/pending, model-kick); the growth run, whose start
+  level is what a wake sees, now starts at kT/C (tau as before: tt 1.100, ff_cold 0.659 ns).
 - **Shorter runs for the bank's codes (a CPU attempt, rejected).** Pass 1 of 25 ns and pass 2 of
   2 x 15 ns (holds released at 12 ns) read codes 0 to 8 at ss_cold 0.5 to 0.75 MHz (0.02 to
   0.03%) below the full-length runs, their halves 0.005% apart. Cause: the slow nets still moving
