@@ -68,7 +68,7 @@ typ: $(VIEWS)
 
 # Every bench at every corner of its rows, mismatch rows left out, on the schematics (the
 # core's too).
-BENCHES    := tune wake pd sequences stability pnoise
+BENCHES    := tune wake pd sequences stability pnoise model
 corners: $(VIEWS)
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 --schematic --out build/signoff/corners
 

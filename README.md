@@ -48,9 +48,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 19
 empty HOME, on 8 cores: `make check` ran the tcltest cases (42 passed, 0 failed), `signoff run
 signoff/fratail.toml` (SIGNOFF OPEN) and beside it the sequencer's flow and `signoff run
 signoff/fratail_core.toml` (SIGNOFF OPEN), in 1453 s of wall time. The commits after it change
-documents, the pending list's wording and the shaping bench's failure path only (a part still
-running is ended when the bench fails); the run of 7eb48bd gave the same values to the last digit
-in 1572 s. Every bench simulated the drawn core's
+documents, the pending list's wording, the shaping bench's failure path (a part still running
+is ended when the bench fails) and the model bench's growth run, which now starts at the tank's
+kT/C (tau within 0.6% of the run's: `signoff sim` at the five corners, the other model figures
+unchanged); the runs of 7eb48bd and c78804f gave the same values to the last digit in 1572 and
+1497 s. Every bench simulated the drawn core's
 capacitance extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the
 buffer and the sequencer's RTL as schematics: "extracted" below (the sign-off's own table says
 "on the schematic" for the bias and the buffer). Met means at every corner and point of the row.
@@ -108,7 +110,7 @@ CPU-s in two processes, 419 s of wall time (600 CPU-s), model 133-141 CPU-s (180
 82-91 CPU-s (120), pd 28-38 CPU-s with both decks (30); from the run folders' times, wall time a
 run with 8 at once: tune 77-136 s (180 CPU-s), stability 2-4 s (60), the flow 72 s (with the
 sequencer's bench, 600). The macro's spec check took 1380 s and its faults 65 s; shaping was
-dispatched 960 s in. CI took 1453 s against the 30-minute target, 1572 s on 7eb48bd (issue 6's runs of the same
+dispatched 960 s in. CI took 1453 s against the 30-minute target, 1572 s on 7eb48bd and 1497 s on c78804f (issue 6's runs of the same
 sign-off before this issue's cuts: 1596 to 1902 s).
 
 ## Use

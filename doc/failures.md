@@ -706,6 +706,10 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   first settle beside the shaped one; the same figures in 459 s of wall time (doc/benches.md).
   Two decks it had shared (st_names) now carry the estimate's tag, so the two processes do not
   write the same file.
+  Its first run stopped at once: "can't read output from command: standard output was
+  redirected" (a part opened as a pipe for reading, its output sent to a file). Fix: the part is
+  opened for writing, which Tcl allows with the output redirected; closing it still waits for it
+  and reports its exit status.
 
 ## Attempts on the limits still missed (issue 6)
 
