@@ -22,7 +22,7 @@ the macro's netlist has today.
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V; the inductor's centre tap | yes |
 | VSS | supply | ground | yes |
-| PD | 1.8 V CMOS in | 1 = sleep; asynchronous, powers down without a clock | yes |
+| PD | 1.8 V CMOS in | 1 = sleep; asynchronous, powers down without a clock; must be 1 while VDD rises (no power-on reset) | yes |
 | REFCLK | 1.8 V CMOS in | 32 MHz reference; stopped at the first gate in sleep | yes |
 | B3 B2 B1 B0 | 1.8 V CMOS in | bank code, B3 the MSB (8 units); static while awake | yes |
 | VTUNE | analog in | 0.3 to 1.2 V; higher VTUNE, higher frequency | yes |

@@ -4,7 +4,8 @@
 section 3). REFCLK (`clk`, 32 MHz) passes a latch-based clock gate enabled by `!pd` (the kit's
 sky130_fd_sc_hd__dlclkp after synthesis), so the gated clock carries only whole high phases of
 REFCLK and nothing while PD is high. Every flop is set or cleared asynchronously by `pd`, so sleep
-entry needs no clock.
+entry needs no clock. `pd` is also the only thing that sets or clears them: the sequencer has no
+power-on reset, so PD must be 1 while VDD rises (the datasheet's pin table says so).
 
 ## Outputs against PD and gated edges
 
