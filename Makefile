@@ -102,10 +102,14 @@ check: $(VIEWS)
 	@# it holds the [[rebuilt]] check of the sequencer's gate-level view, which sign-off judges as
 	@# the run starts, so it runs after the flow (make flow, about a minute on one core) has built
 	@# the view (the script itself, not a recursive make, which make -n would run)
+	@# the crossings' configuration (the tune bench at three corners) follows the core's
 	set -o pipefail; { tclsh flow/run.tcl > build/flow.log 2>&1; \
-	  signoff run signoff/fratail_core.toml; } > build/signoff_core.log 2>&1 & core=$$!; \
+	  signoff run signoff/fratail_core.toml > build/signoff_core.log 2>&1; corerc=$$?; \
+	  signoff run signoff/fratail_cross.toml > build/signoff_cross.log 2>&1; crossrc=$$?; \
+	  test $$corerc -eq 0 -a $$crossrc -eq 0; } & side=$$!; \
 	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; main=$$?; \
-	  wait $$core; corerc=$$?; cat build/flow.log build/signoff_core.log; test $$main -eq 0 -a $$corerc -eq 0
+	  wait $$side; siderc=$$?; cat build/flow.log build/signoff_core.log build/signoff_cross.log; \
+	  test $$main -eq 0 -a $$siderc -eq 0
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---- the drawn core: make core (layout/core.mk) -------------------------------------------------
