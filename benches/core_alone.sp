@@ -10,8 +10,8 @@
 * the real one does (fixed levels would not: at ss_cold a fixed VDC of 0.93 V leaves the thick-oxide
 * Mc nearly off). IBIAS 50 uA from its own supply. VBN: the reference diode, nfet_01v8 4/1 at
 * 50 uA (bias M0). VDC: the Mc replica, nfet_g5v0d10v5 8.5/0.5 diode, at 36 uA (bias MPDC/MPR =
-* 14.4/20 of 50 uA). VVB: three res_high_po 1 x 14.9 in parallel at 600 uA (bias MPVB/MPR = 240/20,
-* RF1-3). Ideal current sources stand in for the bias's pfet mirrors (their ratio only).
+* 14.4/20 of 50 uA). VVB: the diode nfet_01v8 160/8 in 16 fingers at 600 uA (bias MVB; MPVB/MPR =
+* 240/20). Ideal current sources stand in for the bias's pfet mirrors (their ratio only).
 * Awake: EN = VDD, ENB = 0, FC = 0, FCB = VDD.
 * The extracted core (about 450 devices, 700 capacitors) runs some 500 steps a second with KLU, so
 * the tank starts from 0.6 V across it instead of growing from kT/C noise for 100 ns: the amplitude
@@ -32,9 +32,7 @@ xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=10.58
 idc ibs vdc 36u
 xmdc vdc vdc 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=8.5 L=0.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 ivb ibs vvb 600u
-xrf1 0 vvb 0 sky130_fd_pr__res_high_po W=1 L=14.9
-xrf2 0 vvb 0 sky130_fd_pr__res_high_po W=1 L=14.9
-xrf3 0 vvb 0 sky130_fd_pr__res_high_po W=1 L=14.9
+xmvb vvb vvb 0 0 sky130_fd_pr__nfet_01v8 W=160 L=8 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 vvt vtune 0 0.75
 ven en 0 {vdd}
 venb enb 0 0

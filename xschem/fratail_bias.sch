@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 540 1010 0 0 {name=l91 sig_type=std_logic lab=YVB}
 C {devices/lab_pin.sym} 540 950 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 980 0 0 {name=l93 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 540 980 0 0 {name=l94 sig_type=std_logic lab=VDD}
-T {VVB branch, 120 reference fingers, 600 uA into RF1 to RF3, drain through the cascode MPVC} 460 1030 0 0 0.2 0.2 {}
+T {VVB branch, 120 reference fingers, 600 uA into the diode MVB, drain through the cascode MPVC} 460 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2120 980 0 0 {name=RFVB W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2120 950 0 0 {name=l107 sig_type=std_logic lab=NVB}
 C {devices/lab_pin.sym} 2120 1010 0 0 {name=l108 sig_type=std_logic lab=VVB}
@@ -146,21 +146,12 @@ C {devices/lab_pin.sym} 220 1270 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 1240 0 0 {name=l114 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 220 1240 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {sleep pull-down on NVB, thick oxide 1/0.5: VVB follows through the bypass and RFVB, so ENB edges reach VVB only through the 50 k filter} 140 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1240 0 0 {name=RF1 W=1 L=14.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1210 0 0 {name=l120 sig_type=std_logic lab=NVB}
-C {devices/lab_pin.sym} 840 1270 0 0 {name=l121 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1240 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {VVB load, unit 1 (1/14.9 each): identical units, so VVB keeps the ratio of the old string} 780 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1160 1240 0 0 {name=RF2 W=1 L=14.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 1210 0 0 {name=l123 sig_type=std_logic lab=NVB}
-C {devices/lab_pin.sym} 1160 1270 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1140 1240 0 0 {name=l125 sig_type=std_logic lab=VSS}
-T {VVB load, unit 2} 1100 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 1240 0 0 {name=RF3 W=1 L=14.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 1210 0 0 {name=l126 sig_type=std_logic lab=NVB}
-C {devices/lab_pin.sym} 1480 1270 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1460 1240 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {VVB load, unit 3} 1420 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1240 0 0 {name=MVB L=8 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1210 0 0 {name=l120 sig_type=std_logic lab=NVB}
+C {devices/lab_pin.sym} 860 1270 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1240 0 0 {name=l122 sig_type=std_logic lab=NVB}
+C {devices/lab_pin.sym} 860 1240 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {VVB load: a diode, 20 fingers of 10/8 at the branch's 600 uA, so VVB is a Vgs (0.94 to 1.02 V at every corner and crossing) and not a current through a resistor, which followed the resistors' absolute value (0.76 to 1.14 V); near its zero-temperature-coefficient point; about 0.4 kohm for the fast charge; flicker at 1 MHz 1.1e-17 V^2/Hz at ff_cold (the resistor string's 1.9e-17)} 780 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1240 0 0 {name=MTVBP L=0.35 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 1270 0 0 {name=l136 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 2460 1210 0 0 {name=l137 sig_type=std_logic lab=NVB}
