@@ -65,7 +65,7 @@ IINJ 0 xdut.xbias.vbo dc 0 ac 0
 IBL vbs ibl 50u
 VFCL fcl 0 0
 VFCBL fcbl 0 {vdd}
-xbl ibl en enb fcl fcbl vbnl vdcl vvbl vbbl vdd 0 fratail_bias
+xbl ibl en enb fcl fcbl vbnl vdcl vvbl vbbl vdd 0 0 0 0 0 bgl3 bgl2 bgl1 bgl0 fratail_bias
 CBNL vbnl 0 10p
 VINL xbl.vbf xbl.vbo dc 0 ac 0
 IINL 0 xbl.vbo dc 0 ac 0

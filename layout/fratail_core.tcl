@@ -26,7 +26,7 @@ array set dev {
   cvq    {cap_mim_m3_1     2.6  2.6   1   1}
   sw     {nfet_01v8        7.5  0.15  2   1}
   mpl    {pfet_g5v0d10v5   1.0  0.5   1   1}
-  mof    {pfet_01v8        1.0  0.15  1   1}
+  mof    {pfet_g5v0d10v5   4.0  0.5   1   1}
 }
 # bank resistors {segment length, segments}: Ra/Rb for bits 0-3, then Rup, Rdn, Rof
 set dev(ra)  {{33.335 3} {33.335 3} {16.667 3} {25.0 1}}
@@ -47,8 +47,8 @@ set ytop 137.3
 #        on FC: one sat at VDD gate to channel in sleep).
 # cnf:   NF's AC ground (MIM, bottom plate on VSS).
 # sw:    bank switches Msw0-3, 15/30/60/120 um at 0.15 as 1/2/4/8 units of 2 x 7.5 um.
-# mpl, mof: the bank's lift pfets: Mpl 1/0.5 thick oxide from ENB (ENB and B on opposite rails in
-#        sleep), Mof 1/0.15 from EN.
+# mpl, mof: the bank's lift pfets, thick oxide (B on the other rail from ENB and EN in sleep): Mpl
+#        1/0.5 from ENB, Mof 4/0.5 from EN.
 # Ra/Rb 100/100/50/25 um, Rup 150, Rdn 30, Rof 27 (0.35 um wide); MIM units 6.2 x 6.2.
 
 # ---- drawing primitives --------------------------------------------------------------------------
@@ -586,7 +586,7 @@ foreach k {0 1 2 3} {
 set ypf 78.0
 foreach k {0 1 2 3} {
   foreach {M R C gnet snet} [list Mpl$k Rup$k [gen [lindex $dev(mpl) 0] w [lindex $dev(mpl) 1] l [lindex $dev(mpl) 2] nf 1 guard 1 topc 0 viagl 100] ENB B$k \
-                                  Mof$k Rof$k [gen pfet_01v8 w [lindex $dev(mof) 1] l [lindex $dev(mof) 2] nf 1 guard 1 topc 0 viagl 100] B$k EN] {
+                                  Mof$k Rof$k [gen [lindex $dev(mof) 0] w [lindex $dev(mof) 1] l [lindex $dev(mof) 2] nf 1 guard 1 topc 0 viagl 100] B$k EN] {
     set q [lindex $rterm($R) 1]
     set xd [cx $q]
     # the drain strip sits under the resistor's far end

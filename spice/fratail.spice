@@ -10,8 +10,9 @@
 * drive EN ENB FC FCB from sources; the macro below drives them from fratail_seq.
 .subckt fratail_vco TP TN VDD VSS B3 B2 B1 B0 VTUNE IBIAS OUTP OUTN EN ENB FC FCB
 xind  TP TN VDD VSS fratail_ind
-xcore TP TN VTUNE B3 B2 B1 B0 VBN VDC VVB EN ENB FC FCB VDD VSS fratail_core
-xbias IBIAS EN ENB FC FCB VBN VDC VVB VBB VDD VSS fratail_bias
+* The bank pins reach the core through the bias's gate as BG3-BG0: B while awake, VSS in sleep.
+xcore TP TN VTUNE BG3 BG2 BG1 BG0 VBN VDC VVB EN ENB FC FCB VDD VSS fratail_core
+xbias IBIAS EN ENB FC FCB VBN VDC VVB VBB VDD VSS B3 B2 B1 B0 BG3 BG2 BG1 BG0 fratail_bias
 xbuf  TP TN VBB OUTP OUTN VDD VSS fratail_buf
 .ends fratail_vco
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {fratail_core: NMOS cross-coupled pair with a shaping tail, MIM-coupled varactors and a 4-bit binary MIM bank. tt: 3.0 mA tail, 2f0 content >= 30% (R1).} 0 -400 0 0 0.2 0.2 {}
 T {Bias contract: VBN = diode nfet_01v8 W=4 L=1 at 50 uA; VDC = 0.93 V at tt (best made by a diode-connected nfet_g5v0d10v5 replica of Mc, so that it tracks Mc's Vt); VVB = 1.00 V.} 0 -370 0 0 0.2 0.2 {}
-T {EN is unused (present as a port). ENB gates the bank-channel lift off in sleep. FC/FCB: the fast-charge switches (FCB low while FC is high) with Rfv bypass Rvb; a MIM from FC to VVB takes back their charge on VVB at FC's release. The Mc gates need no fast charge (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
+T {EN feeds the off bits' channel lift (Mof). ENB gates the on bits' lift (Mpl) off in sleep. FC/FCB: the fast-charge switches (FCB low while FC is high) with Rfv bypass Rvb; a MIM from FC to VVB takes back their charge on VVB at FC's release. The Mc gates need no fast charge (Rdc*C about 42 ns).} 0 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=TN}
 C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=VTUNE}
@@ -392,7 +392,7 @@ mult=1}
 C {devices/lab_pin.sym} 2700 870 0 0 {name=l114 sig_type=std_logic lab=NL0}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l115 sig_type=std_logic lab=NM0}
 C {devices/lab_pin.sym} 2680 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 2760 870 0 0 0.2 0.2 {}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.3 V (0.27 V at tt) so the on switch's Vgs stays below VDD with its ripple (R5); 9 uA from B while awake.} 2760 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 1050 0 0 {name=Mpl0
 L=0.5
 W=1
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 2720 1080 0 0 {name=l117 sig_type=std_logic lab=NL0}
 C {devices/lab_pin.sym} 2720 1020 0 0 {name=l118 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 2680 1050 0 0 {name=l119 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2720 1050 0 0 {name=l120 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 2760 1020 0 0 0.2 0.2 {}
+T {Passes B (the code as the bias gates it: the pin while awake, VSS in sleep) to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails (thin, with the pin on B: 1.9804 V, sequences ff_hot).} 2760 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 0 0 0 {name=Ca1 model=cap_mim_m3_1 W=6.2 L=6.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 -30 0 0 {name=l125 sig_type=std_logic lab=NA1}
 C {devices/lab_pin.sym} 3500 30 0 0 {name=l126 sig_type=std_logic lab=TP}
@@ -478,7 +478,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 870 0 0 {name=l142 sig_type=std_logic lab=NL1}
 C {devices/lab_pin.sym} 3500 930 0 0 {name=l143 sig_type=std_logic lab=NM1}
 C {devices/lab_pin.sym} 3480 900 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 3560 870 0 0 0.2 0.2 {}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.3 V (0.27 V at tt) so the on switch's Vgs stays below VDD with its ripple (R5); 9 uA from B while awake.} 3560 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 1050 0 0 {name=Mpl1
 L=0.5
 W=1
@@ -497,7 +497,7 @@ C {devices/lab_pin.sym} 3520 1080 0 0 {name=l145 sig_type=std_logic lab=NL1}
 C {devices/lab_pin.sym} 3520 1020 0 0 {name=l146 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 3480 1050 0 0 {name=l147 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 3520 1050 0 0 {name=l148 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 3560 1020 0 0 0.2 0.2 {}
+T {Passes B (the code as the bias gates it: the pin while awake, VSS in sleep) to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails (thin, with the pin on B: 1.9804 V, sequences ff_hot).} 3560 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 0 0 0 {name=Ca2 model=cap_mim_m3_1 W=6.2 L=6.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 4300 -30 0 0 {name=l153 sig_type=std_logic lab=NA2}
 C {devices/lab_pin.sym} 4300 30 0 0 {name=l154 sig_type=std_logic lab=TP}
@@ -564,7 +564,7 @@ mult=1}
 C {devices/lab_pin.sym} 4300 870 0 0 {name=l170 sig_type=std_logic lab=NL2}
 C {devices/lab_pin.sym} 4300 930 0 0 {name=l171 sig_type=std_logic lab=NM2}
 C {devices/lab_pin.sym} 4280 900 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 4360 870 0 0 0.2 0.2 {}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.3 V (0.27 V at tt) so the on switch's Vgs stays below VDD with its ripple (R5); 9 uA from B while awake.} 4360 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 1050 0 0 {name=Mpl2
 L=0.5
 W=1
@@ -583,7 +583,7 @@ C {devices/lab_pin.sym} 4320 1080 0 0 {name=l173 sig_type=std_logic lab=NL2}
 C {devices/lab_pin.sym} 4320 1020 0 0 {name=l174 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 4280 1050 0 0 {name=l175 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 4320 1050 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 4360 1020 0 0 0.2 0.2 {}
+T {Passes B (the code as the bias gates it: the pin while awake, VSS in sleep) to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails (thin, with the pin on B: 1.9804 V, sequences ff_hot).} 4360 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 0 0 0 {name=Ca3 model=cap_mim_m3_1 W=6.2 L=6.2 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 5100 -30 0 0 {name=l181 sig_type=std_logic lab=NA3}
 C {devices/lab_pin.sym} 5100 30 0 0 {name=l182 sig_type=std_logic lab=TP}
@@ -650,7 +650,7 @@ mult=1}
 C {devices/lab_pin.sym} 5100 870 0 0 {name=l198 sig_type=std_logic lab=NL3}
 C {devices/lab_pin.sym} 5100 930 0 0 {name=l199 sig_type=std_logic lab=NM3}
 C {devices/lab_pin.sym} 5080 900 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.31 V so the on switch's Vgs stays below VDD with its ripple (R5); 10 uA from B while awake.} 5160 870 0 0 0.2 0.2 {}
+T {On-state lift, 150 kohm: with Rdn (31 kohm), holds the channel near 0.3 V (0.27 V at tt) so the on switch's Vgs stays below VDD with its ripple (R5); 9 uA from B while awake.} 5160 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 1050 0 0 {name=Mpl3
 L=0.5
 W=1
@@ -669,10 +669,10 @@ C {devices/lab_pin.sym} 5120 1080 0 0 {name=l201 sig_type=std_logic lab=NL3}
 C {devices/lab_pin.sym} 5120 1020 0 0 {name=l202 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 5080 1050 0 0 {name=l203 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 5120 1050 0 0 {name=l204 sig_type=std_logic lab=VDD}
-T {Passes B to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails, and B dips below VSS through its 1 kohm drive (thin: 1.9804 V, sequences ff_hot).} 5160 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1500 0 0 {name=Mof0
-L=0.15
-W=1
+T {Passes B (the code as the bias gates it: the pin while awake, VSS in sleep) to the lift only while awake (ENB low): no current in sleep. Thick oxide, 1/0.5 (as strong as a thin 0.42/0.15 at ss_cold): in sleep ENB and B sit on opposite rails (thin, with the pin on B: 1.9804 V, sequences ff_hot).} 5160 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 1500 0 0 {name=Mof0
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -681,14 +681,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 1530 0 0 {name=lo01 sig_type=std_logic lab=NO0}
 C {devices/lab_pin.sym} 2720 1470 0 0 {name=lo02 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2680 1500 0 0 {name=lo03 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 2720 1500 0 0 {name=lo04 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 2760 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 2760 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 1650 0 0 {name=Rof0
 W=0.35
 L=27
@@ -699,9 +699,9 @@ C {devices/lab_pin.sym} 2700 1620 0 0 {name=lo05 sig_type=std_logic lab=NO0}
 C {devices/lab_pin.sym} 2700 1680 0 0 {name=lo06 sig_type=std_logic lab=NM0}
 C {devices/lab_pin.sym} 2680 1650 0 0 {name=lo07 sig_type=std_logic lab=VSS}
 T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 2760 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 1500 0 0 {name=Mof1
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 1500 0 0 {name=Mof1
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -710,14 +710,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3520 1530 0 0 {name=lo11 sig_type=std_logic lab=NO1}
 C {devices/lab_pin.sym} 3520 1470 0 0 {name=lo12 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3480 1500 0 0 {name=lo13 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 3520 1500 0 0 {name=lo14 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 3560 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 3560 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 1650 0 0 {name=Rof1
 W=0.35
 L=27
@@ -728,9 +728,9 @@ C {devices/lab_pin.sym} 3500 1620 0 0 {name=lo15 sig_type=std_logic lab=NO1}
 C {devices/lab_pin.sym} 3500 1680 0 0 {name=lo16 sig_type=std_logic lab=NM1}
 C {devices/lab_pin.sym} 3480 1650 0 0 {name=lo17 sig_type=std_logic lab=VSS}
 T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 3560 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 1500 0 0 {name=Mof2
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 1500 0 0 {name=Mof2
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -739,14 +739,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4320 1530 0 0 {name=lo21 sig_type=std_logic lab=NO2}
 C {devices/lab_pin.sym} 4320 1470 0 0 {name=lo22 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 4280 1500 0 0 {name=lo23 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 4320 1500 0 0 {name=lo24 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 4360 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 4360 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 1650 0 0 {name=Rof2
 W=0.35
 L=27
@@ -757,9 +757,9 @@ C {devices/lab_pin.sym} 4300 1620 0 0 {name=lo25 sig_type=std_logic lab=NO2}
 C {devices/lab_pin.sym} 4300 1680 0 0 {name=lo26 sig_type=std_logic lab=NM2}
 C {devices/lab_pin.sym} 4280 1650 0 0 {name=lo27 sig_type=std_logic lab=VSS}
 T {Off-state lift, about 28 kohm: with Mof against Rdn (31 kohm, same poly, same width) it sets an off channel near VDD/2 (core_osc code 0: 0.87 V at tt, 0.96 V at ff_cold), so the swing through the bank MIM (the off nodes span 0.49 to 1.29 V at tt, 0.49 to 1.47 V at ff_cold) keeps the off switch's junctions reverse biased and its Vgs negative, and the node's peak against the gate (VDD/2 plus the swing) stays under 1.93 V. About 29 uA from VDD a bit, off bits only, awake only.} 4360 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 1500 0 0 {name=Mof3
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 1500 0 0 {name=Mof3
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -768,14 +768,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 5120 1530 0 0 {name=lo31 sig_type=std_logic lab=NO3}
 C {devices/lab_pin.sym} 5120 1470 0 0 {name=lo32 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 5080 1500 0 0 {name=lo33 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 5120 1500 0 0 {name=lo34 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. 1 um: a few kohm on, small beside Rof. Gate and source on rails (B, EN), so it reads exactly VDD gate-source with no ripple, as Mpl does.} 5160 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 5160 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 1650 0 0 {name=Rof3
 W=0.35
 L=27

@@ -10,7 +10,7 @@ VEN en 0 pwl(0 0 2u 0 2.0001u {vdd})
 VENB enb 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0)
 VFC fc 0 pwl(0 {vdd} 2.4u {vdd} 2.4001u 0)
 VFCB fcb 0 pwl(0 0 2.4u 0 2.4001u {vdd})
-xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss fratail_bias
+xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss 0 0 0 0 bg3 bg2 bg1 bg0 fratail_bias
 CBN vbn 0 10p
 CDC vdc 0 4p
 CVB vvb 0 10p

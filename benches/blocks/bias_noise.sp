@@ -12,7 +12,7 @@ VEN en 0 {vdd}
 VENB enb 0 0
 VFC fc 0 0
 VFCB fcb 0 {vdd}
-xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss fratail_bias
+xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss 0 0 0 0 bg3 bg2 bg1 bg0 fratail_bias
 .control
 set pl0 = $curplot
 op

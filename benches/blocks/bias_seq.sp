@@ -36,7 +36,7 @@ REN ens en 1k
 RENB enbs enb 1k
 RFC fcs fc 1k
 RFCB fcbs fcb 1k
-xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss fratail_bias
+xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss 0 0 0 0 bg3 bg2 bg1 bg0 fratail_bias
 CBN vbn 0 10p
 CDC1 vdc 0 2p
 RDCB vdc g1 2k

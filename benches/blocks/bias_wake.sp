@@ -14,7 +14,7 @@ VEN en 0 pwl(0 0 50n 0 50.1n {vdd})
 VENB enb 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 VFC fc 0 pwl(0 {vdd} 394n {vdd} 394.1n 0)
 VFCB fcb 0 pwl(0 0 394n 0 394.1n {vdd})
-xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss fratail_bias
+xdut ibias en enb fc fcb vbn vdc vvb vbb vdd vss 0 0 0 0 bg3 bg2 bg1 bg0 fratail_bias
 CBN vbn 0 10p
 CDC1 vdc 0 2p
 RDCB vdc g1 2k

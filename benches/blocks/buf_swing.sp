@@ -15,7 +15,7 @@ VEN en 0 {vdd}
 VENB enb 0 0
 VFC fc 0 0
 VFCB fcb 0 {vdd}
-xbias ibias en enb fc fcb vbn vdc vvb vbb vddb vss fratail_bias
+xbias ibias en enb fc fcb vbn vdc vvb vbb vddb vss 0 0 0 0 bg3 bg2 bg1 bg0 fratail_bias
 CBN vbn 0 10p
 CDC vdc 0 4p
 CVB vvb 0 10p
