@@ -408,76 +408,48 @@ C {devices/lab_pin.sym} 1460 3890 0 0 {name=l442 sig_type=std_logic lab=FCI}
 C {devices/lab_pin.sym} 1500 3920 0 0 {name=l443 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1500 3890 0 0 {name=l444 sig_type=std_logic lab=VSS}
 T {VDC bypass n half, thick oxide 8/0.5 on FCI (as MTVBN)} 1420 3940 0 0 0.2 0.2 {}
-T {The bank code's gate (issue 14): B3-B0 reach the core as BG3-BG0, passed by a transmission gate while awake and pulled to VSS in sleep, so that no 1.8 V device holds a bank pin: with the pins on the bank switches' gates (Msw, nfet_01v8), a high bit held gate to channel at exactly VDD in sleep, and a 0.18 mV bump on B0 (the sequencer's ENB overshooting VDD through Mpl's gate) read 1.9801 V at ff (gl_edges). Every device here is thick oxide; none carries current in sleep.} 200 4060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 4150 0 0 {name=MBGP3 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {The bank code's gate (issue 14): B3-B0 reach the core as BG3-BG0, passed by a thick pfet while awake and held at VSS by a resistor otherwise, so that no 1.8 V device holds a bank pin: with the pins on the bank switches' gates (Msw, nfet_01v8), a high bit held gate to channel at exactly VDD in sleep, and a 0.18 mV bump on B0 (the sequencer's ENB overshooting VDD through Mpl's gate) read 1.9801 V at ff (gl_edges). Every device here is thick oxide; none carries current in sleep.} 200 4060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 4150 0 0 {name=MBGP3 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 4120 0 0 {name=l601 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 220 4180 0 0 {name=l602 sig_type=std_logic lab=BG3}
 C {devices/lab_pin.sym} 180 4150 0 0 {name=l603 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 220 4150 0 0 {name=l604 sig_type=std_logic lab=VDD}
-T {B3's gate, p half, thick 4/0.5 on ENB: passes a high bit; with the n half about 4 kohm, so the on-lift's 9 uA (Mpl, Rup) leaves BG 34 to 36 mV under B (tt, ss_cold, ff_hot)} 140 4200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 4410 0 0 {name=MBGN3 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 4380 0 0 {name=l605 sig_type=std_logic lab=BG3}
-C {devices/lab_pin.sym} 220 4440 0 0 {name=l606 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 180 4410 0 0 {name=l607 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 220 4410 0 0 {name=l608 sig_type=std_logic lab=VSS}
-T {B3's gate, n half, thick 2/0.5 on EN: passes a low bit, so an off switch's gate is at VSS and the off-lift (Mof) is on} 140 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 4670 0 0 {name=MBGD3 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 4640 0 0 {name=l609 sig_type=std_logic lab=BG3}
-C {devices/lab_pin.sym} 220 4700 0 0 {name=l610 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 4670 0 0 {name=l611 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 220 4670 0 0 {name=l612 sig_type=std_logic lab=VSS}
-T {BG3 to VSS in sleep, thick 1/0.5 on ENB: the bank switches, Mpl and Mof see 0 V there; no current, the gate being open} 140 4720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4150 0 0 {name=MBGP2 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {B3's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG3's current leaves BG a few tens of mV under B} 140 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4150 0 0 {name=MBGP2 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 4120 0 0 {name=l613 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 540 4180 0 0 {name=l614 sig_type=std_logic lab=BG2}
 C {devices/lab_pin.sym} 500 4150 0 0 {name=l615 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 540 4150 0 0 {name=l616 sig_type=std_logic lab=VDD}
-T {B2's gate, p half, thick 4/0.5 on ENB: passes a high bit; with the n half about 4 kohm, so the on-lift's 9 uA (Mpl, Rup) leaves BG 34 to 36 mV under B (tt, ss_cold, ff_hot)} 460 4200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4410 0 0 {name=MBGN2 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 4380 0 0 {name=l617 sig_type=std_logic lab=BG2}
-C {devices/lab_pin.sym} 540 4440 0 0 {name=l618 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 500 4410 0 0 {name=l619 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 540 4410 0 0 {name=l620 sig_type=std_logic lab=VSS}
-T {B2's gate, n half, thick 2/0.5 on EN: passes a low bit, so an off switch's gate is at VSS and the off-lift (Mof) is on} 460 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4670 0 0 {name=MBGD2 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 4640 0 0 {name=l621 sig_type=std_logic lab=BG2}
-C {devices/lab_pin.sym} 540 4700 0 0 {name=l622 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 4670 0 0 {name=l623 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 540 4670 0 0 {name=l624 sig_type=std_logic lab=VSS}
-T {BG2 to VSS in sleep, thick 1/0.5 on ENB: the bank switches, Mpl and Mof see 0 V there; no current, the gate being open} 460 4720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 4150 0 0 {name=MBGP1 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {B2's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG2's current leaves BG a few tens of mV under B} 460 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 4150 0 0 {name=MBGP1 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 860 4120 0 0 {name=l625 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 860 4180 0 0 {name=l626 sig_type=std_logic lab=BG1}
 C {devices/lab_pin.sym} 820 4150 0 0 {name=l627 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 860 4150 0 0 {name=l628 sig_type=std_logic lab=VDD}
-T {B1's gate, p half, thick 4/0.5 on ENB: passes a high bit; with the n half about 4 kohm, so the on-lift's 9 uA (Mpl, Rup) leaves BG 34 to 36 mV under B (tt, ss_cold, ff_hot)} 780 4200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 4410 0 0 {name=MBGN1 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 860 4380 0 0 {name=l629 sig_type=std_logic lab=BG1}
-C {devices/lab_pin.sym} 860 4440 0 0 {name=l630 sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} 820 4410 0 0 {name=l631 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 860 4410 0 0 {name=l632 sig_type=std_logic lab=VSS}
-T {B1's gate, n half, thick 2/0.5 on EN: passes a low bit, so an off switch's gate is at VSS and the off-lift (Mof) is on} 780 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 4670 0 0 {name=MBGD1 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 860 4640 0 0 {name=l633 sig_type=std_logic lab=BG1}
-C {devices/lab_pin.sym} 860 4700 0 0 {name=l634 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 4670 0 0 {name=l635 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 860 4670 0 0 {name=l636 sig_type=std_logic lab=VSS}
-T {BG1 to VSS in sleep, thick 1/0.5 on ENB: the bank switches, Mpl and Mof see 0 V there; no current, the gate being open} 780 4720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 4150 0 0 {name=MBGP0 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {B1's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG1's current leaves BG a few tens of mV under B} 780 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 4150 0 0 {name=MBGP0 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 4120 0 0 {name=l637 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 1180 4180 0 0 {name=l638 sig_type=std_logic lab=BG0}
 C {devices/lab_pin.sym} 1140 4150 0 0 {name=l639 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1180 4150 0 0 {name=l640 sig_type=std_logic lab=VDD}
-T {B0's gate, p half, thick 4/0.5 on ENB: passes a high bit; with the n half about 4 kohm, so the on-lift's 9 uA (Mpl, Rup) leaves BG 34 to 36 mV under B (tt, ss_cold, ff_hot)} 1100 4200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 4410 0 0 {name=MBGN0 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 4380 0 0 {name=l641 sig_type=std_logic lab=BG0}
-C {devices/lab_pin.sym} 1180 4440 0 0 {name=l642 sig_type=std_logic lab=B0}
-C {devices/lab_pin.sym} 1140 4410 0 0 {name=l643 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1180 4410 0 0 {name=l644 sig_type=std_logic lab=VSS}
-T {B0's gate, n half, thick 2/0.5 on EN: passes a low bit, so an off switch's gate is at VSS and the off-lift (Mof) is on} 1100 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 4670 0 0 {name=MBGD0 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 4640 0 0 {name=l645 sig_type=std_logic lab=BG0}
-C {devices/lab_pin.sym} 1180 4700 0 0 {name=l646 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1140 4670 0 0 {name=l647 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1180 4670 0 0 {name=l648 sig_type=std_logic lab=VSS}
-T {BG0 to VSS in sleep, thick 1/0.5 on ENB: the bank switches, Mpl and Mof see 0 V there; no current, the gate being open} 1100 4720 0 0 0.2 0.2 {}
+T {B0's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG0's current leaves BG a few tens of mV under B} 1100 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 4410 0 0 {name=RBG3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 4380 0 0 {name=l701 sig_type=std_logic lab=BG3}
+C {devices/lab_pin.sym} 200 4440 0 0 {name=l702 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 4410 0 0 {name=l703 sig_type=std_logic lab=VSS}
+T {BG3 to VSS, 500 kohm: holds a low bit's gate (the p half passes no low level) and empties BG in sleep, with no current there; 4 uA from a high pin while awake. A thick nfet half and pull-down in its place were fully on with no drain voltage, where the kit gives a negative thermal noise (pnoise, ff_cold)} 140 4460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 4410 0 0 {name=RBG2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 4380 0 0 {name=l704 sig_type=std_logic lab=BG2}
+C {devices/lab_pin.sym} 520 4440 0 0 {name=l705 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 4410 0 0 {name=l706 sig_type=std_logic lab=VSS}
+T {BG2 to VSS, 500 kohm: holds a low bit's gate (the p half passes no low level) and empties BG in sleep, with no current there; 4 uA from a high pin while awake. A thick nfet half and pull-down in its place were fully on with no drain voltage, where the kit gives a negative thermal noise (pnoise, ff_cold)} 460 4460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 4410 0 0 {name=RBG1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 4380 0 0 {name=l707 sig_type=std_logic lab=BG1}
+C {devices/lab_pin.sym} 840 4440 0 0 {name=l708 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 4410 0 0 {name=l709 sig_type=std_logic lab=VSS}
+T {BG1 to VSS, 500 kohm: holds a low bit's gate (the p half passes no low level) and empties BG in sleep, with no current there; 4 uA from a high pin while awake. A thick nfet half and pull-down in its place were fully on with no drain voltage, where the kit gives a negative thermal noise (pnoise, ff_cold)} 780 4460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 4410 0 0 {name=RBG0 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 4380 0 0 {name=l710 sig_type=std_logic lab=BG0}
+C {devices/lab_pin.sym} 1160 4440 0 0 {name=l711 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 4410 0 0 {name=l712 sig_type=std_logic lab=VSS}
+T {BG0 to VSS, 500 kohm: holds a low bit's gate (the p half passes no low level) and empties BG in sleep, with no current there; 4 uA from a high pin while awake. A thick nfet half and pull-down in its place were fully on with no drain voltage, where the kit gives a negative thermal noise (pnoise, ff_cold)} 1100 4460 0 0 0.2 0.2 {}
