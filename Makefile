@@ -93,8 +93,9 @@ test: netlist $(MODEL_OSDI)
 	tclsh tests/all.tcl
 
 # What CI runs (.ci/run): the tcltest cases (a failure not on tests/known-misses stops it), the
-# whole sign-off and the drawn core's own (each one's last line is the verdict; only SIGNOFF PASS is signed off; SIGNOFF OPEN
-# exits 0 when all that failed is on signoff/pending), and the pending list.
+# whole sign-off, the drawn core's own, the gate-level sequencer's and the crossings' (each one's
+# last line is the verdict; only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 when all that
+# failed is on signoff/pending), and the pending list.
 check: $(VIEWS)
 	set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/tests.log || true
 	tclsh scripts/known_misses.tcl build/tests.log tests/known-misses
@@ -102,14 +103,17 @@ check: $(VIEWS)
 	@# it holds the [[rebuilt]] check of the sequencer's gate-level view, which sign-off judges as
 	@# the run starts, so it runs after the flow (make flow, about a minute on one core) has built
 	@# the view (the script itself, not a recursive make, which make -n would run)
-	@# the crossings' configuration (the tune bench at three corners) follows the core's
+	@# beside them from the start, the gate-level sequencer's configuration (two long runs) and then
+	@# the crossings' (the tune bench at three corners)
 	set -o pipefail; { tclsh flow/run.tcl > build/flow.log 2>&1; \
-	  signoff run signoff/fratail_core.toml > build/signoff_core.log 2>&1; corerc=$$?; \
+	  signoff run signoff/fratail_core.toml; } > build/signoff_core.log 2>&1 & core=$$!; \
+	  { signoff run signoff/fratail_gl.toml > build/signoff_gl.log 2>&1; glrc=$$?; \
 	  signoff run signoff/fratail_cross.toml > build/signoff_cross.log 2>&1; crossrc=$$?; \
-	  test $$corerc -eq 0 -a $$crossrc -eq 0; } & side=$$!; \
+	  test $$glrc -eq 0 -a $$crossrc -eq 0; } & side=$$!; \
 	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; main=$$?; \
-	  wait $$side; siderc=$$?; cat build/flow.log build/signoff_core.log build/signoff_cross.log; \
-	  test $$main -eq 0 -a $$siderc -eq 0
+	  wait $$core; corerc=$$?; wait $$side; siderc=$$?; \
+	  cat build/flow.log build/signoff_core.log build/signoff_gl.log build/signoff_cross.log; \
+	  test $$main -eq 0 -a $$corerc -eq 0 -a $$siderc -eq 0
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---- the drawn core: make core (layout/core.mk) -------------------------------------------------
