@@ -2,8 +2,8 @@
 # ---- datasheet.tcl: fratail's datasheet from one sign-off run ----------------------------------
 # tclsh scripts/datasheet.tcl RUN NAME
 #   RUN   the macro's sign-off folder of one run of `signoff run signoff/fratail.toml`
-#         (build/signoff/fratail of that run's checkout); the drawn core's sign-off of the same
-#         run is read beside it (RUN/../fratail_core)
+#         (build/signoff/fratail of that run's checkout); the drawn core's sign-off and the
+#         crossings' of the same run are read beside it (RUN/../fratail_core, RUN/../fratail_cross)
 #   NAME  the run's name, as the datasheet states it under every table and figure
 # Writes doc/datasheet.md and doc/img/*.png of this checkout; limits, corners, pins and the
 # reasons for open rows (signoff/pending) are read from the run's own checkout (RUN/../../..),
@@ -29,6 +29,8 @@ set run [file normalize $run_arg]
 if {$name eq ""} { fail "the run's name is empty" }
 set run_root [file dirname [file dirname [file dirname $run]]]
 set core_run [file join [file dirname $run] fratail_core]
+set cross_run [file join [file dirname $run] fratail_cross]
+set gl_run [file join [file dirname $run] fratail_gl]
 
 # ---------------------------------------------------------------------------- reading
 
@@ -125,7 +127,9 @@ proc margin {row v} {
 
 foreach f [list $run/spec/values.csv $run/spec/table.md $run/report.json $core_run/report.json \
            $core_run/spec/values.csv $run_root/signoff/fratail.limits.toml $run_root/signoff/fratail.toml \
-           $run_root/spice/fratail.spice $run_root/signoff/pending] {
+           $run_root/spice/fratail.spice $run_root/signoff/pending $cross_run/report.json \
+           $cross_run/spec/values.csv $run_root/signoff/fratail_cross.toml $gl_run/report.json \
+           $gl_run/spec/values.csv $run_root/signoff/fratail_gl.toml] {
     if {![file isfile $f]} { fail "missing file: $f" }
 }
 
@@ -136,6 +140,12 @@ foreach r [list $report $core_report] f [list $run $core_run] {
 }
 set verdict [dict get $report verdict]
 set core_verdict [dict get $core_report verdict]
+set cross_report [json::json2dict [slurp $cross_run/report.json]]
+if {![dict exists $cross_report verdict]} { fail "$cross_run/report.json has no verdict" }
+set cross_verdict [dict get $cross_report verdict]
+set gl_report [json::json2dict [slurp $gl_run/report.json]]
+if {![dict exists $gl_report verdict]} { fail "$gl_run/report.json has no verdict" }
+set gl_verdict [dict get $gl_report verdict]
 
 # rows: the specification's (locked) then the project's, in the configuration's order
 set rows {}
@@ -271,6 +281,54 @@ foreach c $corners {
     set chosen [fig $fd code $log]
     if {![dict exists $marg [format %d $chosen]]} { fail "$log: the chosen code $chosen has no margin line" }
     dict set tune $c [dict create pts $pts marg $marg code [format %d $chosen] margin [fig $fd margin_mhz $log]]
+}
+
+# the crossings' configuration: its corners, and per corner the tune bench's chosen code and band
+set xcorners {}
+set xcornerd [dict create]
+foreach c [toml_blocks $run_root/signoff/fratail_cross.toml corner] {
+    lappend xcorners [dict get $c name]
+    dict set xcornerd [dict get $c name] $c
+}
+if {[llength $xcorners] == 0} { fail "no corner in fratail_cross.toml" }
+set xtune [dict create]
+foreach c $xcorners {
+    set d [file join $cross_run spec tune $c]
+    if {![file isdirectory $d]} { fail "missing run folder: $d" }
+    set log [file join $d run.log]
+    set text [slurp $log]
+    set marg [dict create]
+    foreach {- code lo hi m} [regexp -all -inline -line {^tune code (\d+): f_lo (\S+) f_hi (\S+) margin (\S+)} $text] {
+        dict set marg $code [list $lo $hi $m]
+    }
+    set fd [figs $log]
+    set chosen [format %d [fig $fd code $log]]
+    if {![dict exists $marg $chosen]} { fail "$log: the chosen code $chosen has no margin line" }
+    dict set xtune $c [dict create code $chosen band [dict get $marg $chosen] margin [fig $fd margin_mhz $log] codes [llength [dict keys $marg]]]
+}
+set cross_values [read_values $cross_run/spec/values.csv]
+
+# the gate-level sequencer's configuration: per corner, the gl_edges bench's stress of the wake and
+# of the sleep entry, with the device that set each
+set glrows [toml_blocks $run_root/signoff/fratail_gl.toml spec]
+if {[llength $glrows] != 1 || [dict get [lindex $glrows 0] name] ne "gl_edge_stress"} { fail "fratail_gl.toml: not the one row gl_edge_stress" }
+set gl_max [dict get [lindex $glrows 0] max]
+set gl_values [read_values $gl_run/spec/values.csv]
+if {![dict exists $gl_values gl_edge_stress]} { fail "$gl_run/spec/values.csv has no gl_edge_stress" }
+set gl [dict create]
+foreach c [lmap b [toml_blocks $run_root/signoff/fratail_gl.toml corner] {dict get $b name}] {
+    set d [file join $gl_run spec gl_edges ${c}_code_15_vtune_0.75]
+    if {![file isdirectory $d]} { fail "missing run folder: $d" }
+    set log [file join $d command.log]
+    set fd [figs $log]
+    set text [slurp $log]
+    set o [dict create]
+    foreach k {wake_stress_v wake_stress_t_ns entry_stress_v entry_stress_t_ns stress_v en_min_mv b3_over_vdd_mv} { dict set o $k [fig $fd $k $log] }
+    foreach part {wake entry} {
+        if {![regexp -line "^$part stress set by (\\S+)" $text -> at]} { fail "$log: no device for the $part stress" }
+        dict set o ${part}_at $at
+    }
+    dict set gl $c $o
 }
 
 # model: per corner, the check against the transistors and every code's curve (model_curves.txt)
@@ -630,7 +688,9 @@ out "benches' run folders). Change the generator, not this page."
 out ""
 out "Every number and plot below but the layout picture is from that run, which simulated $viewlong: \"$view\" below. The"
 out "sign-off's own table calls these figures \"on the schematic\", for the bias and the buffer."
-out "The sign-off's verdict on the macro was SIGNOFF $verdict, on the drawn core alone SIGNOFF $core_verdict."
+out "The sign-off's verdict on the macro was SIGNOFF $verdict, on the drawn core alone SIGNOFF $core_verdict,"
+out "with the sequencer's gate-level view (signoff/fratail_gl.toml) SIGNOFF $gl_verdict, at the crossings"
+out "(signoff/fratail_cross.toml) SIGNOFF $cross_verdict."
 out ""
 
 # 1
@@ -802,6 +862,24 @@ foreach c $corners {
     if {[format %.2f $chosen_m] ne [format %.2f [dict get $t margin]]} { fail "tune $c: margin_mhz [dict get $t margin] is not the chosen code's $chosen_m" }
 }
 tab {Corner Code "f at 0.3 V (MHz)" "f at 1.2 V (MHz)" "Margin (MHz)" "Buffer at 0.3 / 1.2 V (mVpp)"} $trow
+out "The same bench runs at the crossings that the five corners do not pair (signoff/fratail_cross.toml,"
+out "row tune_cover_crossings, the specification's tune_cover limit; $src, $view):"
+out ""
+set xrow {}
+foreach c $xcorners {
+    set d [dict get $xcornerd $c]
+    set t [dict get $xtune $c]
+    lassign [dict get $t band] lo hi m
+    if {[format %.2f $m] ne [format %.2f [dict get $t margin]]} { fail "crossing $c: margin_mhz [dict get $t margin] is not the chosen code's $m" }
+    set found 0
+    foreach p [expr {[dict exists $cross_values tune_cover_crossings] ? [dict get $cross_values tune_cover_crossings] : {}}] {
+        if {[where_corner [lindex $p 0]] eq $c} { set found 1 }
+    }
+    if {!$found} { fail "$cross_run/spec/values.csv has no tune_cover_crossings at $c" }
+    lappend xrow [list $c "[dict get $d process], [dict get $d vdd] V, [dict get $d temp] C, [dict get $d res] / [dict get $d cap]" \
+        [dict get $t code] [fmt $lo] [fmt $hi] "[fmt $m][expr {$m < 0 ? ", missed" : ""}]"]
+}
+tab {Crossing "Devices, VDD, temperature, resistors / capacitors" Code "f at 0.3 V (MHz)" "f at 1.2 V (MHz)" "Margin (MHz)"} $xrow
 out {![Frequency against VTUNE](img/tune_points.png)}
 out ""
 out "Figure 1: frequency against VTUNE at each corner, $src. Lines: the Verilog-A model (model, fitted"
@@ -852,6 +930,23 @@ out "The two residual columns are against the awake run's running averages: the 
 out "just after the fast-charge window closes, and the varactor node V1 just before; they set the"
 out "frequency error at 2 us. The last two columns: when READY rose (10 fF on the pin), and how far the"
 out "amplitude over the 10 ns before it was from the awake run's."
+out ""
+out "With the sequencer's gate-level netlist on the kit's cells driving EN, ENB, FC and FCB (its own"
+out "output cells' skews and strengths; signoff/fratail_gl.toml, bench gl_edges, row gl_edge_stress,"
+out "at most $gl_max V), the macro at code 15 is woken at its shortest window and put to sleep again"
+out "420 ns later, the oscillator running ($src, $view):"
+out ""
+set grow {}
+dict for {c o} $gl {
+    set t_wake [expr {[dict get $o wake_stress_t_ns] - 37.25}]
+    set t_entry [expr {[dict get $o entry_stress_t_ns] - 457.25}]
+    lappend grow [list $c [fmt [dict get $o wake_stress_v]] "[dict get $o wake_at], [format %.2f $t_wake] ns after PD falls" \
+        [fmt [dict get $o entry_stress_v]] "[dict get $o entry_at], [format %.2f $t_entry] ns after PD rises" \
+        [fmt [dict get $o en_min_mv]] [fmt [dict get $o b3_over_vdd_mv]]]
+}
+tab {Corner "Stress waking (V)" "Set by" "Stress at the sleep entry (V)" "Set by" "EN's lowest (mV)" "B3 over VDD (mV)"} $grow
+out "Devices are named as in the simulated netlist, the terminal pair after the colon: xdut.xvco.xbias.xNAME"
+out "a bias device by its schematic name, xdut.xvco.xcore.xN an instance of the extracted core."
 out ""
 out {![The wake envelope](img/wake_envelope.png)}
 out ""

@@ -140,6 +140,32 @@ once before it settles. With the run taken on to 1960 ns and the envelope printe
 0.89 V by 1570 ns and 0.87 V until the new window closes near 1815 ns; the stress of that part,
 1.922 V at 1547 ns, is the overshoot's, so the bench stops at 1560 ns.
 
+## gl_edges (`scripts/gl_edges.tcl` running `benches/gl_edges.sp`)
+
+The macro with the sequencer's gate-level netlist on the kit's transistor cells
+(`spice/fratail_seq_gl.spice`) in place of its RTL, so that the sequencer's own output cells drive
+EN, ENB, FC and FCB with their real skews and strengths: ENB's buf_2 switches about 0.34 ns before
+EN's clkdlybuf4s15_1, and its edges pull EN tens of mV below VSS; every other bench drives the
+four controls from the RTL through bridges whose edges come together (issue 14). Code 15 (every
+bank pin high), VTUNE 0.75 V, judged at ff_cold and ff_hot (project row gl_edge_stress, the
+specification's 1.98 V): PD falls at 37.25 ns, 1.06 ns before a REFCLK edge (the wake bench's
+shortest window, FC falls near 382 ns), and rises at 457.25 ns with the oscillator running and FC
+low. The bench prints the stress of the wake (from the start to PD's rise) and of the sleep entry
+(from PD's rise to 510 ns) with the device, terminal pair and time, EN's lowest level and B3's
+highest above VDD, and fails unless the cells start and end in the sleep state, FC is high through
+the window and low at the entry, and the tank swings at the entry. The stress probes cover the
+analog blocks, as in every bench; the sequencer's own cells are not probed.
+
+The operating point: from the wake bench's few starting levels ngspice fell back to gmin stepping,
+and at ff_cold one of its trials overflowed cosh() in the kit's varactor model (an ngspice error,
+which fails a run). Newton now starts at every node's level in the sleep state, read from the
+operating points of the two parts alone, run first in the same folder: `benches/gl_edges_vco.sp`
+(fratail_vco with EN, ENB, FC and FCB held at their sleep levels through 1 kohm) and
+`benches/gl_edges_seq.sp` (the gate-level sequencer with PD high and REFCLK low). From those 390
+levels plain Newton converges at once; they matched the full deck's own operating point within
+0.1 mV. A run takes 760 to 920 CPU-s (the gate-level cells, about 1500 transistors, cost most of
+it); the plan's section 7 has no budget for this bench.
+
 ## pd (`scripts/pd.tcl` running `benches/pd.sp` and `benches/pd_seq.sp`)
 
 Two plain decks at the sign-off's corner, code and sample, written and run as the wake bench's
@@ -409,24 +435,27 @@ the code search ends at the bank's end (code 15, 2481.3 MHz at 0.75 V), f_lo 244
 does not catch it, nor would any row on freq_err_pct; band_typical and tune_cover do, and a row
 on the model's kvco_mhz_per_v or its band edges would.
 
-## Crossings (issue 6, item 10)
+## Crossings
 
-Each block's shortest bench, run once outside CI (`signoff sim signoff/blocks.toml BENCH --corner
-C`, schematics of issue 6's final cut) at three corners that the five do not pair: ss at 1.62 V
-and -40 C with resistors and capacitors low (x_ss_cold_rclow), ff at 1.62 V and 85 C with them
-high (x_ff_lowv_hot), and ff at 1.98 V and -40 C with them high (x_ff_cold_rchigh).
+Three corners that the five do not pair: ss at 1.62 V and -40 C with resistors and capacitors low
+(x_ss_cold_rclow), ff at 1.62 V and 85 C with them high (x_ff_lowv_hot), and ff at 1.98 V and
+-40 C with them high (x_ff_cold_rchigh). The macro's tune bench runs there in CI on the extracted
+core (`signoff/fratail_cross.toml`, row tune_cover_crossings, the specification's tune_cover
+limit); each block's shortest bench runs there outside CI (`signoff sim signoff/blocks.toml BENCH
+--corner C`, schematics of issues 13 and 14):
 
 | Block, bench | x_ss_cold_rclow | x_ff_lowv_hot | x_ff_cold_rchigh | Budget |
 |---|---|---|---|---|
 | core, core_osc: amplitude, tail 2f0 content | 587 mV, 28.7% | 661 mV, 29.1% | 570 mV, 40.7% | 0.45 V; 2f0 at least 30% |
 | core, core_osc: stress_v (core alone) | 1.62 V | 1.62 V | 1.98 V | 1.98 V |
-| bias, bias_dc: VBN, VDC, VVB running | 0.924, 1.034, 0.758 V | 0.883, 0.828, 1.138 V | 0.886, 0.933, 1.114 V | (working point) |
-| bias, bias_dc: supply current running, asleep | 655 uA, 0.19 nA | 682 uA, 0.40 nA | 706 uA, 0.28 nA | - |
+| bias, bias_dc: VBN, VDC, VVB running | 0.924, 1.034, 0.992 V | 0.883, 0.828, 1.027 V | 0.886, 0.933, 0.977 V | (working point) |
+| bias, bias_dc: supply current running, asleep | 653 uA, 0.23 nA | 690 uA, 0.44 nA | 709 uA, 0.32 nA | - |
 | buffer, buf_swing: output swing (at 0.2 V of tank amplitude) | 655 (596) mVpp | 821 (724) mVpp | 916 (843) mVpp | 600 mVpp |
 
-Every block works at the three crossings. Misses of a plan budget, none of a row: the tail's 2f0
-content is 28.7% and 29.1% at the first two (budget 30%, R1; the shaping gain is judged by the
-shaping bench at tt), and the buffer's swing at 0.2 V of tank amplitude is 596 mVpp at
-x_ss_cold_rclow (budget 600 mVpp; at the core's running amplitude it is 655 mVpp). VVB, made from
-a resistor ratio, falls to 0.758 V with resistors low at ss: the varactors' working point moves
-with it (tune_cover is judged at the five corners).
+Misses of a plan budget, none of a row: the tail's 2f0 content is 28.7% and 29.1% at the first two
+(budget 30%, R1; the shaping gain is judged by the shaping bench at tt), and the buffer's swing at
+0.2 V of tank amplitude is 596 mVpp at x_ss_cold_rclow (budget 600 mVpp; at the core's running
+amplitude it is 655 mVpp). VVB is the Vgs of the bias's diode MVB, 0.977 to 1.059 V at the five
+corners and the three crossings, whatever the resistors' corner: the crossing with the fastest
+tank (ss devices, capacitors low) is covered by code 15, the bank's end (the README and the
+datasheet give the margins of the CI run).

@@ -734,6 +734,44 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   all five corners): tt 99.06 deg, ss_cold 130.68, ss_hot 99.87, ff_cold 98.99, ff_hot 91.56;
   a few CPU-seconds a run, against the 300 s time-out at ff_cold before.
 
+## Band coverage at the crossings (issue 13)
+
+- **No code reached 2400 MHz at ss, 1.62 V, -40 C with resistors and capacitors low
+  (x_ss_cold_rclow).** The tune bench on the extracted core there (signoff/fratail_cross.toml,
+  signoff sim): code 15, the bank's end, ran 2425.9 to 2531.5 MHz, margin -25.87 MHz. Cause: VVB
+  was the bias's mirrored 600 uA through three res_high_po 1/14.9, so it followed the resistors'
+  absolute value (0.758 V there against 1.007 V at ss_cold), and the varactors held less
+  capacitance at the bottom of the tune; the crossings of issue 6 ran the block benches only, not
+  tune. Fix: VVB is the Vgs of a diode, MVB (nfet_01v8 160/8) at the same 600 uA, 0.977 to 1.059 V
+  at the five corners and the three crossings (bias_dc). Attempts (signoff sim, extracted core):
+  (1) the diode 200/8, VVB 0.949 V at ss_cold: 8.65 MHz at x_ss_cold_rclow, under the plan's
+  10 MHz budget; (2) 160/8, VVB 0.992 V: 12.18 MHz (kept). The varactor nodes now also end the
+  fast-charge window within 2 mV of VVB at ss_cold (-6.9 mV before): VVB charges at the branch's
+  whole 600 uA until the diode conducts, where the resistors took their share from the start.
+
+## Device stress with the sequencer's gate-level cells (issue 14)
+
+- **Mof0-3 over 1.98 V at ff, code 15, when EN switches.** The gl_edges bench (the macro with
+  the sequencer's gate-level netlist on the kit's cells; signoff sim, extracted core): 2.0145 V at
+  ff_cold and 2.0118 V at ff_hot at the sleep entry, 1.9846 and 1.9886 V waking. Cause: Mof
+  (pfet_01v8, gate on the bank pin, source on EN) held the whole supply in sleep with its bit high;
+  ENB's buf_2 switches about 0.34 ns before EN's clkdlybuf4s15_1 and pulls EN 39 to 41 mV below
+  VSS, and B3 is kicked 11 to 18 mV above VDD at the entry. Every other bench drove EN and ENB
+  from ideal bridges with simultaneous edges. Attempt 1: Mof thick oxide (pfet_g5v0d10v5 4/0.5,
+  its off channel within 11 mV of the thin 1/0.15's): 1.9801 V at both ff corners, now the bank
+  switch Msw0 (nfet_01v8, gate on B0, channel at VSS in sleep, so exactly VDD), whose pin was
+  kicked 0.18 mV above VDD through Mpl0's gate when ENB's buf_2 overshot VDD by 22 mV at PD's
+  fall. Attempt 2 (kept with 1): the bias gates the code, B3-B0 in and BG3-BG0 to the core, a
+  thick transmission gate while awake and a thick pull-down in sleep, so that no 1.8 V device
+  holds a pin and the switches' gates sit at VSS in sleep: 1.9515 V at ff_cold and 1.9586 V at
+  ff_hot (signoff sim; the bias's MTGSN and MPVB set them).
+- **The gate-level deck's operating point at ff_cold.** From the wake bench's starting levels
+  ngspice fell back to gmin stepping, and one of its trials overflowed cosh() in the kit's varactor
+  model ("out of range for cosh", an error that fails the run); levels for the core, the bias, the
+  sequencer or the pins alone did not let plain Newton converge, all of them together did. Fix:
+  the bench first runs the two parts alone (gl_edges_vco.sp, gl_edges_seq.sp) and starts Newton
+  at all 390 of their levels, which match the full deck's solution within 0.1 mV.
+
 ## The Verilog-A model and its bench (model/fratail_vco.va, scripts/model.tcl)
 
 - **The phase node written with ddt had no operating point.** `I(phi) <+ ddt(V(phi)) - 2 pi f`
