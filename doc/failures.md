@@ -761,10 +761,15 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   its off channel within 11 mV of the thin 1/0.15's): 1.9801 V at both ff corners, now the bank
   switch Msw0 (nfet_01v8, gate on B0, channel at VSS in sleep, so exactly VDD), whose pin was
   kicked 0.18 mV above VDD through Mpl0's gate when ENB's buf_2 overshot VDD by 22 mV at PD's
-  fall. Attempt 2 (kept with 1): the bias gates the code, B3-B0 in and BG3-BG0 to the core, a
-  thick transmission gate while awake and a thick pull-down in sleep, so that no 1.8 V device
-  holds a pin and the switches' gates sit at VSS in sleep: 1.9515 V at ff_cold and 1.9586 V at
-  ff_hot (signoff sim; the bias's MTGSN and MPVB set them).
+  fall. Attempt 2: the bias gates the code, B3-B0 in and BG3-BG0 to the core, a thick
+  transmission gate while awake and a thick pull-down in sleep, so that no 1.8 V device holds a
+  pin and the switches' gates sit at VSS in sleep: 1.9515 V at ff_cold and 1.9586 V at ff_hot
+  (signoff sim), but in CI pnoise at ff_cold stopped on its own check (the gate's thick nfet
+  halves, fully on with no drain voltage for the low bits, where the kit's nfet_g5v0d10v5 gives a
+  negative thermal noise) and the stability bench's operating point at tt overflowed cosh().
+  Attempt 3 (kept with 1): the gate is a thick pfet 8/0.5 on ENB and 500 kohm from BG to VSS, no
+  nfet: gl_edge_stress 1.9511 V at ff_cold (the bias's MTGSN gate-source, waking) and 1.9586 V at
+  ff_hot (MPVB drain-source), pnoise and stability converge at every corner (signoff sim).
 - **The gate-level deck's operating point at ff_cold.** From the wake bench's starting levels
   ngspice fell back to gmin stepping, and one of its trials overflowed cosh() in the kit's varactor
   model ("out of range for cosh", an error that fails the run); levels for the core, the bias, the
