@@ -11,9 +11,10 @@ corners and over mismatch. The sequencer's logic has READY, its own self-checkin
 reset test in Icarus, and runs through the kit's stock OpenROAD flow, whose gate-level netlist
 runs on the kit's transistor cells in the power-down bench; the macro has its READY pin; a
 Verilog-A model of the macro (OpenVAF) is fitted and checked against the transistors at every
-corner; the datasheet (`doc/datasheet.md`) is generated from a named sign-off run. One row of
-the specification is missed (wake_frequency at the slow corners, and over mismatch:
-`signoff/pending`).
+corner; the datasheet (`doc/datasheet.md`) is generated from a named sign-off run. Every row of
+the specification is met at every corner and over mismatch; of its two stretch rows, the
+phase noise at typical is missed (`signoff/pending` holds the departures from the plan and a
+fault of the kit's Magic deck).
 
 ```
                   VDD (centre tap)
@@ -29,12 +30,13 @@ the specification is missed (wake_frequency at the slow corners, and over mismat
   |    TP/TN via Cdc and from VDC via Rdc       |      +--------^--------+
   |  Mb1 Mb2 quiescent tail on VBN; Csh at CS   |               | VBB
   |  varactors on V1 V2, MIM-coupled, from VVB  |<- VTUNE       |
-  |  4-bit MIM bank                             |<- B[3:0]      |
+  |  4-bit MIM bank                             |               |
   |  fast-charge switch to V1 V2 across Rvb     |<- EN ENB FC FCB
   +--------------^------------------------------+               |
-                 | VBN VDC VVB                                  |
+                 | VBN VDC VVB, BG[3:0]                         |
   +--------------+----------------------------------------------+--+
-  | fratail_bias: mirror from IBIAS (50 uA), power-down, fast charge |<- IBIAS
+  | fratail_bias: mirror from IBIAS (50 uA), VVB a diode's Vgs,      |<- IBIAS
+  |   power-down, fast charge; the bank code's gate (B to BG awake) |<- B[3:0]
   +--------------^---------------------------------------------------+
                  | EN ENB FC FCB
   +--------------+----------+
@@ -44,81 +46,85 @@ the specification is missed (wake_frequency at the slow corners, and over mismat
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 19d2a26, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b3357dc, with an
 empty HOME, on 8 cores: `make check` ran the tcltest cases (42 passed, 0 failed), `signoff run
-signoff/fratail.toml` (SIGNOFF OPEN) and beside it the sequencer's flow and `signoff run
-signoff/fratail_core.toml` (SIGNOFF OPEN), in 1453 s of wall time. The commits after it change
-documents, the pending list's wording, the shaping bench's failure path (a part still running
-is ended when the bench fails) and the model bench's growth run, which now starts at the tank's
-kT/C (tau within 0.6% of the run's: `signoff sim` at the five corners, the other model figures
-unchanged); the runs of 7eb48bd and c78804f gave the same values to the last digit in 1572 and
-1497 s. Every bench simulated the drawn core's
-capacitance extraction (parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the
-buffer and the sequencer's RTL as schematics: "extracted" below (the sign-off's own table says
-"on the schematic" for the bias and the buffer). Met means at every corner and point of the row.
+signoff/fratail.toml` (SIGNOFF PASS), and beside it the sequencer's flow with `signoff run
+signoff/fratail_core.toml` (SIGNOFF OPEN: the kit's Magic deck), `signoff run
+signoff/fratail_gl.toml` (SIGNOFF PASS) and `signoff run signoff/fratail_cross.toml` (SIGNOFF
+PASS), in 2718 s of wall time. Every bench simulated the drawn core's capacitance extraction
+(parallel fingers merged, `layout/merge_parallel.tcl`) with the bias, the buffer and the
+sequencer's RTL as schematics: "extracted" below (the sign-off's own table says "on the
+schematic" for the bias and the buffer). Met means at every corner and point of the row.
 
 | Row (specification) | Limit | Worst figure, where (extracted) | Status |
 |---|---|---|---|
-| tune_cover: one code covers 2400-2480 MHz over VTUNE 0.3-1.2 V | ≥ 0 MHz | 25.74 MHz at ss_cold; tt 43.52, ss_hot 28.70, ff_cold 47.79, ff_hot 42.98 | met |
-| band_typical (tt) | ≥ 0 MHz | 43.52 MHz (code 9) | met |
-| pnoise_1m at 1 MHz | ≤ -110 dBc/Hz | -110.51 at ff_cold; tt -115.61, ss_cold -113.15, ss_hot -116.00, ff_hot -112.28 | met |
-| wake_amplitude, 1 us after PD falls | ≤ 10 % | 0.48 % at ff_hot code 15 | met |
-| device_stress | ≤ 1.98 V | 1.9800 V at ff_cold and ff_hot code 15 (rail-gated devices at exactly VDD); 1.9586 V at ff_hot code 0 | met |
-| wake_frequency, 2 us after PD falls | ≤ 1 MHz | 2.42 MHz at ss_cold code 0, 1.76 code 15; ss_hot 1.50 and 1.09; tt 0.85, 0.61; ff 0.12-0.20 | missed |
-| buffer_swing | ≥ 400 mVpp | 688.2 mVpp at ff_hot | met |
-| supply_power at tt | ≤ 17 mW | 10.54 mW (code 0), 10.17 (code 15) | met |
-| pd_current at ff_hot | ≤ 2 uA | 1.078 uA: the macro 0.783 and the sequencer's gate-level netlist 0.295 (R11) | met |
-| loop_stability | ≥ 45 deg | 91.56 deg at ff_hot; tt 99.06, ss_cold 130.68, ss_hot 99.87, ff_cold 98.99 | met |
-| wake_amplitude_mc (10 samples) | mean + 3 sigma ≤ 10 % | 0.33 % | met |
-| device_stress_mc (10 samples) | ≤ 1.98 V | 1.80 V | met |
-| wake_frequency_mc (10 samples) | mean + 3 sigma ≤ 1 MHz | 1.122 MHz | missed |
-| pd_current_mc (15 samples at each of codes 0 and 15) | ≤ 2 uA | 1.100 uA | met |
-| model_agreement (the Verilog-A model against transistors, five VTUNE points) | ≤ 0.5 % | 0.165 % at ff_hot; tt 0.091, ss_cold 0.082, ss_hot 0.036, ff_cold 0.161 | met |
+| tune_cover: one code covers 2400-2480 MHz over VTUNE 0.3-1.2 V | ≥ 0 MHz | 25.72 MHz at ss_cold; tt 44.53, ss_hot 26.90, ff_cold 40.92, ff_hot 44.73 | met |
+| tune_cover at the crossings (fratail_cross.toml, project row tune_cover_crossings) | ≥ 0 MHz | 12.32 MHz at x_ss_cold_rclow (code 15, the bank's end); x_ff_lowv_hot 42.96, x_ff_cold_rchigh 47.46 | met |
+| band_typical (tt) | ≥ 0 MHz | 44.53 MHz (code 9) | met |
+| pnoise_1m at 1 MHz | ≤ -110 dBc/Hz | -111.66 at ff_hot; tt -115.72, ss_cold -113.73, ss_hot -117.42, ff_cold -111.99 | met |
+| wake_amplitude, 1 us after PD falls | ≤ 10 % | 0.76 % at ss_cold code 15 | met |
+| device_stress | ≤ 1.98 V | 1.9586 V at ff_hot, 1.9513 V at ff_cold (codes 0 and 15 alike) | met |
+| device stress with the sequencer's gate-level cells (fratail_gl.toml, project row gl_edge_stress, code 15, wake and sleep entry) | ≤ 1.98 V | 1.9586 V at ff_hot, 1.9511 V at ff_cold | met |
+| wake_frequency, 2 us after PD falls | ≤ 1 MHz | 0.61 MHz at ss_cold code 0, 0.42 code 15; tt 0.27 and 0.15, ss_hot 0.28 and 0.08, ff 0.14 to 0.29 | met |
+| buffer_swing | ≥ 400 mVpp | 692.3 mVpp at ff_hot | met |
+| supply_power at tt | ≤ 17 mW | 10.49 mW (code 0), 10.15 (code 15) | met |
+| pd_current at ff_hot | ≤ 2 uA | 1.130 uA: the macro 0.835 and the sequencer's gate-level netlist 0.295 (R11) | met |
+| loop_stability | ≥ 45 deg | 91.56 deg at ff_hot; tt 99.05, ss_cold 130.68, ss_hot 99.86, ff_cold 98.98 | met |
+| wake_amplitude_mc (10 samples) | mean + 3 sigma ≤ 10 % | 0.37 % | met |
+| device_stress_mc (10 samples) | ≤ 1.98 V | 1.753 V | met |
+| wake_frequency_mc (10 samples) | mean + 3 sigma ≤ 1 MHz | 0.440 MHz | met |
+| pd_current_mc (15 samples at each of codes 0 and 15) | ≤ 2 uA | 1.149 uA | met |
+| model_agreement (the Verilog-A model against transistors, five VTUNE points) | ≤ 0.5 % | 0.228 % at ff_cold; tt 0.096, ss_cold 0.054, ss_hot 0.090, ff_hot 0.138 | met |
 | seq_bench (the sequencer's Icarus bench) | 0 failures | 0 | met |
 | seq_reset (power-on and PD-fall unknowns) | 0 | 0 | met |
 | seq_route (the OpenROAD flow's routing, antenna and DRC violations) | 0 | 0 | met |
 | seq_setup_slack (slow corner, 5% derate) | ≥ 0 ns | 2.987 ns | met |
 | seq_hold_slack (fast corner, 5% derate) | ≥ 0 ns | 0.166 ns | met |
-| pnoise_typical (stretch) | ≤ -117 dBc/Hz | -115.61 at tt | missed |
-| shaping_gain (stretch) | ≥ 3 dB | 4.59 dB at tt | met |
-| core_amplitude (fratail_core.toml: the extracted core alone) | ≥ 0.45 V | 0.540 V at tt, 0.564 ss_cold, 0.551 ff_hot | met |
+| pnoise_typical (stretch) | ≤ -117 dBc/Hz | -115.72 at tt | missed |
+| shaping_gain (stretch) | ≥ 3 dB | 6.43 dB at tt | met |
+| core_amplitude (fratail_core.toml: the extracted core alone) | ≥ 0.45 V | 0.542 V at tt, 0.605 ss_cold, 0.527 ff_hot | met |
 
-The project's rows: wake_ref_steady met (worst 0.043 MHz at ff_hot code 0, limit 0.1);
-pnoise_phases met (worst 0.31% at ff_cold, limit 2%); sleep_entry_stress met (1.9587 V at ff_hot,
-1.9523 V at ff_cold, now with a PD glitch while awake in the sequences bench: 1.908 and 1.922 V
-for that part); pd_fc_order met; ready_amplitude met (0.48% at ff_hot code 15, limit 10%: READY
-rises with the amplitude settled) and ready_time met (938.8 ns, limit 1000 ns). The four planted
-faults of `signoff/fratail.toml` (varactors a quarter of their size, caught by band_typical; the
-IBIAS diversion switch that never closes, caught by pd_current; the ISF charge doubled, caught by
-`make test`; READY released with FC, caught by seq_bench) and the layout fault of
-`signoff/fratail_core.toml` (the TP strap's via, caught by lvs) were all caught; the core's
+The project's rows: wake_ref_steady met (worst 0.043 MHz at ff_cold code 0, limit 0.1);
+pnoise_phases met (worst 0.40% at ff_cold, limit 2%); sleep_entry_stress met (1.9587 V at ff_hot,
+1.9513 V at ff_cold; the PD glitch while awake 1.651 and 1.632 V); pd_fc_order met;
+ready_amplitude met (0.86% at ss_cold code 15, limit 10%: READY rises with the amplitude settled)
+and ready_time met (938.8 ns, limit 1000 ns); gl_edge_stress and tune_cover_crossings, above. The
+four planted faults of `signoff/fratail.toml` (varactors a quarter of their size, caught by
+band_typical; the IBIAS diversion switch that never closes, caught by pd_current; the ISF charge
+doubled, caught by `make test`; READY released with FC, caught by seq_bench) and the layout fault
+of `signoff/fratail_core.toml` (the TP strap's via, caught by lvs) were all caught; the core's
 configuration also found the committed gate-level view equal to the flow's rebuild. The drawn
 core: 149.9 x 148.05 um (22193 um2), KLayout DRC clean, LVS matched, Magic DRC clean but for
 licon.16 on the 168 varactor fingers, a fault of the kit's Magic deck (signoff/pending, a
 'tool:' row).
 
-At tt (same run, VTUNE 0.75 V): code 0 runs 2646.8 MHz with 678 mV peak differential and
-5.86 mA from VDD, code 15 2326.9 MHz, 466 mV, 5.65 mA; Kvco 363 MHz/V at code 9 (the model
-bench). READY rises 938.8 ns after PD falls. Wake residuals at FC release (code 0): VBN within
-0.20%, VDC within 0.75% (ff_cold; budget 0.5%), VVB -11.8 mV at ss_cold and +6.9 mV at ss_hot
-(budget 2 mV), V1 -6.9 mV at ss_cold (budget 2 mV): the cause of the wake_frequency misses
-(doc/failures.md).
+At tt (same run, VTUNE 0.75 V): code 0 runs 2633.4 MHz with 655 mV peak differential and
+5.83 mA from VDD, code 15 2315.7 MHz, 452 mV, 5.64 mA; Kvco 368 MHz/V at code 9 (the model
+bench). READY rises 938.8 ns after PD falls. Wake residuals at FC release: V1 within -1.9 mV of
+its running average before FC falls (ss_cold; budget 2 mV), VBN within 0.21%, VDC within 0.74%
+(ff_cold; budget 0.5%), VVB -10.0 mV at ss_cold and +11.1 mV at ff_hot just after FC falls
+(budget 2 mV; the varactor nodes behind Rvb barely see it: wake_frequency 0.61 MHz at worst).
+VVB is the Vgs of the bias's diode MVB (0.977 to 1.059 V at the five corners and the three
+crossings, bias_dc), not a current through resistors, and the bank pins reach the core through
+the bias's gate (BG, VSS in sleep): doc/failures.md, issues 13 and 14.
 
-Time in that run, one ngspice thread a run, 8 at once (the plan's budget a run in brackets), as
-the benches print it: wake 170-205 CPU-s a point (270), pnoise 325-421 CPU-s (360), shaping 647
-CPU-s in two processes, 419 s of wall time (600 CPU-s), model 133-141 CPU-s (180), sequences
-82-91 CPU-s (120), pd 28-38 CPU-s with both decks (30); from the run folders' times, wall time a
-run with 8 at once: tune 77-136 s (180 CPU-s), stability 2-4 s (60), the flow 72 s (with the
-sequencer's bench, 600). The macro's spec check took 1380 s and its faults 65 s; shaping was
-dispatched 960 s in. CI took 1453 s against the 30-minute target, 1572 s on 7eb48bd and 1497 s on c78804f (issue 6's runs of the same
-sign-off before this issue's cuts: 1596 to 1902 s).
+Time in that run, one ngspice thread a run (the plan's budget a run in brackets), as the benches
+print it: wake 315-349 CPU-s a point (270), pnoise 476-686 CPU-s (360), shaping 1124
+CPU-s in two processes (600), model 265-300 CPU-s (180), sequences 184-186 CPU-s (120), pd
+47-75 CPU-s with both decks (30), gl_edges 852 CPU-s (no budget in the plan). This machine
+takes about 1.5 times the CPU of the host of the earlier runs for the same decks (pnoise at
+ff_cold on 1ab2fe3: 570 CPU-s here, 325 to 421 in the CI run of 19d2a26), and make check runs 13
+or more processes on its 8 cores; the macro's spec check took 2591 s. CI took 2718 s,
+over the plan's 30 minutes (signoff/pending, bench-cpu).
 
 ## Use
 
     make typ      # wake the macro from PD at tt for each bank code: frequency, amplitude, current
     make core     # draw the core, Magic and KLayout DRC, netgen LVS, capacitance extraction
     make check    # what CI runs (.ci/run): the tcltest cases, the whole sign-off of the macro
-                  # (signoff/fratail.toml) and of the drawn core (signoff/fratail_core.toml)
+                  # (signoff/fratail.toml), of the drawn core (signoff/fratail_core.toml), of the
+                  # macro with the sequencer's gate-level cells (signoff/fratail_gl.toml) and at
+                  # the crossings (signoff/fratail_cross.toml)
 
 Also: `make corners` (every bench at its corners on the schematics), `make mc` (the mismatch
 rows), `make core-post` (the benches on the extracted core, as the sign-off runs them),
@@ -134,8 +140,12 @@ drawn core's DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is signe
 OPEN` means that everything that failed is on `signoff/pending`, which CI prints, each row with
 its reason and best figure. The specification's rows are in the locked
 `signoff/fratail.limits.toml` (a copy of the project's lock, never edited here); the cells, the
-benches, the faults and the project's own rows are in `signoff/fratail.toml`, and the drawn core
-alone in `signoff/fratail_core.toml`. CI (`.ci/run`) installs what it uses and runs `make check`.
+benches, the faults and the project's own rows are in `signoff/fratail.toml`, the drawn core
+alone in `signoff/fratail_core.toml`, the stress of a wake and a sleep entry with the sequencer's
+gate-level cells in `signoff/fratail_gl.toml` (a configuration of its own so that make check
+starts its two long runs with the macro's), and the tune bench at three crossings of process,
+supply, temperature and passives that the five corners do not pair in
+`signoff/fratail_cross.toml`. CI (`.ci/run`) installs what it uses and runs `make check`.
 
 ## Files
 
@@ -156,9 +166,10 @@ alone in `signoff/fratail_core.toml`. CI (`.ci/run`) installs what it uses and r
   `scripts/seq.tcl`.
 - `model/` the Verilog-A model of fratail_vco (`fratail_vco.va`; `make model` compiles it with
   OpenVAF and checks it against the transistors, `scripts/model.tcl`).
-- `benches/` the sign-off's decks (tune, pd, pd_seq, wake_ref, wake_woken, sequences, stability,
-  core_alone) and block benches (`benches/blocks/`, through `signoff/blocks.toml`).
-- `scripts/` Tcl: the wake, pd and sequences benches, the phase-noise and shaping benches and their
+- `benches/` the sign-off's decks (tune, pd, pd_seq, wake_ref, wake_woken, sequences, gl_edges
+  with its two starting decks gl_edges_vco and gl_edges_seq, stability, core_alone) and block
+  benches (`benches/blocks/`, through `signoff/blocks.toml`).
+- `scripts/` Tcl: the wake, pd, sequences and gl_edges benches, the phase-noise and shaping benches and their
   arithmetic, the stress probes, the `make typ` table; `tests/` tcltest cases and the planted
   faults (`tests/faults/`, each a patch applied to a copy).
 - `doc/` the bench methods (`benches.md`), the sequencer (`sequencer.md`), the design failures

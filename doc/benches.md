@@ -161,10 +161,12 @@ and at ff_cold one of its trials overflowed cosh() in the kit's varactor model (
 which fails a run). Newton now starts at every node's level in the sleep state, read from the
 operating points of the two parts alone, run first in the same folder: `benches/gl_edges_vco.sp`
 (fratail_vco with EN, ENB, FC and FCB held at their sleep levels through 1 kohm) and
-`benches/gl_edges_seq.sp` (the gate-level sequencer with PD high and REFCLK low). From those 390
-levels plain Newton converges at once; they matched the full deck's own operating point within
-0.1 mV. A run takes 760 to 920 CPU-s (the gate-level cells, about 1500 transistors, cost most of
-it); the plan's section 7 has no budget for this bench.
+`benches/gl_edges_seq.sp` (the gate-level sequencer with PD high and REFCLK low). From those
+levels (about 390) plain Newton converges at once; they matched the full deck's own operating
+point within 0.1 mV. A run took 909 and 970 CPU-s in the CI run of e8cf6e1 (the gate-level cells,
+about 1500 transistors, cost most of it); the plan's section 7 has no budget for this bench, which
+has a configuration of its own (`signoff/fratail_gl.toml`) so that make check starts it with the
+macro's sign-off.
 
 ## pd (`scripts/pd.tcl` running `benches/pd.sp` and `benches/pd_seq.sp`)
 

@@ -711,6 +711,19 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   opened for writing, which Tcl allows with the output redirected; closing it still waits for it
   and reports its exit status.
 
+## Sign-off time (issues 13 and 14)
+
+- **The gate-level edges bench set the sign-off's end.** As a row of signoff/fratail.toml it came
+  last and its two runs (about 800 CPU-s each) were dispatched after every other: gl_edges from
+  1817 s to 2640 s of a 2766 s CI run (a clean clone of cab6397). Fix: the sleep entry 420 ns
+  after PD falls (600 ns in the issue's case: FC falls near 382 ns either way) and a configuration
+  of its own (signoff/fratail_gl.toml), which make check starts beside the macro's sign-off:
+  2551 s (e8cf6e1), the rest of the difference from issue 7's 1453 s being this machine (the same
+  pnoise deck, ff_cold on 1ab2fe3, took 570 CPU-s here against 325 to 421 there).
+- **core_alone at ff_hot ran past its 8-minute time-out** in that run, beside the macro's
+  sign-off and the gate-level runs (13 or more processes on 8 cores); it had passed with the
+  core's other runs before. Fix: 20 minutes (a wall-clock time-out).
+
 ## Attempts on the limits still missed (issue 6)
 
 - **wake_frequency (limit 1 MHz), six recorded attempts on the extracted or schematic macro:**
@@ -720,6 +733,11 @@ netlists of 11:37 UTC; the final figures are the sign-off run's (README).
   VVB in the bias: removed (it kicked FC into the core's dummies); (5) MTVBP 40/0.35 with the
   thick n half: 2.99 MHz; (6) the core's FC MIM Cvq in place of the dummies: 2.34 MHz at ss_cold,
   0.88 at tt (from 1.36), 0.20 at ff_hot (from 1.04). Best: 2.34 MHz (CI run of issue 6).
+  Met since issue 13, whose fix was for band coverage: (7) VVB the Vgs of a diode (MVB) in place of
+  the branch current through resistors, which VVB's fast charge now drives at its whole 600 uA
+  until the diode conducts: V1 ends the window within 1.9 mV of its running average (-6.9 mV
+  before), wake_frequency 0.61 MHz at ss_cold code 0 and wake_frequency_mc 0.440 MHz (CI run of
+  b3357dc).
 - **loop_stability at ff_cold on the extracted core, five recorded attempts, met at the fifth** (each a copy of the
   run's deck): (1) the tank at VDD and the bank's channels at their own levels as starting
   points, source stepping: fails; (2) the same with gmin stepping: converges at ff_cold (99.97
