@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 860 1210 0 0 {name=l120 sig_type=std_logic lab=NVB}
 C {devices/lab_pin.sym} 860 1270 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1240 0 0 {name=l122 sig_type=std_logic lab=NVB}
 C {devices/lab_pin.sym} 860 1240 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {VVB load: a diode, 20 fingers of 10/8 at the branch's 600 uA, so VVB is a Vgs (0.94 to 1.02 V at every corner and crossing) and not a current through a resistor, which followed the resistors' absolute value (0.76 to 1.14 V); near its zero-temperature-coefficient point; about 0.4 kohm for the fast charge; flicker at 1 MHz 1.1e-17 V^2/Hz at ff_cold (the resistor string's 1.9e-17)} 780 1290 0 0 0.2 0.2 {}
+T {VVB load: a diode, 16 fingers of 10/8 at the branch's 600 uA, so VVB is a Vgs (0.977 to 1.059 V at every corner and crossing, bias_dc) and not a current through a resistor, which followed the resistors' absolute value (0.76 to 1.14 V); near its zero-temperature-coefficient point; about 0.4 kohm for the fast charge; flicker at 1 MHz 1.3e-17 V^2/Hz at ff_cold (the resistor string's 1.9e-17); 200/8 gave VVB 0.949 V at ss_cold and too little band at x_ss_cold_rclow} 780 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1240 0 0 {name=MTVBP L=0.35 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 1270 0 0 {name=l136 sig_type=std_logic lab=VVB}
 C {devices/lab_pin.sym} 2460 1210 0 0 {name=l137 sig_type=std_logic lab=NVB}
@@ -408,31 +408,31 @@ C {devices/lab_pin.sym} 1460 3890 0 0 {name=l442 sig_type=std_logic lab=FCI}
 C {devices/lab_pin.sym} 1500 3920 0 0 {name=l443 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1500 3890 0 0 {name=l444 sig_type=std_logic lab=VSS}
 T {VDC bypass n half, thick oxide 8/0.5 on FCI (as MTVBN)} 1420 3940 0 0 0.2 0.2 {}
-T {The bank code's gate (issue 14): B3-B0 reach the core as BG3-BG0, passed by a thick pfet while awake and held at VSS by a resistor otherwise, so that no 1.8 V device holds a bank pin: with the pins on the bank switches' gates (Msw, nfet_01v8), a high bit held gate to channel at exactly VDD in sleep, and a 0.18 mV bump on B0 (the sequencer's ENB overshooting VDD through Mpl's gate) read 1.9801 V at ff (gl_edges). Every device here is thick oxide; none carries current in sleep.} 200 4060 0 0 0.2 0.2 {}
+T {The bank code's gate (issue 14): B3-B0 reach the core as BG3-BG0, passed by a thick pfet while awake and held at VSS by a resistor otherwise, so that no 1.8 V device holds a bank pin: with the pins on the bank switches' gates (Msw, nfet_01v8), a high bit held gate to channel at exactly VDD in sleep, and a 0.18 mV bump on B0 (the sequencer's ENB overshooting VDD through Mpl's gate) read 1.9801 V at ff (gl_edges). Each bit is a thick pfet and a poly resistor; neither carries current in sleep.} 200 4060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 4150 0 0 {name=MBGP3 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 4120 0 0 {name=l601 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 220 4180 0 0 {name=l602 sig_type=std_logic lab=BG3}
 C {devices/lab_pin.sym} 180 4150 0 0 {name=l603 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 220 4150 0 0 {name=l604 sig_type=std_logic lab=VDD}
-T {B3's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG3's current leaves BG a few tens of mV under B} 140 4200 0 0 0.2 0.2 {}
+T {B3's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG3's current leaves BG 23 to 25 mV under B (tt, ss_cold, ff_hot)} 140 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4150 0 0 {name=MBGP2 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 4120 0 0 {name=l613 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 540 4180 0 0 {name=l614 sig_type=std_logic lab=BG2}
 C {devices/lab_pin.sym} 500 4150 0 0 {name=l615 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 540 4150 0 0 {name=l616 sig_type=std_logic lab=VDD}
-T {B2's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG2's current leaves BG a few tens of mV under B} 460 4200 0 0 0.2 0.2 {}
+T {B2's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG2's current leaves BG 23 to 25 mV under B (tt, ss_cold, ff_hot)} 460 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 4150 0 0 {name=MBGP1 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 860 4120 0 0 {name=l625 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 860 4180 0 0 {name=l626 sig_type=std_logic lab=BG1}
 C {devices/lab_pin.sym} 820 4150 0 0 {name=l627 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 860 4150 0 0 {name=l628 sig_type=std_logic lab=VDD}
-T {B1's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG1's current leaves BG a few tens of mV under B} 780 4200 0 0 0.2 0.2 {}
+T {B1's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG1's current leaves BG 23 to 25 mV under B (tt, ss_cold, ff_hot)} 780 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 4150 0 0 {name=MBGP0 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 4120 0 0 {name=l637 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 1180 4180 0 0 {name=l638 sig_type=std_logic lab=BG0}
 C {devices/lab_pin.sym} 1140 4150 0 0 {name=l639 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1180 4150 0 0 {name=l640 sig_type=std_logic lab=VDD}
-T {B0's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG0's current leaves BG a few tens of mV under B} 1100 4200 0 0 0.2 0.2 {}
+T {B0's gate, thick pfet 8/0.5 on ENB: passes a high bit while awake; its on-resistance with the lift's and RBG0's current leaves BG 23 to 25 mV under B (tt, ss_cold, ff_hot)} 1100 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 4410 0 0 {name=RBG3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 4380 0 0 {name=l701 sig_type=std_logic lab=BG3}
 C {devices/lab_pin.sym} 200 4440 0 0 {name=l702 sig_type=std_logic lab=VSS}

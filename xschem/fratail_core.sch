@@ -382,7 +382,7 @@ mult=1}
 C {devices/lab_pin.sym} 2700 720 0 0 {name=l111 sig_type=std_logic lab=NM0}
 C {devices/lab_pin.sym} 2700 780 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 750 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 2760 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel near 0.3 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 2760 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 900 0 0 {name=Rup0
 W=0.35
 L=150
@@ -468,7 +468,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 720 0 0 {name=l139 sig_type=std_logic lab=NM1}
 C {devices/lab_pin.sym} 3500 780 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3480 750 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 3560 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel near 0.3 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 3560 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 900 0 0 {name=Rup1
 W=0.35
 L=150
@@ -554,7 +554,7 @@ mult=1}
 C {devices/lab_pin.sym} 4300 720 0 0 {name=l167 sig_type=std_logic lab=NM2}
 C {devices/lab_pin.sym} 4300 780 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4280 750 0 0 {name=l169 sig_type=std_logic lab=VSS}
-T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 4360 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel near 0.3 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 4360 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 900 0 0 {name=Rup2
 W=0.35
 L=150
@@ -640,7 +640,7 @@ mult=1}
 C {devices/lab_pin.sym} 5100 720 0 0 {name=l195 sig_type=std_logic lab=NM3}
 C {devices/lab_pin.sym} 5100 780 0 0 {name=l196 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5080 750 0 0 {name=l197 sig_type=std_logic lab=VSS}
-T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel at 0.31 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 5160 720 0 0 0.2 0.2 {}
+T {Lower leg of both lifts, 31 kohm: with Rup (B high, awake) it holds the channel near 0.3 V, with Rof (B low, awake) at VDD/2, and in sleep, both lifts open, at VSS, where the idle tank needs nothing else. As the off-state bias alone it held an off channel at VSS, whose swing through the bank MIM took it to -0.58 V: the off switch turned on from that side and its drain junction conducted.} 5160 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 900 0 0 {name=Rup3
 W=0.35
 L=150
@@ -688,7 +688,7 @@ C {devices/lab_pin.sym} 2720 1530 0 0 {name=lo01 sig_type=std_logic lab=NO0}
 C {devices/lab_pin.sym} 2720 1470 0 0 {name=lo02 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2680 1500 0 0 {name=lo03 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 2720 1500 0 0 {name=lo04 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 2760 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 33 to 36 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 2760 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 1650 0 0 {name=Rof0
 W=0.35
 L=27
@@ -717,7 +717,7 @@ C {devices/lab_pin.sym} 3520 1530 0 0 {name=lo11 sig_type=std_logic lab=NO1}
 C {devices/lab_pin.sym} 3520 1470 0 0 {name=lo12 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3480 1500 0 0 {name=lo13 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 3520 1500 0 0 {name=lo14 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 3560 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 33 to 36 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 3560 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 1650 0 0 {name=Rof1
 W=0.35
 L=27
@@ -746,7 +746,7 @@ C {devices/lab_pin.sym} 4320 1530 0 0 {name=lo21 sig_type=std_logic lab=NO2}
 C {devices/lab_pin.sym} 4320 1470 0 0 {name=lo22 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 4280 1500 0 0 {name=lo23 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 4320 1500 0 0 {name=lo24 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 4360 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 33 to 36 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 4360 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 1650 0 0 {name=Rof2
 W=0.35
 L=27
@@ -775,7 +775,7 @@ C {devices/lab_pin.sym} 5120 1530 0 0 {name=lo31 sig_type=std_logic lab=NO3}
 C {devices/lab_pin.sym} 5120 1470 0 0 {name=lo32 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 5080 1500 0 0 {name=lo33 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 5120 1500 0 0 {name=lo34 sig_type=std_logic lab=VDD}
-T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 40 to 55 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 5160 1470 0 0 0.2 0.2 {}
+T {Off-state lift switch: passes EN (VDD awake, VSS in sleep) to Rof only while B is low, so an off bit's channel sits near VDD/2 awake and at VSS in sleep with no current; it opens by itself when B is high. Thick oxide, as Mpl: its gate (B) and source (EN) move apart at the sequencer's edges, EN dipping 33 to 36 mV below VSS (gl_edges, ff); thin 1/0.15, with the pin itself on B, it read 1.9886 V waking and 2.011 V at the sleep entry (ff, code 15). 4/0.5 sets the off channel within 11 mV of the thin 1/0.15 at every corner.} 5160 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 1650 0 0 {name=Rof3
 W=0.35
 L=27
